@@ -1,0 +1,31 @@
+* chain_am: 80 mV carrier with 1 MHz AM at 30 %, slicer output phase
+.include ../spice/agc.spice
+
+.param en0=0 ic_fsq=0 ic_fref=0
+
+* envelope: 80 mV peak differential, 30 % at 1 MHz
+Vamp amp 0 SIN(0.08 0.024 1e6)
+.include chain.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* coarse run with the modulation on: 7.5 us
+save xdut.xlpf.fsq xdut.xlpf.fref
+tran 1n 7.5u
+meas tran fsq_end avg v(xdut.xlpf.fsq) from=6.5u to=7.5u
+meas tran fref_end avg v(xdut.xlpf.fref) from=6.5u to=7.5u
+
+* fine run from the levelled state: 0.3 us, then two AM periods
+alterparam ic_fsq = $&fsq_end
+alterparam ic_fref = $&fref_end
+alterparam en0 = 1
+reset
+save emfp emfn xdut.outp xdut.outn car
+tran 25p 2.35u
+let emf = v(emfp) - v(emfn)
+let vout = v(xdut.outp) - v(xdut.outn)
+wrdata am.txt emf vout car
+.endc
+.end

@@ -1,0 +1,160 @@
+"""Bench figures from synthetic run folders whose answers are known."""
+
+import math
+
+import numpy as np
+import pytest
+
+from meas import post
+
+F = post.CARRIER_HZ
+T = 1 / F
+VDD = 1.8
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in data:
+            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def carrier(time, amplitude, lag_deg, duty=0.5):
+    angle = 2 * math.pi * F * time - math.radians(lag_deg)
+    vout = amplitude * np.sin(angle)
+    # a steep-edged square wave, high while sin > cos(pi duty), centred on the sine's peak
+    car = VDD * (0.5 + 0.5 * np.tanh(8 * (np.sin(angle) - math.cos(math.pi * duty))))
+    return vout, car
+
+
+def fine_time(cycles=22, points=200):
+    return np.arange(cycles * points + 1) * (T / points)
+
+
+@pytest.fixture
+def supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def range_folder(folder, lags, sizes, duty=0.5, margin=0.2):
+    time = fine_time()
+    for level, lag, size in zip(post.RANGE_MV, lags, sizes):
+        vout, car = carrier(time, size, lag, duty)
+        columns = {"time": time, "emf": 1e-3 * level * np.sin(2 * math.pi * F * time), "vout": vout, "car": car,
+                   "idd": np.full_like(time, -2.0e-3)}
+        if level in post.MARGIN_MV:
+            columns |= {"vds_xm1": np.full_like(time, 0.5), "vdsat_xm1": np.full_like(time, 0.5 - margin),
+                        "vds_xm2": np.full_like(time, 0.6), "vdsat_xm2": np.full_like(time, 0.2)}
+        write(folder / f"range_{level}.txt", columns)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def test_chain_range_figures(tmp_path, supply, capsys):
+    lags = [10.0, 10.3, 10.1, 10.5, 9.9]
+    sizes = [0.19, 0.2, 0.21, 0.2, 0.22]
+    range_folder(tmp_path, lags, sizes, duty=0.47, margin=0.15)
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["ampm_deg"][0] == pytest.approx(0.6, abs=0.01)
+    assert found["spread_db"][0] == pytest.approx(20 * math.log10(0.22 / 0.19), abs=0.01)
+    assert found["vout_mv"][0] == pytest.approx(210.0, rel=1e-3)
+    assert found["duty_pct"] == pytest.approx([47.0] * 5, abs=0.2)
+    assert found["idd_ma"] == pytest.approx([2.0] * 5)
+    assert found["hd3_pct"][0] < 0.01
+    assert found["margin_mv"][0] == pytest.approx(150.0)
+
+
+def test_chain_range_worst_phase_in_either_order(tmp_path, supply, capsys):
+    range_folder(tmp_path, [10.8, 10.0, 10.0, 10.0, 10.0], [0.2] * 5)
+    post.main(["post", "chain_range", str(tmp_path)])
+    one = figures(capsys.readouterr().out)["ampm_deg"][0]
+    range_folder(tmp_path, [10.0, 10.0, 10.0, 10.0, 10.8], [0.2] * 5)
+    post.main(["post", "chain_range", str(tmp_path)])
+    two = figures(capsys.readouterr().out)["ampm_deg"][0]
+    assert one == pytest.approx(0.8, abs=0.01) and two == pytest.approx(0.8, abs=0.01)
+
+
+def test_chain_range_fails_on_a_missing_level(tmp_path, supply, capsys):
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5)
+    (tmp_path / "range_141.txt").unlink()
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 1
+    assert "range_141.txt" in capsys.readouterr().err
+
+
+def test_chain_range_fails_without_margin_vectors(tmp_path, supply, capsys):
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5)
+    time = fine_time()
+    vout, car = carrier(time, 0.2, 10.0)
+    write(tmp_path / "range_25.txt", {"time": time, "emf": np.sin(2 * math.pi * F * time), "vout": vout, "car": car,
+                                      "idd": np.full_like(time, -2e-3)})
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 1
+    assert "vds_" in capsys.readouterr().err
+
+
+def test_supply_must_be_known(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5)
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def test_unknown_bench_and_missing_folder(tmp_path, capsys):
+    assert post.main(["post", "nonesuch", str(tmp_path)]) == 2
+    assert post.main(["post", "slicer", str(tmp_path / "absent")]) == 2
+
+
+def test_slicer_figures(tmp_path, supply, capsys):
+    time = fine_time()
+    for level, lag_car, lag_vga in ((100, 40.0, 5.0), (200, 41.2, 5.3)):
+        vout, _ = carrier(time, 1e-3 * level, lag_vga)
+        _, car = carrier(time, 1.0, lag_car)
+        write(tmp_path / f"slicer_{level}.txt", {"time": time, "emf": np.sin(2 * math.pi * F * time), "vout": vout, "car": car})
+    sweep = np.concatenate([np.linspace(-0.01, 0.01, 201), np.linspace(0.01, -0.01, 201)[1:]])
+    out = 0.9 + 0.9 * np.tanh((sweep - np.where(np.arange(len(sweep)) < 201, 0.0002, -0.0002)) / 1e-4)
+    write(tmp_path / "hysteresis.txt", {"time": np.arange(len(sweep)) * 1e-8, "vin": sweep, "out": out})
+    assert post.main(["post", "slicer", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["ampm_deg"][0] == pytest.approx(1.2, abs=0.01)
+    assert found["vga_ampm_deg"][0] == pytest.approx(0.3, abs=0.01)
+    assert found["hyst_mv"][0] == pytest.approx(0.4, abs=0.01)
+
+
+def step_run(folder, run, taus, levels, step1=2e-6, step2=13e-6, stop=24e-6):
+    time = np.arange(int(stop / (T / 40)) + 1) * (T / 40)
+    first, high, last = levels
+    amp = np.interp(time, [0, step1, step1 + 20e-9, step2, step2 + 20e-9, stop], [first, first, high, high, last, last])
+    # output envelope: levelled at 0.2, overshooting after each step and recovering
+    size = np.where(time < step1, 0.2, np.where(time < step2,
+                    0.2 + (0.2 * high / first - 0.2) * np.exp(-(time - step1) / taus[0]),
+                    0.2 + (0.2 * last / high - 0.2) * np.exp(-(time - step2) / taus[1])))
+    write(folder / f"{run}.txt", {"time": time, "vout": size * np.sin(2 * math.pi * F * time), "amp": amp})
+
+
+def test_chain_step_takes_the_worst_of_four(tmp_path, capsys):
+    step_run(tmp_path, "step_high", (0.3e-6, 0.9e-6), (0.079, 0.25, 0.079))
+    step_run(tmp_path, "step_low", (0.5e-6, 0.2e-6), (0.025, 0.079, 0.025))
+    assert post.main(["post", "chain_step", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    # the slowest: 250 -> 79 mV drops the output to 0.2 / 3.16, back within 1 dB once
+    # 0.2 (1 - 1/3.16) exp(-t / 0.9 us) < 0.2 (1 - 10^(-1/20))
+    expected = 0.9 * math.log((1 - 0.079 / 0.25) / (1 - 10 ** (-1 / 20)))
+    assert found["settle_us"][0] == pytest.approx(expected, abs=0.03)
+    every = [value for name, values in found.items() if name.startswith("settle_step") for value in values]
+    assert len(every) == 4 and found["settle_us"][0] == max(every)
+
+
+def test_chain_step_refuses_a_source_with_one_step(tmp_path, capsys):
+    step_run(tmp_path, "step_high", (0.3e-6, 0.9e-6), (0.079, 0.25, 0.25))
+    step_run(tmp_path, "step_low", (0.5e-6, 0.2e-6), (0.025, 0.079, 0.025))
+    assert post.main(["post", "chain_step", str(tmp_path)]) == 1
+    assert "steps, not 2" in capsys.readouterr().err
