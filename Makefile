@@ -14,7 +14,7 @@ netlist: $(NETLISTS)
 # Netlist one leaf; xschem names an unconnected pin netN, which is refused here.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) --tcl 'set top_is_subckt 1' --tcl 'set undo_type memory' $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt line for $*"; rm -f $@; exit 1; }
 	@! grep -nE '(^| )net[0-9]+( |$$)' $@ || { echo "$@: unconnected pins (netN)"; rm -f $@; exit 1; }
 

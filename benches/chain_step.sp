@@ -11,13 +11,15 @@ Vamp amp 0 PWL(0 {first} {step1} {first} {step1+20n} {second} {step2} {second} {
 .control
 set wr_singlescale
 set wr_vecnames
-foreach run high low
-  if $run eq high
+foreach run 1 2
+  if $run = 1
     alterparam first = 0.079
     alterparam second = 0.25
+    set fname = step_high.txt
   else
     alterparam first = 0.025
     alterparam second = 0.079
+    set fname = step_low.txt
   end
 
   * coarse run at the first level, steps held off
@@ -40,7 +42,6 @@ foreach run high low
   save xdut.outp xdut.outn amp
   tran 0.5n 12.5u
   let vout = v(xdut.outp) - v(xdut.outn)
-  set fname = step_{$run}.txt
   wrdata $fname vout amp
 end
 .endc

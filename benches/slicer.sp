@@ -44,7 +44,7 @@ set wr_vecnames
 
 * VGA output at 100 and 200 mV peak differential
 foreach level 100 200
-  if $level eq 100
+  if $level = 100
     alterparam amp_mv = 40
   else
     alterparam amp_mv = 80

@@ -139,7 +139,25 @@ def slicer(folder):
     say("hyst_mv", 1e3 * signals.hysteresis(sweep["vin"][bottom:], sweep["out"][bottom:], vdd / 2))
 
 
-BENCHES = {"chain_range": chain_range, "chain_am": chain_am, "chain_step": chain_step, "slicer": slicer}
+def vga(folder):
+    phases, worst = [], None
+    for level in MARGIN_MV:
+        table = signals.read_table(os.path.join(folder, f"vga_{level}.txt"), ["time", "emf", "vout"])
+        start = fine_window(table)
+        phases.append(signals.phase_deg(table["time"], table["vout"], table["emf"], CARRIER_HZ, start))
+        say(f"vout_{level}mv_mv", 1e3 * signals.amplitude(table["time"], table["vout"], start))
+        found = margins(table)
+        if not found:
+            raise MeasureError(f"vga_{level}.txt holds no vds_/vdsat_ pairs of the quad and control devices")
+        device = min(found, key=found.get)
+        say(f"margin_{level}mv_mv", 1e3 * found[device])
+        print(f"note: smallest Vds - Vdsat at {level} mV is {device}'s", flush=True)
+        worst = found[device] if worst is None else min(worst, found[device])
+    say("ampm_deg", signals.phase_range_deg(phases))
+    say("margin_mv", 1e3 * worst)
+
+
+BENCHES = {"chain_range": chain_range, "vga": vga, "chain_am": chain_am, "chain_step": chain_step, "slicer": slicer}
 
 
 def main(argv):
