@@ -26,24 +26,24 @@ foreach level 25 44 79 141 250
   alterparam en0 = 1
   reset
   save emfp emfn xdut.outp xdut.outn car vdd#branch
-  save @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   save @m.xdut.xvga.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xvga.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xdut.xvga.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xvga.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
   tran 25p 0.6u
   let emf = v(emfp) - v(emfn)
   let vout = v(xdut.outp) - v(xdut.outn)
   let idd = vdd#branch
-  let vds_mq1 = @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mq1 = @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mq2 = @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mq2 = @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mq3 = @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mq3 = @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mq4 = @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mq4 = @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds_mq1 = @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq1 = @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vds_mq2 = @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq2 = @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vds_mq3 = @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq3 = @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vds_mq4 = @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq4 = @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let vds_mc1 = @m.xdut.xvga.xmc1.msky130_fd_pr__nfet_01v8[vds]
   let vdsat_mc1 = @m.xdut.xvga.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
   let vds_mc2 = @m.xdut.xvga.xmc2.msky130_fd_pr__nfet_01v8[vds]

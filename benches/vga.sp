@@ -41,23 +41,23 @@ foreach level 25 250
   alterparam amp_mv = $level
   reset
   save emfp emfn outp outn
-  save @m.xvga.xmq1.msky130_fd_pr__nfet_01v8[vds] @m.xvga.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xvga.xmq2.msky130_fd_pr__nfet_01v8[vds] @m.xvga.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xvga.xmq3.msky130_fd_pr__nfet_01v8[vds] @m.xvga.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xvga.xmq4.msky130_fd_pr__nfet_01v8[vds] @m.xvga.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   save @m.xvga.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xvga.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xvga.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xvga.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
   tran 25p 0.6u
   let emf = v(emfp) - v(emfn)
   let vout = v(outp) - v(outn)
-  let vds_mq1 = @m.xvga.xmq1.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mq1 = @m.xvga.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mq2 = @m.xvga.xmq2.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mq2 = @m.xvga.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mq3 = @m.xvga.xmq3.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mq3 = @m.xvga.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mq4 = @m.xvga.xmq4.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mq4 = @m.xvga.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds_mq1 = @m.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq1 = @m.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vds_mq2 = @m.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq2 = @m.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vds_mq3 = @m.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq3 = @m.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vds_mq4 = @m.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq4 = @m.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let vds_mc1 = @m.xvga.xmc1.msky130_fd_pr__nfet_01v8[vds]
   let vdsat_mc1 = @m.xvga.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
   let vds_mc2 = @m.xvga.xmc2.msky130_fd_pr__nfet_01v8[vds]

@@ -90,11 +90,19 @@ datasheet's results table.
      - Output CM unregulated: a tail 3 % high against the absorbers lowers the
        outputs by about 0.1 V and puts the quad in triode at ss_cold.
      - serious
-     - See the datasheet's headroom section.
-     - row ``headroom``
+     - Held for the plan's no-loop load: a 3 % error moves the output CM by
+       0.18 to 0.27 V with Ro of 10 to 15 kohm per side. The vga now has a
+       common-mode loop from the Ro midpoint to part of the absorbers. Still
+       open: the loop runs out of range at ff_hot and ss_cold and has no
+       stability bench yet.
+     - row ``headroom``; row ``headroom_mismatch_ss_cold`` (10 samples at
+       ss_cold, vga bench); both pending
    * - S2
      - Filter corner leaves 150 to 250 kHz when passives and temperature
        cross (high R and C at 70 C, low at 0 C).
      - serious
-     - See the datasheet's filter section.
-     - row ``lpf_corner_crossing`` (every corner at 0 and 70 C)
+     - Held. Every allowed kit resistor has a positive temperature
+       coefficient, so the suggested flat series resistor cannot be built,
+       and the process spread alone (about 1.70:1) exceeds the window. Still
+       open and listed.
+     - row ``lpf_corner_crossing`` (every corner at 0 and 70 C), pending
