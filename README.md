@@ -23,7 +23,23 @@ IBIAS, EN --> bias --> every current, VCM_IN, VCM_Q, VCM_C, IR
 
 ## Results
 
-RESULTS_TABLE
+The first cut does not level yet: the chain is whole at transistor level, but its level control
+is not tuned against the VGA gain. These figures are from one `signoff run signoff/agc.toml` on the
+schematic at tt, ss_cold and ff_hot (worst of the corners, or of the 10 mismatch samples at tt).
+
+| figure | limit | result | status |
+|---|---|---|---|
+| level at 79 mV, tt | 178 to 224 mV | 408.7 mV | missed |
+| AM-PM, VGA output | at most 1 deg | 5.31 deg (tt) | missed |
+| spread, 25 to 250 mV | at most 2 dB | 20.0 dB (ff_hot) | missed |
+| HD3 at 250 mV | at most 1 % | 14.9 % (ff_hot) | missed |
+| slicer AM-PM, 100 to 200 mV | at most 2 deg | 1.35 deg (ss_cold) | met |
+| phase under 1 MHz AM | at most 2 deg | 2.59 deg (ss_cold) | missed |
+| duty over mismatch | 45 to 55 % | 47.2 to 54.0 % | met |
+| slicer hysteresis | at most 1 mV | 0.024 mV (ss_cold) | met |
+| supply current, tt | at most 2.5 mA | 1.68 mA | met |
+
+Every missed row stands in `signoff/pending` with its reason.
 
 Every figure above is from the schematic (transistors with estimated wire loads, no layout yet),
 simulated by `signoff` in the run that the table names. The full table of every row at every corner,
