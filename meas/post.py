@@ -51,6 +51,17 @@ def margins(table):
     return found
 
 
+def smallest_margin(table, source, level):
+    """Print and return the smallest Vds - Vdsat at one level, naming its device."""
+    found = margins(table)
+    if not found:
+        raise MeasureError(f"{source} holds no vds_/vdsat_ pairs of the quad and control devices")
+    device = min(found, key=found.get)
+    say(f"margin_{level}mv_mv", 1e3 * found[device])
+    print(f"note: smallest Vds - Vdsat at {level} mV is {device}'s", flush=True)
+    return found[device]
+
+
 def chain_range(folder):
     vdd = supply_volts()
     phases, amplitudes = [], []
@@ -73,13 +84,8 @@ def chain_range(folder):
         if level == HD3_MV:
             say("hd3_pct", signals.harmonic_pct(time, table["vout"], CARRIER_HZ, 3, start))
         if level in MARGIN_MV:
-            found = margins(table)
-            if not found:
-                raise MeasureError(f"range_{level}.txt holds no vds_/vdsat_ pairs of the quad and control devices")
-            device = min(found, key=found.get)
-            say(f"margin_{level}mv_mv", 1e3 * found[device])
-            print(f"note: smallest Vds - Vdsat at {level} mV is {device}'s", flush=True)
-            worst_margin = min(found[device], worst_margin if worst_margin is not None else found[device])
+            margin = smallest_margin(table, f"range_{level}.txt", level)
+            worst_margin = margin if worst_margin is None else min(worst_margin, margin)
     say("ampm_deg", signals.phase_range_deg(phases))
     say("spread_db", signals.spread_db(amplitudes))
     say("margin_mv", 1e3 * worst_margin)
@@ -146,13 +152,8 @@ def vga(folder):
         start = fine_window(table)
         phases.append(signals.phase_deg(table["time"], table["vout"], table["emf"], CARRIER_HZ, start))
         say(f"vout_{level}mv_mv", 1e3 * signals.amplitude(table["time"], table["vout"], start))
-        found = margins(table)
-        if not found:
-            raise MeasureError(f"vga_{level}.txt holds no vds_/vdsat_ pairs of the quad and control devices")
-        device = min(found, key=found.get)
-        say(f"margin_{level}mv_mv", 1e3 * found[device])
-        print(f"note: smallest Vds - Vdsat at {level} mV is {device}'s", flush=True)
-        worst = found[device] if worst is None else min(worst, found[device])
+        margin = smallest_margin(table, f"vga_{level}.txt", level)
+        worst = margin if worst is None else min(worst, margin)
     say("ampm_deg", signals.phase_range_deg(phases))
     say("margin_mv", 1e3 * worst)
 
