@@ -7,6 +7,9 @@
 Vamp amp 0 SIN(0.08 0.024 1e6)
 .include chain.inc
 
+* levelled state of the filter capacitors
+.ic v(xdut.xlpf.fsq)={ic_fsq} v(xdut.xlpf.fref)={ic_fref}
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -7,6 +7,9 @@
 Vamp amp 0 {amp_mv*1e-3}
 .include chain.inc
 
+* levelled state of the filter capacitors
+.ic v(xdut.xlpf.fsq)={ic_fsq} v(xdut.xlpf.fref)={ic_fref}
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -8,6 +8,9 @@
 Vamp amp 0 PWL(0 {first} {step1} {first} {step1+20n} {second} {step2} {second} {step2+20n} {first})
 .include chain.inc
 
+* levelled state of the filter capacitors
+.ic v(xdut.xlpf.fsq)={ic_fsq} v(xdut.xlpf.fref)={ic_fref}
+
 .control
 set wr_singlescale
 set wr_vecnames

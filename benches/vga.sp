@@ -1,44 +1,71 @@
-* vga: the VGA at the control voltages that level 25 and 250 mV, loaded by the slicer
-.param amp_mv=25 vc=0.25
+* vga: gain against Vc, HD3 at the levelled output, AM-PM and headroom
+.param amp_mv=25 vc=0.38 en0=1
 
-* supplies, bias current, enable with a real edge
-Vdd vdd 0 {vdd}
-Vddl vddl 0 {vdd}
-Ibias 0 ibias 10u
-Ven en 0 PWL(0 0 20n 0 21n {vdd})
-
-* source EMF, 200 ohm differential
+* EMF amplitude and the control voltage
 Vamp amp 0 {amp_mv*1e-3}
-Bsp emfp emfc V = v(amp)/2*sin(2*3.14159265358979*40e6*time)
-Bsn emfc emfn V = v(amp)/2*sin(2*3.14159265358979*40e6*time)
-Rsp emfp inp 100
-Rsn emfn inn 100
+Vvc vcx 0 {vc}
+.include block.inc
 
-* control voltage around VCM_C, as the inverse-square-root cell sets it
-Vcp vcp vcm_c {vc/2}
-Vcn vcm_c vcn {vc/2}
-
-* bias, input network, VGA and its load: slicer_ac, slicer and the 50 fF gate
-xbias vdd 0 ibias en vcm_in vcm_q vcm_c ibt ibp ibsq ibsl ir bias
-xin 0 inp inn gp gn vcm_in vcm_q vga_in
-xvga vdd 0 gp gn outp outn vcp vcn ibt ibp vga
-xac 0 outp outn slp sln vcms slicer_ac
-xsl vdd 0 slp sln ibsl en vcms car slicer
-XLN lout car 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP lout car vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1 V differential EMF for .ac: a Norton current into the 200 ohm source
+Iemf inn inp dc 0 ac 5m
 
 .control
 set wr_singlescale
 set wr_vecnames
+set vc_top = 0.38
 
-* top and bottom of the gain range
-foreach level 25 250
-  if $level = 25
-    alterparam vc = 0.25
-  else
-    alterparam vc = 0.025
+* gain from the EMF at 40 MHz against Vc
+set vlist = ( )
+set glist = ( )
+set plist = ( )
+foreach v 0.02 0.038 0.06 0.1202 0.2 0.28 0.38 0.45
+  alterparam vc = $v
+  reset
+  ac lin 1 40e6 40e6
+  let g = abs(v(outp) - v(outn))
+  let phs = 180 / pi * cph(v(outp) - v(outn))
+  set vlist = ( $vlist $v )
+  set glist = ( $glist "$&g" )
+  set plist = ( $plist "($&phs)" )
+end
+setplot new
+compose ac_vc values $vlist
+compose ac_gain values $glist
+compose ac_phase values $plist
+settype notype ac_vc
+setscale ac_vc
+wrdata vga_ac.txt ac_gain ac_phase
+let n = length(ac_vc)
+
+* Vc for 200 mV out at each level, from the gain curve
+set vsel = 0
+foreach level 25 79 250
+  let target = 200 / $level
+  let idx = 1
+  while idx < n - 1 and ac_gain[idx] < target
+    let idx = idx + 1
   end
+  let frac = (target - ac_gain[idx - 1]) / (ac_gain[idx] - ac_gain[idx - 1])
+  let vsel = ac_vc[idx - 1] + frac * (ac_vc[idx] - ac_vc[idx - 1])
+  set vsel = ( $vsel "$&vsel" )
+end
+set vc_25 = $vsel[2]
+set vc_79 = $vsel[3]
+set vc_250 = $vsel[4]
+let vc_bottom = $vc_top / 10
+set vc_bottom = "$&vc_bottom"
+echo "Vc for 200 mV out: $vc_25 V at 25 mV, $vc_79 V at 79 mV, $vc_250 V at 250 mV"
+
+* levelled runs: HD3 and headroom; then the gain-range ends for AM-PM
+set runs = ( hd3_25 hd3_79 hd3_250 ampm_25 ampm_250 )
+set levels = ( 25 79 250 25 250 )
+set vcruns = ( $vc_25 $vc_79 $vc_250 $vc_top $vc_bottom )
+foreach k 1 2 3 4 5
+  set run = $runs[$k]
+  set level = $levels[$k]
+  set vcrun = $vcruns[$k]
   alterparam amp_mv = $level
+  alterparam vc = $vcrun
   reset
   save emfp emfn outp outn
   save @m.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -47,7 +74,18 @@ foreach level 25 250
   save @m.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   save @m.xvga.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xvga.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xvga.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xvga.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-  tran 25p 0.6u
+  save @m.xvga.xma1.msky130_fd_pr__pfet_01v8[vds] @m.xvga.xma1.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xvga.xma2.msky130_fd_pr__pfet_01v8[vds] @m.xvga.xma2.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xvga.xmb1.msky130_fd_pr__pfet_01v8[vds] @m.xvga.xmb1.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xvga.xmb2.msky130_fd_pr__pfet_01v8[vds] @m.xvga.xmb2.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xvga.xmrt.msky130_fd_pr__nfet_01v8[vds] @m.xvga.xmrt.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xvga.xmr1.msky130_fd_pr__nfet_01v8[vds] @m.xvga.xmr1.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xvga.xmr2.msky130_fd_pr__nfet_01v8[vds] @m.xvga.xmr2.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xvga.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xvga.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save @m.xvga.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xvga.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save @m.xvga.xmps1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xvga.xmps1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save @m.xvga.xmps2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xvga.xmps2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  tran 25p 0.9u
   let emf = v(emfp) - v(emfn)
   let vout = v(outp) - v(outn)
   let vds_mq1 = @m.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -62,8 +100,32 @@ foreach level 25 250
   let vdsat_mc1 = @m.xvga.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
   let vds_mc2 = @m.xvga.xmc2.msky130_fd_pr__nfet_01v8[vds]
   let vdsat_mc2 = @m.xvga.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-  set fname = vga_{$level}.txt
-  wrdata $fname emf vout vds_mq1 vdsat_mq1 vds_mq2 vdsat_mq2 vds_mq3 vdsat_mq3 vds_mq4 vdsat_mq4 vds_mc1 vdsat_mc1 vds_mc2 vdsat_mc2
+  let vds_mrt = @m.xvga.xmrt.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat_mrt = @m.xvga.xmrt.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds_mr1 = @m.xvga.xmr1.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat_mr1 = @m.xvga.xmr1.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds_mr2 = @m.xvga.xmr2.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat_mr2 = @m.xvga.xmr2.msky130_fd_pr__nfet_01v8[vdsat]
+  * PMOS: source-drain against its saturation voltage
+  let vds_ma1 = abs(@m.xvga.xma1.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_ma1 = abs(@m.xvga.xma1.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_ma2 = abs(@m.xvga.xma2.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_ma2 = abs(@m.xvga.xma2.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_mb1 = abs(@m.xvga.xmb1.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_mb1 = abs(@m.xvga.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_mb2 = abs(@m.xvga.xmb2.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_mb2 = abs(@m.xvga.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_mpg1 = abs(@m.xvga.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vds])
+  let vdsat_mpg1 = abs(@m.xvga.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vds_mpg2 = abs(@m.xvga.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vds])
+  let vdsat_mpg2 = abs(@m.xvga.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vds_mps1 = abs(@m.xvga.xmps1.msky130_fd_pr__pfet_01v8_lvt[vds])
+  let vdsat_mps1 = abs(@m.xvga.xmps1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vds_mps2 = abs(@m.xvga.xmps2.msky130_fd_pr__pfet_01v8_lvt[vds])
+  let vdsat_mps2 = abs(@m.xvga.xmps2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  set fname = vga_{$run}.txt
+  wrdata $fname emf vout vds_mq1 vdsat_mq1 vds_mq2 vdsat_mq2 vds_mq3 vdsat_mq3 vds_mq4 vdsat_mq4 vds_mc1 vdsat_mc1 vds_mc2 vdsat_mc2 vds_mrt vdsat_mrt vds_mr1 vdsat_mr1 vds_mr2 vdsat_mr2 vds_ma1 vdsat_ma1 vds_ma2 vdsat_ma2 vds_mb1 vdsat_mb1 vds_mb2 vdsat_mb2 vds_mpg1 vdsat_mpg1 vds_mpg2 vdsat_mpg2 vds_mps1 vdsat_mps1 vds_mps2 vdsat_mps2
+  echo "vga run $run: $level mV at Vc $vcrun V"
 end
 .endc
 .end

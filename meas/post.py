@@ -3,12 +3,13 @@
 Usage: python3 -m meas.post BENCH [FOLDER]; FOLDER defaults to $SIGNOFF_DIR. Prints 'name = value'.
 """
 
+import math
 import os
 import sys
 
 import numpy as np
 
-from meas import signals
+from meas import law, signals
 from meas.signals import MeasureError
 
 CARRIER_HZ = 40e6
@@ -125,18 +126,44 @@ def chain_step(folder):
     say("settle_us", worst)
 
 
+SLICER_MV = (100, 200)
+SLICER_WINDOW_US = 0.3
+LEVEL_TOLERANCE = 0.05
+STEADY_TOLERANCE = 0.02
+
+
+def slicer_window(table):
+    """The measured part of a slicer run: its last 0.3 us, and never its first 0.3 us."""
+    return max(fine_window(table), table["time"][-1] - SLICER_WINDOW_US * 1e-6)
+
+
+def on_level(name, sizes, target):
+    """Refuse a drive level more than 5 % off its target, or an envelope that moves by 2 %."""
+    size = float(np.mean(sizes))
+    if not abs(size / target - 1) <= LEVEL_TOLERANCE:
+        raise MeasureError(f"{name} is {1e3 * size:.4g} mV, more than {100 * LEVEL_TOLERANCE:g} % off its "
+                           f"{1e3 * target:g} mV: the bench misses the level that its row states")
+    if sizes.max() > (1 + STEADY_TOLERANCE) * sizes.min():
+        raise MeasureError(f"{name}: the envelope moves from {1e3 * sizes.min():.4g} to {1e3 * sizes.max():.4g} mV "
+                           f"over the window: not a steady level")
+    return size
+
+
 def slicer(folder):
     vdd = supply_volts()
-    car, vga = {}, {}
-    for level in (100, 200):
+    car, vga, sizes = {}, {}, {}
+    for level in SLICER_MV:
         table = signals.read_table(os.path.join(folder, f"slicer_{level}.txt"), ["time", "emf", "vout", "car"])
         time = table["time"]
-        start = fine_window(table)
+        start = slicer_window(table)
         size = signals.amplitude(time, table["vout"], start)
+        _, sizes[level] = signals.cycle_amplitudes(time, table["vout"], start)
         car[level] = signals.phase_deg(time, table["car"], table["emf"], CARRIER_HZ, start, vdd / 2)
         vga[level] = signals.phase_deg(time, table["vout"], table["emf"], CARRIER_HZ, start)
         say(f"vout_{level}_mv", 1e3 * size)
         say(f"duty_{level}_pct", signals.duty_pct(time, table["car"], vdd / 2, start))
+    for level in SLICER_MV:
+        on_level(f"vout_{level}_mv", sizes[level], 1e-3 * level)
     say("ampm_deg", signals.phase_range_deg([car[100], car[200]]))
     say("vga_ampm_deg", signals.phase_range_deg([vga[100], vga[200]]))
     sweep = signals.read_table(os.path.join(folder, "hysteresis.txt"), ["time", "vin", "out"])
@@ -145,20 +172,170 @@ def slicer(folder):
     say("hyst_mv", 1e3 * signals.hysteresis(sweep["vin"][bottom:], sweep["out"][bottom:], vdd / 2))
 
 
+START_MV = (25, 250)
+# final level: the last 2 us, steady against the 2 us before it (past the row's 10 us in a 14 us run)
+START_FINAL_CYCLES = 80
+START_LEAST_MV = 20
+
+
+def enable_edge(time, enable, vdd):
+    """Time of the one rising edge of EN through VDD/2; a falling edge, or none, or two, fail."""
+    rising, falling = signals.crossings(time, enable, vdd / 2)
+    if len(rising) != 1 or len(falling) != 0:
+        raise MeasureError(f"EN crosses VDD/2 {len(rising)} times rising and {len(falling)} times falling; "
+                           "one rising edge expected")
+    return float(rising[0])
+
+
+def period_amplitudes(time, signal, start, frequency=CARRIER_HZ):
+    """(end time, half the peak-to-peak) of each whole carrier period after start, counted from start.
+
+    It needs no zero crossings, so it reads an output that grows from nothing; a flat output reads 1 nV.
+    """
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 3:
+        raise MeasureError("time and signal must be equal 1-D arrays of at least 3 points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    period = 1.0 / frequency
+    count = int(np.floor((time[-1] - start) / period + 1e-6))
+    if start < time[0] or count < 1:
+        raise MeasureError(f"no whole carrier period between {start:g} s and the end of the run")
+    edges = start + period * np.arange(count + 1)
+    firsts, lasts = np.searchsorted(time, edges[:-1], "left"), np.searchsorted(time, edges[1:], "right")
+    sizes = []
+    for first, last in zip(firsts, lasts):
+        if last - first < 4:
+            raise MeasureError("fewer than 4 samples in a carrier period: the time step is too coarse")
+        part = signal[first:last]
+        sizes.append(max(0.5 * float(part.max() - part.min()), 1e-9))
+    return edges[1:], np.array(sizes)
+
+
+def chain_start(folder):
+    vdd = supply_volts()
+    worst = None
+    for level in START_MV:
+        table = signals.read_table(os.path.join(folder, f"start_{level}.txt"), ["time", "enable", "vout"])
+        edge = enable_edge(table["time"], table["enable"], vdd)
+        ends, sizes = period_amplitudes(table["time"], table["vout"], edge)
+        try:
+            value = signals.settle_us(ends, sizes, edge, final_cycles=START_FINAL_CYCLES)
+        except MeasureError as error:
+            raise MeasureError(f"{level} mV: {error}") from None
+        final = float(np.mean(sizes[-START_FINAL_CYCLES:]))
+        say(f"final_{level}mv_mv", 1e3 * final)
+        if final < 1e-3 * START_LEAST_MV:
+            raise MeasureError(f"{level} mV: the output ends at {1e3 * final:.3g} mV, under {START_LEAST_MV:g} mV: "
+                               "the chain never started")
+        say(f"start_{level}mv_us", value)
+        worst = value if worst is None else max(worst, value)
+    say("start_us", worst)
+
+
+VGA_TOP_V = 0.38
+VGA_LEVELLED_MV = 200
+VGA_HD3_MV = (25, 79, 250)
+VGA_FROM_US = 0.5
+
+
+def gain_at(vcs, gains, vc):
+    """The .ac gain at one Vc of the sweep, which must hold that point."""
+    near = np.nonzero(np.isclose(vcs, vc, rtol=1e-3, atol=0))[0]
+    if len(near) != 1:
+        raise MeasureError(f"the .ac sweep has no single point at Vc {vc:g} V")
+    return float(gains[near[0]])
+
+
+def vga_window(table, name):
+    """The measured part of a vga run: after 0.5 us, at least 8 whole cycles."""
+    start = table["time"][0] + VGA_FROM_US * 1e-6
+    if table["time"][-1] - start < 8 / CARRIER_HZ:
+        raise MeasureError(f"{name}: the transient is shorter than 0.5 us plus 8 cycles")
+    return start
+
+
 def vga(folder):
-    phases, worst = [], None
-    for level in MARGIN_MV:
-        table = signals.read_table(os.path.join(folder, f"vga_{level}.txt"), ["time", "emf", "vout"])
-        start = fine_window(table)
-        phases.append(signals.phase_deg(table["time"], table["vout"], table["emf"], CARRIER_HZ, start))
-        say(f"vout_{level}mv_mv", 1e3 * signals.amplitude(table["time"], table["vout"], start))
-        margin = smallest_margin(table, f"vga_{level}.txt", level)
-        worst = margin if worst is None else min(worst, margin)
-    say("ampm_deg", signals.phase_range_deg(phases))
+    sweep = signals.read_table(os.path.join(folder, "vga_ac.txt"), ["ac_vc", "ac_gain", "ac_phase"])
+    vcs, gains = sweep["ac_vc"], sweep["ac_gain"]
+    top = gain_at(vcs, gains, VGA_TOP_V)
+    bottom = gain_at(vcs, gains, VGA_TOP_V / 10)
+    say("gain_bottom", bottom)
+    say("gain_mid", gain_at(vcs, gains, VGA_TOP_V / math.sqrt(10)))
+    say("gain_max", top)
+    say("alpha_per_v", top / VGA_TOP_V)
+    say("gain_law_db", 20 * math.log10(10 * bottom / top))
+
+    hd3, worst = {}, None
+    for level in VGA_HD3_MV:
+        name = f"vga_hd3_{level}.txt"
+        table = signals.read_table(os.path.join(folder, name), ["time", "emf", "vout"])
+        start = vga_window(table, name)
+        _, sizes = signals.cycle_amplitudes(table["time"], table["vout"], start)
+        say(f"vout_{level}mv_mv", 1e3 * on_level(f"vout_{level}mv_mv", sizes, 1e-3 * VGA_LEVELLED_MV))
+        hd3[level] = signals.harmonic_pct(table["time"], table["vout"], CARRIER_HZ, 3, start)
+        say(f"hd3_{level}mv_pct", hd3[level])
+        if level in MARGIN_MV:
+            keep = table["time"] >= start
+            margin = smallest_margin({key: column[keep] for key, column in table.items()}, name, level)
+            worst = margin if worst is None else min(worst, margin)
+    say("hd3_pct", max(hd3.values()))
     say("margin_mv", 1e3 * worst)
 
+    phases = []
+    for level in (25, 250):
+        name = f"vga_ampm_{level}.txt"
+        table = signals.read_table(os.path.join(folder, name), ["time", "emf", "vout"])
+        start = vga_window(table, name)
+        phases.append(signals.phase_deg(table["time"], table["vout"], table["emf"], CARRIER_HZ, start))
+        say(f"phase_{level}mv_deg", phases[-1])
+    say("ampm_deg", signals.phase_range_deg(phases))
 
-BENCHES = {"chain_range": chain_range, "vga": vga, "chain_am": chain_am, "chain_step": chain_step, "slicer": slicer}
+
+CM_LOOP_VC = ("0.038", "0.38")
+
+
+def unity_crossing(frequency, magnitude, phase_deg):
+    """(frequency, phase) where the loop gain first falls through 1, interpolated in log frequency."""
+    frequency, magnitude, phase_deg = (np.asarray(x, dtype=float) for x in (frequency, magnitude, phase_deg))
+    if np.any(frequency <= 0) or np.any(magnitude <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the loop gain needs rising positive frequencies and positive magnitudes")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency: no loop to judge")
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never falls to 1 in the sweep")
+    high = below[0]
+    low = high - 1
+    fraction = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
+    crossing = math.exp(math.log(frequency[low]) + fraction * (math.log(frequency[high]) - math.log(frequency[low])))
+    return crossing, float(phase_deg[low] + fraction * (phase_deg[high] - phase_deg[low]))
+
+
+def phase_margin_deg(frequency, magnitude, phase_deg):
+    """180 degrees plus the loop-gain phase at unity gain, for a loop whose phase starts near 0."""
+    phase_deg = np.asarray(phase_deg, dtype=float)
+    if abs(math.remainder(phase_deg[0], 360.0)) > 45:
+        raise MeasureError(f"the loop-gain phase starts at {phase_deg[0]:.1f} deg: not a negative-feedback loop")
+    _, phase = unity_crossing(frequency, magnitude, phase_deg - 360.0 * round(phase_deg[0] / 360.0))
+    return 180.0 + phase
+
+
+def cm_loop(folder):
+    margins = []
+    for vc in CM_LOOP_VC:
+        table = signals.read_table(os.path.join(folder, f"cm_loop_{vc}.txt"), ["frequency", "loop_mag", "loop_deg"])
+        crossing, _ = unity_crossing(table["frequency"], table["loop_mag"], table["loop_deg"])
+        margin = phase_margin_deg(table["frequency"], table["loop_mag"], table["loop_deg"])
+        say(f"dc_gain_{vc}v_db", 20 * math.log10(table["loop_mag"][0]))
+        say(f"ugf_{vc}v_mhz", crossing / 1e6)
+        say(f"phase_margin_{vc}v_deg", margin)
+        margins.append(margin)
+    say("phase_margin_deg", min(margins))
+
+
+BENCHES = {"chain_range": chain_range, "vga": vga, "cm_loop": cm_loop, "chain_am": chain_am, "chain_step": chain_step, "slicer": slicer,
+           "chain_start": chain_start, "lpf": lambda folder: law.lpf(folder, say)}
 
 
 def main(argv):

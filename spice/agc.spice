@@ -3,11 +3,11 @@
 .subckt agc VDD VSS INP INN IBIAS EN CAR
 
 * bias and references
-xbias VDD VSS IBIAS EN VCM_IN VCM_Q VCM_C IBT IBP IBSQ IBSL IR bias
+xbias VDD VSS IBIAS EN VCM_IN VCM_C IBT IBP IBSQ IBSL IR bias
 
 * signal path
-xin VSS INP INN GP GN VCM_IN VCM_Q vga_in
-xvga VDD VSS GP GN OUTP OUTN VCP VCN IBT IBP vga
+xin VSS INP INN GP1 GN1 GP2 GN2 VCM_IN VG1 VG2 vga_in
+xvga VDD VSS GP1 GN1 GP2 GN2 OUTP OUTN VCP VCN IBT IBP VG1 VG2 CMC CMC vga
 xac VSS OUTP OUTN SLP SLN VCMS slicer_ac
 xsl VDD VSS SLP SLN IBSL EN VCMS CAR slicer
 

@@ -158,33 +158,3 @@ def test_chain_step_refuses_a_source_with_one_step(tmp_path, capsys):
     step_run(tmp_path, "step_low", (0.5e-6, 0.2e-6), (0.025, 0.079, 0.025))
     assert post.main(["post", "chain_step", str(tmp_path)]) == 1
     assert "steps, not 2" in capsys.readouterr().err
-
-
-def vga_folder(folder, lags, margins):
-    time = fine_time()
-    for level, lag, margin in zip(post.MARGIN_MV, lags, margins):
-        vout, _ = carrier(time, 0.2, lag)
-        write(folder / f"vga_{level}.txt", {
-            "time": time, "emf": 1e-3 * level * np.sin(2 * math.pi * F * time), "vout": vout,
-            "vds_mq1": np.full_like(time, 0.5), "vdsat_mq1": np.full_like(time, 0.5 - margin),
-            "vds_mc1": np.full_like(time, 0.6), "vdsat_mc1": np.full_like(time, 0.2)})
-
-
-def test_vga_figures_and_worst_margin_in_either_order(tmp_path, capsys):
-    vga_folder(tmp_path, [12.0, 12.4], [0.12, 0.25])
-    assert post.main(["post", "vga", str(tmp_path)]) == 0
-    one = figures(capsys.readouterr().out)
-    vga_folder(tmp_path, [12.4, 12.0], [0.25, 0.12])
-    assert post.main(["post", "vga", str(tmp_path)]) == 0
-    two = figures(capsys.readouterr().out)
-    for found in (one, two):
-        assert found["ampm_deg"][0] == pytest.approx(0.4, abs=0.01)
-        assert found["margin_mv"][0] == pytest.approx(120.0)
-        assert found["vout_25mv_mv"][0] == pytest.approx(200.0, rel=1e-3)
-
-
-def test_vga_fails_on_a_missing_level(tmp_path, capsys):
-    vga_folder(tmp_path, [12.0, 12.0], [0.2, 0.2])
-    (tmp_path / "vga_250.txt").unlink()
-    assert post.main(["post", "vga", str(tmp_path)]) == 1
-    assert "vga_250.txt" in capsys.readouterr().err

@@ -7,148 +7,273 @@ E {}
 T {Cross-coupled quad VGA} 0 -300 0 0 0.60 0.60 {}
 C {devices/iopin.sym} 0 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -180 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} 0 -160 0 0 {name=p3 lab=GP}
-C {devices/ipin.sym} 0 -140 0 0 {name=p4 lab=GN}
-C {devices/opin.sym} 0 -120 0 0 {name=p5 lab=OUTP}
-C {devices/opin.sym} 0 -100 0 0 {name=p6 lab=OUTN}
-C {devices/ipin.sym} 0 -80 0 0 {name=p7 lab=VCP}
-C {devices/ipin.sym} 0 -60 0 0 {name=p8 lab=VCN}
-C {devices/ipin.sym} 0 -40 0 0 {name=p9 lab=IBT}
-C {devices/opin.sym} 0 -20 0 0 {name=p10 lab=IBP}
-T {Gain = alpha Vc with Vc = VCP - VCN; quad MQ1..MQ4 cross-coupled so Cgd cancels at each output.} 300 -250 0 0 0.25 0.25 {}
-T {Output CM held at VREF by MCM1/MCM2 and MB1/MB2; MA1/MA2 carry the bulk of Ig/2.} 300 -225 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 120 0 0 {name=MTD mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=2.16 L=0.5}
-C {devices/lab_pin.sym} 140 90 0 1 {name=l11 lab=IBT}
-C {devices/lab_pin.sym} 100 120 0 0 {name=l12 lab=IBT}
-C {devices/lab_pin.sym} 140 150 0 1 {name=l13 lab=VSS}
-C {devices/lab_pin.sym} 140 120 0 1 {name=l14 lab=VSS}
-T {tail reference, 10 uA} 60 170 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 120 0 0 {name=MT mult=1 nf=24 model=nfet_01v8 spiceprefix=X W=240 L=0.5}
-C {devices/lab_pin.sym} 520 90 0 1 {name=l15 lab=TAIL}
-C {devices/lab_pin.sym} 480 120 0 0 {name=l16 lab=IBT}
-C {devices/lab_pin.sym} 520 150 0 1 {name=l17 lab=VSS}
-C {devices/lab_pin.sym} 520 120 0 1 {name=l18 lab=VSS}
-T {Ig 1.2 mA, Vdsat 0.1 V for 0.2 V tail} 440 170 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 120 0 0 {name=MC1 mult=1 nf=8 model=nfet_01v8 spiceprefix=X W=80 L=0.5}
-C {devices/lab_pin.sym} 900 90 0 1 {name=l19 lab=SP}
-C {devices/lab_pin.sym} 860 120 0 0 {name=l20 lab=VCP}
-C {devices/lab_pin.sym} 900 150 0 1 {name=l21 lab=TAIL}
-C {devices/lab_pin.sym} 900 120 0 1 {name=l22 lab=VSS}
-T {steers Ig, linear gain up to Vc 0.3 V} 820 170 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 120 0 0 {name=MC2 mult=1 nf=8 model=nfet_01v8 spiceprefix=X W=80 L=0.5}
-C {devices/lab_pin.sym} 1280 90 0 1 {name=l23 lab=SN}
-C {devices/lab_pin.sym} 1240 120 0 0 {name=l24 lab=VCN}
-C {devices/lab_pin.sym} 1280 150 0 1 {name=l25 lab=TAIL}
-C {devices/lab_pin.sym} 1280 120 0 1 {name=l26 lab=VSS}
-T {matched to MC1} 1200 170 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 120 0 0 {name=MQ1 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=20 L=1.5}
-C {devices/lab_pin.sym} 1660 90 0 1 {name=l27 lab=OUTN}
-C {devices/lab_pin.sym} 1620 120 0 0 {name=l28 lab=GP}
-C {devices/lab_pin.sym} 1660 150 0 1 {name=l29 lab=SP}
-C {devices/lab_pin.sym} 1660 120 0 1 {name=l30 lab=VSS}
-T {Vov 0.43 V at Ig/4: HD3 < 1 % at 125 mV gates} 1580 170 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 120 0 0 {name=MQ2 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=20 L=1.5}
-C {devices/lab_pin.sym} 2040 90 0 1 {name=l31 lab=OUTP}
-C {devices/lab_pin.sym} 2000 120 0 0 {name=l32 lab=GN}
-C {devices/lab_pin.sym} 2040 150 0 1 {name=l33 lab=SP}
-C {devices/lab_pin.sym} 2040 120 0 1 {name=l34 lab=VSS}
-T {lvt: keeps VCM_Q under VDD - 0.2 V} 1960 170 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 380 0 0 {name=MQ3 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=20 L=1.5}
-C {devices/lab_pin.sym} 140 350 0 1 {name=l35 lab=OUTP}
-C {devices/lab_pin.sym} 100 380 0 0 {name=l36 lab=GP}
-C {devices/lab_pin.sym} 140 410 0 1 {name=l37 lab=SN}
-C {devices/lab_pin.sym} 140 380 0 1 {name=l38 lab=VSS}
-T {cross-coupled: equal Cgd on each output} 60 430 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 380 0 0 {name=MQ4 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=20 L=1.5}
-C {devices/lab_pin.sym} 520 350 0 1 {name=l39 lab=OUTN}
-C {devices/lab_pin.sym} 480 380 0 0 {name=l40 lab=GN}
-C {devices/lab_pin.sym} 520 410 0 1 {name=l41 lab=SN}
-C {devices/lab_pin.sym} 520 380 0 1 {name=l42 lab=VSS}
-T {L 1.5 um for ro against Ro} 440 430 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 880 380 0 0 {name=RLP mult=1 model=res_high_po spiceprefix=X W=1 L=60}
-C {devices/lab_pin.sym} 880 350 0 1 {name=l43 lab=OUTP}
-C {devices/lab_pin.sym} 880 410 0 1 {name=l44 lab=MID}
-C {devices/lab_pin.sym} 860 380 0 0 {name=l45 lab=VSS}
-T {Ro 20 kohm, no DC current} 820 430 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 380 0 0 {name=RLN mult=1 model=res_high_po spiceprefix=X W=1 L=60}
-C {devices/lab_pin.sym} 1260 350 0 1 {name=l46 lab=OUTN}
-C {devices/lab_pin.sym} 1260 410 0 1 {name=l47 lab=MID}
-C {devices/lab_pin.sym} 1240 380 0 0 {name=l48 lab=VSS}
-T {MID senses the output CM} 1200 430 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 380 0 0 {name=MPD mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=4.65 L=2}
-C {devices/lab_pin.sym} 1660 350 0 1 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 1620 380 0 0 {name=l50 lab=IBP}
-C {devices/lab_pin.sym} 1660 410 0 1 {name=l51 lab=IBP}
-C {devices/lab_pin.sym} 1660 380 0 1 {name=l52 lab=VDD}
-T {absorber reference, 10 uA} 1580 430 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 380 0 0 {name=MA1 mult=1 nf=26 model=pfet_01v8 spiceprefix=X W=260 L=2}
-C {devices/lab_pin.sym} 2040 350 0 1 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 2000 380 0 0 {name=l54 lab=IBP}
-C {devices/lab_pin.sym} 2040 410 0 1 {name=l55 lab=OUTP}
-C {devices/lab_pin.sym} 2040 380 0 1 {name=l56 lab=VDD}
-T {fixed absorber 0.83 Ig/2, L 2 um for ro} 1960 430 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 640 0 0 {name=MA2 mult=1 nf=26 model=pfet_01v8 spiceprefix=X W=260 L=2}
-C {devices/lab_pin.sym} 140 610 0 1 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} 100 640 0 0 {name=l58 lab=IBP}
-C {devices/lab_pin.sym} 140 670 0 1 {name=l59 lab=OUTN}
-C {devices/lab_pin.sym} 140 640 0 1 {name=l60 lab=VDD}
-T {matched to MA1} 60 690 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 640 0 0 {name=MREF mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=2.16 L=0.5}
-C {devices/lab_pin.sym} 520 610 0 1 {name=l61 lab=VREF}
-C {devices/lab_pin.sym} 480 640 0 0 {name=l62 lab=IBT}
-C {devices/lab_pin.sym} 520 670 0 1 {name=l63 lab=VSS}
-C {devices/lab_pin.sym} 520 640 0 1 {name=l64 lab=VSS}
-T {10 uA into RREF} 440 690 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 880 640 0 0 {name=RREF mult=1 model=res_high_po spiceprefix=X W=1 L=120}
-C {devices/lab_pin.sym} 880 610 0 1 {name=l65 lab=VDD}
-C {devices/lab_pin.sym} 880 670 0 1 {name=l66 lab=VREF}
-C {devices/lab_pin.sym} 860 640 0 0 {name=l67 lab=VSS}
-T {CM target VDD - 0.39 V} 820 690 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 640 0 0 {name=MCT mult=1 nf=2 model=nfet_01v8 spiceprefix=X W=4 L=0.5}
-C {devices/lab_pin.sym} 1280 610 0 1 {name=l68 lab=CMS}
-C {devices/lab_pin.sym} 1240 640 0 0 {name=l69 lab=IBT}
-C {devices/lab_pin.sym} 1280 670 0 1 {name=l70 lab=VSS}
-C {devices/lab_pin.sym} 1280 640 0 1 {name=l71 lab=VSS}
-T {CM amplifier tail 20 uA} 1200 690 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 640 0 0 {name=MCM1 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=0.5}
-C {devices/lab_pin.sym} 1660 610 0 1 {name=l72 lab=PC}
-C {devices/lab_pin.sym} 1620 640 0 0 {name=l73 lab=VREF}
-C {devices/lab_pin.sym} 1660 670 0 1 {name=l74 lab=CMS}
-C {devices/lab_pin.sym} 1660 640 0 1 {name=l75 lab=VSS}
-T {CM pair} 1580 690 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 640 0 0 {name=MCM2 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=0.5}
-C {devices/lab_pin.sym} 2040 610 0 1 {name=l76 lab=VDD}
-C {devices/lab_pin.sym} 2000 640 0 0 {name=l77 lab=MID}
-C {devices/lab_pin.sym} 2040 670 0 1 {name=l78 lab=CMS}
-C {devices/lab_pin.sym} 2040 640 0 1 {name=l79 lab=VSS}
-T {MID high: less absorber current} 1960 690 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 900 0 0 {name=MBD mult=1 nf=1 model=pfet_01v8_lvt spiceprefix=X W=4.8 L=2}
-C {devices/lab_pin.sym} 140 870 0 1 {name=l80 lab=VDD}
-C {devices/lab_pin.sym} 100 900 0 0 {name=l81 lab=PC}
-C {devices/lab_pin.sym} 140 930 0 1 {name=l82 lab=PC}
-C {devices/lab_pin.sym} 140 900 0 1 {name=l83 lab=VDD}
-T {controlled absorber reference} 60 950 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 900 0 0 {name=MB1 mult=1 nf=4 model=pfet_01v8_lvt spiceprefix=X W=48 L=2}
-C {devices/lab_pin.sym} 520 870 0 1 {name=l84 lab=VDD}
-C {devices/lab_pin.sym} 480 900 0 0 {name=l85 lab=PC}
-C {devices/lab_pin.sym} 520 930 0 1 {name=l86 lab=OUTP}
-C {devices/lab_pin.sym} 520 900 0 1 {name=l87 lab=VDD}
-T {x10: 0 to 0.2 mA of trim range} 440 950 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 900 0 0 {name=MB2 mult=1 nf=4 model=pfet_01v8_lvt spiceprefix=X W=48 L=2}
-C {devices/lab_pin.sym} 900 870 0 1 {name=l88 lab=VDD}
-C {devices/lab_pin.sym} 860 900 0 0 {name=l89 lab=PC}
-C {devices/lab_pin.sym} 900 930 0 1 {name=l90 lab=OUTN}
-C {devices/lab_pin.sym} 900 900 0 1 {name=l91 lab=VDD}
-T {matched to MB1} 820 950 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 900 0 0 {name=CCM MF=1 model=cap_mim_m3_1 spiceprefix=X W=20 L=20}
-C {devices/lab_pin.sym} 1260 870 0 1 {name=l92 lab=PC}
-C {devices/lab_pin.sym} 1260 930 0 1 {name=l93 lab=VDD}
-T {dominant pole of the CM loop} 1200 950 0 0 0.20 0.20 {}
-C {devices/capa.sym} 1640 900 0 0 {name=CWP m=1 value=5f}
-C {devices/lab_pin.sym} 1640 870 0 1 {name=l94 lab=OUTP}
-C {devices/lab_pin.sym} 1640 930 0 1 {name=l95 lab=VSS}
-T {wire-load estimate} 1580 950 0 0 0.20 0.20 {}
-C {devices/capa.sym} 2020 900 0 0 {name=CWN m=1 value=5f}
-C {devices/lab_pin.sym} 2020 870 0 1 {name=l96 lab=OUTN}
-C {devices/lab_pin.sym} 2020 930 0 1 {name=l97 lab=VSS}
-T {wire-load estimate} 1960 950 0 0 0.20 0.20 {}
+C {devices/ipin.sym} 0 -160 0 0 {name=p3 lab=GP1}
+C {devices/ipin.sym} 0 -140 0 0 {name=p4 lab=GN1}
+C {devices/ipin.sym} 0 -120 0 0 {name=p5 lab=GP2}
+C {devices/ipin.sym} 0 -100 0 0 {name=p6 lab=GN2}
+C {devices/opin.sym} 0 -80 0 0 {name=p7 lab=OUTP}
+C {devices/opin.sym} 0 -60 0 0 {name=p8 lab=OUTN}
+C {devices/ipin.sym} 0 -40 0 0 {name=p9 lab=VCP}
+C {devices/ipin.sym} 0 -20 0 0 {name=p10 lab=VCN}
+C {devices/ipin.sym} 0 0 0 0 {name=p11 lab=IBT}
+C {devices/ipin.sym} 0 20 0 0 {name=p12 lab=IBP}
+C {devices/opin.sym} 0 40 0 0 {name=p13 lab=VG1}
+C {devices/opin.sym} 0 60 0 0 {name=p14 lab=VG2}
+C {devices/opin.sym} 0 80 0 0 {name=p15 lab=CMO}
+C {devices/ipin.sym} 0 100 0 0 {name=p16 lab=CMI}
+C {sky130_fd_pr/nfet_01v8.sym} 120 300 0 0 {name=MTD mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=1}
+C {devices/lab_pin.sym} 140 270 0 1 {name=l1 lab=IBT}
+C {devices/lab_pin.sym} 100 300 0 0 {name=l2 lab=IBT}
+C {devices/lab_pin.sym} 140 330 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 140 300 0 1 {name=l4 lab=VSS}
+T {10 uA NMOS reference, low density for MRT} 60 350 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MPD mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=2.9 L=1}
+C {devices/lab_pin.sym} 520 270 0 1 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l6 lab=IBP}
+C {devices/lab_pin.sym} 520 330 0 1 {name=l7 lab=IBP}
+C {devices/lab_pin.sym} 520 300 0 1 {name=l8 lab=VDD}
+T {10 uA PMOS reference, absorber density} 440 350 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 300 0 0 {name=MQ1 mult=1 nf=5 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
+C {devices/lab_pin.sym} 900 270 0 1 {name=l9 lab=OUTN}
+C {devices/lab_pin.sym} 860 300 0 0 {name=l10 lab=GP1}
+C {devices/lab_pin.sym} 900 330 0 1 {name=l11 lab=SP}
+C {devices/lab_pin.sym} 900 300 0 1 {name=l12 lab=SP}
+T {Vov 0.33 V at Ig/4 with 0.5 gate division} 820 350 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 300 0 0 {name=MQ2 mult=1 nf=5 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
+C {devices/lab_pin.sym} 1280 270 0 1 {name=l13 lab=OUTP}
+C {devices/lab_pin.sym} 1240 300 0 0 {name=l14 lab=GN1}
+C {devices/lab_pin.sym} 1280 330 0 1 {name=l15 lab=SP}
+C {devices/lab_pin.sym} 1280 300 0 1 {name=l16 lab=SP}
+T {L 1 um: DIBL gds flat in steering at Vds 0.7 V} 1200 350 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 300 0 0 {name=MQ3 mult=1 nf=5 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
+C {devices/lab_pin.sym} 1660 270 0 1 {name=l17 lab=OUTP}
+C {devices/lab_pin.sym} 1620 300 0 0 {name=l18 lab=GP2}
+C {devices/lab_pin.sym} 1660 330 0 1 {name=l19 lab=SN}
+C {devices/lab_pin.sym} 1660 300 0 1 {name=l20 lab=SN}
+T {body to source (deep n-well)} 1580 350 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 300 0 0 {name=MQ4 mult=1 nf=5 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
+C {devices/lab_pin.sym} 2040 270 0 1 {name=l21 lab=OUTN}
+C {devices/lab_pin.sym} 2000 300 0 0 {name=l22 lab=GN2}
+C {devices/lab_pin.sym} 2040 330 0 1 {name=l23 lab=SN}
+C {devices/lab_pin.sym} 2040 300 0 1 {name=l24 lab=SN}
+T {Cgd 6.4 fF, neutralised by CN1..CN4} 1960 350 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 560 0 0 {name=MC1 mult=1 nf=16 model=nfet_01v8 spiceprefix=X W=160 L=0.5}
+C {devices/lab_pin.sym} 140 530 0 1 {name=l25 lab=SP}
+C {devices/lab_pin.sym} 100 560 0 0 {name=l26 lab=ND1}
+C {devices/lab_pin.sym} 140 590 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 140 560 0 1 {name=l28 lab=VSS}
+T {sink I1 = 57 x MD1, up to 1.3 mA} 60 610 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 560 0 0 {name=MC2 mult=1 nf=16 model=nfet_01v8 spiceprefix=X W=160 L=0.5}
+C {devices/lab_pin.sym} 520 530 0 1 {name=l29 lab=SN}
+C {devices/lab_pin.sym} 480 560 0 0 {name=l30 lab=ND2}
+C {devices/lab_pin.sym} 520 590 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 520 560 0 1 {name=l32 lab=VSS}
+T {Vdsat 0.15 V at full steering, Vds = ZQ} 440 610 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 560 0 0 {name=MD1 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=2.8 L=0.5}
+C {devices/lab_pin.sym} 900 530 0 1 {name=l33 lab=ND1}
+C {devices/lab_pin.sym} 860 560 0 0 {name=l34 lab=ND1}
+C {devices/lab_pin.sym} 900 590 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 900 560 0 1 {name=l36 lab=VSS}
+T {sink diode, 1/57 of MC1} 820 610 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 560 0 0 {name=MD2 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=2.8 L=0.5}
+C {devices/lab_pin.sym} 1280 530 0 1 {name=l37 lab=ND2}
+C {devices/lab_pin.sym} 1240 560 0 0 {name=l38 lab=ND2}
+C {devices/lab_pin.sym} 1280 590 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 1280 560 0 1 {name=l40 lab=VSS}
+T {matched to MD1} 1200 610 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 560 0 0 {name=MRT mult=1 nf=4 model=nfet_01v8 spiceprefix=X W=16 L=1}
+C {devices/lab_pin.sym} 1660 530 0 1 {name=l41 lab=RT}
+C {devices/lab_pin.sym} 1620 560 0 0 {name=l42 lab=IBT}
+C {devices/lab_pin.sym} 1660 590 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 1660 560 0 1 {name=l44 lab=VSS}
+T {40 uA replica tail, Vdsat 0.13 V} 1580 610 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 560 0 0 {name=MR1 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=5 L=2}
+C {devices/lab_pin.sym} 2040 530 0 1 {name=l45 lab=P1}
+C {devices/lab_pin.sym} 2000 560 0 0 {name=l46 lab=VCP}
+C {devices/lab_pin.sym} 2040 590 0 1 {name=l47 lab=RT}
+C {devices/lab_pin.sym} 2040 560 0 1 {name=l48 lab=RT}
+T {replica control pair, moderate inversion} 1960 610 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 820 0 0 {name=MR2 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=5 L=2}
+C {devices/lab_pin.sym} 140 790 0 1 {name=l49 lab=P2}
+C {devices/lab_pin.sym} 100 820 0 0 {name=l50 lab=VCN}
+C {devices/lab_pin.sym} 140 850 0 1 {name=l51 lab=RT}
+C {devices/lab_pin.sym} 140 820 0 1 {name=l52 lab=RT}
+T {W 5 L 2: law flat to Vc 0.35 V} 60 870 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 820 0 0 {name=MPL1 mult=1 nf=4 model=pfet_01v8_lvt spiceprefix=X W=64 L=2}
+C {devices/lab_pin.sym} 520 790 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 480 820 0 0 {name=l54 lab=P1}
+C {devices/lab_pin.sym} 520 850 0 1 {name=l55 lab=P1}
+C {devices/lab_pin.sym} 520 820 0 1 {name=l56 lab=VDD}
+T {lvt: keeps P1 high enough for MR1} 440 870 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 820 0 0 {name=MPL2 mult=1 nf=4 model=pfet_01v8_lvt spiceprefix=X W=64 L=2}
+C {devices/lab_pin.sym} 900 790 0 1 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 860 820 0 0 {name=l58 lab=P2}
+C {devices/lab_pin.sym} 900 850 0 1 {name=l59 lab=P2}
+C {devices/lab_pin.sym} 900 820 0 1 {name=l60 lab=VDD}
+T {L 2 um for mirror accuracy} 820 870 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 820 0 0 {name=MPS1 mult=1 nf=2 model=pfet_01v8_lvt spiceprefix=X W=32 L=2}
+C {devices/lab_pin.sym} 1280 790 0 1 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 1240 820 0 0 {name=l62 lab=P1}
+C {devices/lab_pin.sym} 1280 850 0 1 {name=l63 lab=ND1}
+C {devices/lab_pin.sym} 1280 820 0 1 {name=l64 lab=VDD}
+T {half of the pair current into MD1} 1200 870 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 820 0 0 {name=MPG1 mult=1 nf=2 model=pfet_01v8_lvt spiceprefix=X W=32 L=2}
+C {devices/lab_pin.sym} 1660 790 0 1 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} 1620 820 0 0 {name=l66 lab=P1}
+C {devices/lab_pin.sym} 1660 850 0 1 {name=l67 lab=VG1}
+C {devices/lab_pin.sym} 1660 820 0 1 {name=l68 lab=VDD}
+T {half into the gate-bias replica MQR1} 1580 870 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 820 0 0 {name=MPS2 mult=1 nf=2 model=pfet_01v8_lvt spiceprefix=X W=32 L=2}
+C {devices/lab_pin.sym} 2040 790 0 1 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} 2000 820 0 0 {name=l70 lab=P2}
+C {devices/lab_pin.sym} 2040 850 0 1 {name=l71 lab=ND2}
+C {devices/lab_pin.sym} 2040 820 0 1 {name=l72 lab=VDD}
+T {matched to MPS1} 1960 870 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1080 0 0 {name=MPG2 mult=1 nf=2 model=pfet_01v8_lvt spiceprefix=X W=32 L=2}
+C {devices/lab_pin.sym} 140 1050 0 1 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 100 1080 0 0 {name=l74 lab=P2}
+C {devices/lab_pin.sym} 140 1110 0 1 {name=l75 lab=VG2}
+C {devices/lab_pin.sym} 140 1080 0 1 {name=l76 lab=VDD}
+T {matched to MPG1} 60 1130 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1080 0 0 {name=MQR1 mult=1 nf=1 model=nfet_01v8_lvt spiceprefix=X W=0.88 L=1}
+C {devices/lab_pin.sym} 520 1050 0 1 {name=l77 lab=VG1}
+C {devices/lab_pin.sym} 480 1080 0 0 {name=l78 lab=VG1}
+C {devices/lab_pin.sym} 520 1110 0 1 {name=l79 lab=ZQ}
+C {devices/lab_pin.sym} 520 1080 0 1 {name=l80 lab=ZQ}
+T {2 W/N of a quad device: density of pair 1} 440 1130 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1080 0 0 {name=MQR2 mult=1 nf=1 model=nfet_01v8_lvt spiceprefix=X W=0.88 L=1}
+C {devices/lab_pin.sym} 900 1050 0 1 {name=l81 lab=VG2}
+C {devices/lab_pin.sym} 860 1080 0 0 {name=l82 lab=VG2}
+C {devices/lab_pin.sym} 900 1110 0 1 {name=l83 lab=ZQ}
+C {devices/lab_pin.sym} 900 1080 0 1 {name=l84 lab=ZQ}
+T {quad device at the density of pair 2} 820 1130 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1080 0 0 {name=RZ mult=1 model=res_high_po spiceprefix=X W=0.35 L=12.5}
+C {devices/lab_pin.sym} 1260 1050 0 1 {name=l85 lab=ZQ}
+C {devices/lab_pin.sym} 1260 1110 0 1 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 1240 1080 0 0 {name=l87 lab=VSS}
+T {11.6 kohm: quad sources 0.39 V at every Vc} 1200 1130 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1080 0 0 {name=CN1 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.65 L=1.65}
+C {devices/lab_pin.sym} 1640 1050 0 1 {name=l88 lab=GP1}
+C {devices/lab_pin.sym} 1640 1110 0 1 {name=l89 lab=OUTP}
+T {6.5 fF: Cgd of MQ1, to the other output} 1580 1130 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1080 0 0 {name=CN2 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.65 L=1.65}
+C {devices/lab_pin.sym} 2020 1050 0 1 {name=l90 lab=GN1}
+C {devices/lab_pin.sym} 2020 1110 0 1 {name=l91 lab=OUTN}
+T {6.5 fF: Cgd of MQ2} 1960 1130 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1340 0 0 {name=CN3 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.65 L=1.65}
+C {devices/lab_pin.sym} 120 1310 0 1 {name=l92 lab=GP2}
+C {devices/lab_pin.sym} 120 1370 0 1 {name=l93 lab=OUTN}
+T {6.5 fF: Cgd of MQ3} 60 1390 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1340 0 0 {name=CN4 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.65 L=1.65}
+C {devices/lab_pin.sym} 500 1310 0 1 {name=l94 lab=GN2}
+C {devices/lab_pin.sym} 500 1370 0 1 {name=l95 lab=OUTP}
+T {6.5 fF: Cgd of MQ4} 440 1390 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 880 1340 0 0 {name=RLP mult=1 model=res_high_po spiceprefix=X W=0.35 L=100}
+C {devices/lab_pin.sym} 880 1310 0 1 {name=l96 lab=OUTP}
+C {devices/lab_pin.sym} 880 1370 0 1 {name=l97 lab=MID}
+C {devices/lab_pin.sym} 860 1340 0 0 {name=l98 lab=VSS}
+T {Ro 93 kohm, no DC current} 820 1390 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1340 0 0 {name=RLN mult=1 model=res_high_po spiceprefix=X W=0.35 L=100}
+C {devices/lab_pin.sym} 1260 1310 0 1 {name=l99 lab=OUTN}
+C {devices/lab_pin.sym} 1260 1370 0 1 {name=l100 lab=MID}
+C {devices/lab_pin.sym} 1240 1340 0 0 {name=l101 lab=VSS}
+T {MID senses the output CM} 1200 1390 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 1340 0 0 {name=MA1 mult=1 nf=19 model=pfet_01v8 spiceprefix=X W=190 L=1}
+C {devices/lab_pin.sym} 1660 1310 0 1 {name=l102 lab=VDD}
+C {devices/lab_pin.sym} 1620 1340 0 0 {name=l103 lab=IBP}
+C {devices/lab_pin.sym} 1660 1370 0 1 {name=l104 lab=OUTP}
+C {devices/lab_pin.sym} 1660 1340 0 1 {name=l105 lab=VDD}
+T {fixed absorber 0.55 mA, Vdsat 0.26 V} 1580 1390 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 1340 0 0 {name=MA2 mult=1 nf=19 model=pfet_01v8 spiceprefix=X W=190 L=1}
+C {devices/lab_pin.sym} 2040 1310 0 1 {name=l106 lab=VDD}
+C {devices/lab_pin.sym} 2000 1340 0 0 {name=l107 lab=IBP}
+C {devices/lab_pin.sym} 2040 1370 0 1 {name=l108 lab=OUTN}
+C {devices/lab_pin.sym} 2040 1340 0 1 {name=l109 lab=VDD}
+T {L 1 um: gds 25 uS against 37 fF} 1960 1390 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 1600 0 0 {name=MB1 mult=1 nf=6 model=pfet_01v8 spiceprefix=X W=60 L=1}
+C {devices/lab_pin.sym} 140 1570 0 1 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 100 1600 0 0 {name=l111 lab=PC}
+C {devices/lab_pin.sym} 140 1630 0 1 {name=l112 lab=OUTP}
+C {devices/lab_pin.sym} 140 1600 0 1 {name=l113 lab=VDD}
+T {controlled absorber, nominal 0.1 mA} 60 1650 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1600 0 0 {name=MB2 mult=1 nf=6 model=pfet_01v8 spiceprefix=X W=60 L=1}
+C {devices/lab_pin.sym} 520 1570 0 1 {name=l114 lab=VDD}
+C {devices/lab_pin.sym} 480 1600 0 0 {name=l115 lab=PC}
+C {devices/lab_pin.sym} 520 1630 0 1 {name=l116 lab=OUTN}
+C {devices/lab_pin.sym} 520 1600 0 1 {name=l117 lab=VDD}
+T {range 0 to 0.25 mA covers the ratio spread} 440 1650 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1600 0 0 {name=MBD mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=15 L=1}
+C {devices/lab_pin.sym} 900 1570 0 1 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 860 1600 0 0 {name=l119 lab=PC}
+C {devices/lab_pin.sym} 900 1630 0 1 {name=l120 lab=PC}
+C {devices/lab_pin.sym} 900 1600 0 1 {name=l121 lab=VDD}
+T {1:4 to MB1, MB2} 820 1650 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1600 0 0 {name=MRF mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=2.9 L=1}
+C {devices/lab_pin.sym} 1280 1570 0 1 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 1240 1600 0 0 {name=l123 lab=IBP}
+C {devices/lab_pin.sym} 1280 1630 0 1 {name=l124 lab=VREF}
+C {devices/lab_pin.sym} 1280 1600 0 1 {name=l125 lab=VDD}
+T {10 uA into RREF} 1200 1650 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 1640 1600 0 0 {name=RREF mult=1 model=res_high_po spiceprefix=X W=0.35 L=70}
+C {devices/lab_pin.sym} 1640 1570 0 1 {name=l126 lab=VREF}
+C {devices/lab_pin.sym} 1640 1630 0 1 {name=l127 lab=ZQ}
+C {devices/lab_pin.sym} 1620 1600 0 0 {name=l128 lab=VSS}
+T {65 kohm: CM 0.68 V above the quad sources} 1580 1650 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1600 0 0 {name=MCT mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=0.84 L=2}
+C {devices/lab_pin.sym} 2040 1570 0 1 {name=l129 lab=CMS}
+C {devices/lab_pin.sym} 2000 1600 0 0 {name=l130 lab=IBT}
+C {devices/lab_pin.sym} 2040 1630 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 2040 1600 0 1 {name=l132 lab=VSS}
+T {1 uA CM tail: slow loop} 1960 1650 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1860 0 0 {name=MCM1 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=1}
+C {devices/lab_pin.sym} 140 1830 0 1 {name=l133 lab=X1}
+C {devices/lab_pin.sym} 100 1860 0 0 {name=l134 lab=VREF}
+C {devices/lab_pin.sym} 140 1890 0 1 {name=l135 lab=CS1}
+C {devices/lab_pin.sym} 140 1860 0 1 {name=l136 lab=VSS}
+T {CM pair, weak inversion} 60 1910 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1860 0 0 {name=MCM2 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=1}
+C {devices/lab_pin.sym} 520 1830 0 1 {name=l137 lab=CMO}
+C {devices/lab_pin.sym} 480 1860 0 0 {name=l138 lab=MID}
+C {devices/lab_pin.sym} 520 1890 0 1 {name=l139 lab=CS2}
+C {devices/lab_pin.sym} 520 1860 0 1 {name=l140 lab=VSS}
+T {MID high: CMO low, less absorber current} 440 1910 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 880 1860 0 0 {name=RCS1 mult=1 model=res_high_po spiceprefix=X W=0.35 L=350}
+C {devices/lab_pin.sym} 880 1830 0 1 {name=l141 lab=CS1}
+C {devices/lab_pin.sym} 880 1890 0 1 {name=l142 lab=CMS}
+C {devices/lab_pin.sym} 860 1860 0 0 {name=l143 lab=VSS}
+T {330 kohm: gm 2.5 uS sets the loop bandwidth} 820 1910 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1860 0 0 {name=RCS2 mult=1 model=res_high_po spiceprefix=X W=0.35 L=350}
+C {devices/lab_pin.sym} 1260 1830 0 1 {name=l144 lab=CS2}
+C {devices/lab_pin.sym} 1260 1890 0 1 {name=l145 lab=CMS}
+C {devices/lab_pin.sym} 1240 1860 0 0 {name=l146 lab=VSS}
+T {matched to RCS1} 1200 1910 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 1860 0 0 {name=MCL1 mult=1 nf=1 model=pfet_01v8_lvt spiceprefix=X W=2 L=1}
+C {devices/lab_pin.sym} 1660 1830 0 1 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 1620 1860 0 0 {name=l148 lab=X1}
+C {devices/lab_pin.sym} 1660 1890 0 1 {name=l149 lab=X1}
+C {devices/lab_pin.sym} 1660 1860 0 1 {name=l150 lab=VDD}
+T {lvt mirror load} 1580 1910 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 1860 0 0 {name=MCL2 mult=1 nf=1 model=pfet_01v8_lvt spiceprefix=X W=2 L=1}
+C {devices/lab_pin.sym} 2040 1830 0 1 {name=l151 lab=VDD}
+C {devices/lab_pin.sym} 2000 1860 0 0 {name=l152 lab=X1}
+C {devices/lab_pin.sym} 2040 1890 0 1 {name=l153 lab=CMO}
+C {devices/lab_pin.sym} 2040 1860 0 1 {name=l154 lab=VDD}
+T {CMO is the high-impedance node} 1960 1910 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 2120 0 0 {name=CY MF=1 model=cap_mim_m3_1 spiceprefix=X W=72 L=72}
+C {devices/lab_pin.sym} 120 2090 0 1 {name=l155 lab=CMO}
+C {devices/lab_pin.sym} 120 2150 0 1 {name=l156 lab=VSS}
+T {10 pF: dominant pole of the CM loop, 60 deg at ff_hot} 60 2170 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2120 0 0 {name=MX mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=10 L=1}
+C {devices/lab_pin.sym} 520 2090 0 1 {name=l157 lab=PC}
+C {devices/lab_pin.sym} 480 2120 0 0 {name=l158 lab=CMI}
+C {devices/lab_pin.sym} 520 2150 0 1 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 520 2120 0 1 {name=l160 lab=VSS}
+T {CMI sets the controlled absorber current} 440 2170 0 0 0.20 0.20 {}
+C {devices/capa.sym} 880 2120 0 0 {name=CWP m=1 value=5f}
+C {devices/lab_pin.sym} 880 2090 0 1 {name=l161 lab=OUTP}
+C {devices/lab_pin.sym} 880 2150 0 1 {name=l162 lab=VSS}
+T {wire-load estimate} 820 2170 0 0 0.20 0.20 {}
+C {devices/capa.sym} 1260 2120 0 0 {name=CWN m=1 value=5f}
+C {devices/lab_pin.sym} 1260 2090 0 1 {name=l163 lab=OUTN}
+C {devices/lab_pin.sym} 1260 2150 0 1 {name=l164 lab=VSS}
+T {wire-load estimate} 1200 2170 0 0 0.20 0.20 {}

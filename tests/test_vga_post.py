@@ -1,0 +1,197 @@
+"""VGA and common-mode loop figures from synthetic run folders whose answers are known."""
+
+import math
+
+import numpy as np
+import pytest
+
+from meas import post
+from meas.signals import MeasureError
+
+F = post.CARRIER_HZ
+T = 1 / F
+TOP = post.VGA_TOP_V
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in data:
+            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found
+
+
+def ac_sweep(folder, alpha=30.0, expansion=0.0):
+    """Gain = alpha Vc (1 + expansion Vc / Vc_top)."""
+    vcs = np.array([0.02, TOP / 10, 0.06, TOP / math.sqrt(10), 0.2, 0.28, TOP, 0.42])
+    gains = alpha * vcs * (1 + expansion * vcs / TOP)
+    write(folder / "vga_ac.txt", {"ac_vc": vcs, "ac_gain": gains, "ac_phase": np.full_like(vcs, -23.0)})
+
+
+def tran(folder, name, size=0.2, hd3=0.0, lag_deg=20.0, margins=(0.3, 0.2), ramp=0.0, cycles=40, points=200):
+    time = np.arange(cycles * points + 1) * (T / points)
+    angle = 2 * math.pi * F * time - math.radians(lag_deg)
+    envelope = size * (1 + ramp * time / time[-1])
+    columns = {"time": time, "emf": 0.025 * np.sin(2 * math.pi * F * time),
+               "vout": envelope * (np.sin(angle) + hd3 * np.sin(3 * angle)),
+               "vds_mq1": np.full_like(time, 0.7), "vdsat_mq1": np.full_like(time, 0.7 - margins[0]),
+               "vds_ma1": np.full_like(time, 0.6), "vdsat_ma1": np.full_like(time, 0.6 - margins[1])}
+    write(folder / name, columns)
+
+
+def vga_folder(folder, hd3=(0.004, 0.002, 0.006), margins25=(0.3, 0.2), margins250=(0.25, 0.15), lags=(20.0, 20.4),
+               **sweep):
+    ac_sweep(folder, **sweep)
+    for level, h in zip(post.VGA_HD3_MV, hd3):
+        tran(folder, f"vga_hd3_{level}.txt", hd3=h, margins=margins25 if level == 25 else margins250)
+    tran(folder, "vga_ampm_25.txt", lag_deg=lags[0])
+    tran(folder, "vga_ampm_250.txt", lag_deg=lags[1])
+
+
+def run_vga(folder, capsys):
+    post.vga(str(folder))
+    return figures(capsys.readouterr().out)
+
+
+def test_gain_figures_of_a_linear_law(tmp_path, capsys):
+    vga_folder(tmp_path)
+    found = run_vga(tmp_path, capsys)
+    assert found["gain_max"] == pytest.approx(30 * TOP, rel=1e-6)
+    assert found["gain_bottom"] == pytest.approx(3 * TOP, rel=1e-6)
+    assert found["gain_mid"] == pytest.approx(30 * TOP / math.sqrt(10), rel=1e-6)
+    assert found["alpha_per_v"] == pytest.approx(30, rel=1e-6)
+    assert found["gain_law_db"] == pytest.approx(0, abs=1e-6)
+
+
+def test_gain_law_sign_follows_expansion(tmp_path, capsys):
+    # gain 20 % high at the top: the law reads 20 log(1.01 / 1.2), negative
+    vga_folder(tmp_path, expansion=0.2)
+    found = run_vga(tmp_path, capsys)
+    assert found["gain_law_db"] == pytest.approx(20 * math.log10(1.02 / 1.2), abs=1e-3)
+
+
+def test_hd3_per_level_and_worst_in_both_orders(tmp_path, capsys):
+    vga_folder(tmp_path, hd3=(0.004, 0.002, 0.009))
+    found = run_vga(tmp_path, capsys)
+    assert found["hd3_25mv_pct"] == pytest.approx(0.4, rel=0.02)
+    assert found["hd3_79mv_pct"] == pytest.approx(0.2, rel=0.02)
+    assert found["hd3_250mv_pct"] == pytest.approx(0.9, rel=0.02)
+    assert found["hd3_pct"] == pytest.approx(0.9, rel=0.02)
+    vga_folder(tmp_path, hd3=(0.009, 0.002, 0.004))
+    assert run_vga(tmp_path, capsys)["hd3_pct"] == pytest.approx(0.9, rel=0.02)
+
+
+def test_margin_is_the_smallest_over_both_levels_in_both_orders(tmp_path, capsys):
+    vga_folder(tmp_path, margins25=(0.3, 0.12), margins250=(0.25, 0.15))
+    assert run_vga(tmp_path, capsys)["margin_mv"] == pytest.approx(120, rel=1e-6)
+    vga_folder(tmp_path, margins25=(0.3, 0.15), margins250=(0.25, 0.12))
+    assert run_vga(tmp_path, capsys)["margin_mv"] == pytest.approx(120, rel=1e-6)
+
+
+def test_ampm_is_the_phase_change_between_the_range_ends(tmp_path, capsys):
+    vga_folder(tmp_path, lags=(20.0, 20.5))
+    found = run_vga(tmp_path, capsys)
+    assert found["phase_25mv_deg"] == pytest.approx(20.0, abs=0.02)
+    assert found["phase_250mv_deg"] == pytest.approx(20.5, abs=0.02)
+    assert found["ampm_deg"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_a_level_off_200_mv_fails(tmp_path, capsys):
+    vga_folder(tmp_path)
+    tran(tmp_path, "vga_hd3_79.txt", size=0.1)
+    with pytest.raises(MeasureError, match="off its"):
+        post.vga(str(tmp_path))
+
+
+def test_a_growing_envelope_fails(tmp_path, capsys):
+    vga_folder(tmp_path)
+    tran(tmp_path, "vga_hd3_250.txt", ramp=0.06)
+    with pytest.raises(MeasureError, match="steady"):
+        post.vga(str(tmp_path))
+
+
+def test_a_sweep_without_the_top_point_fails(tmp_path):
+    vga_folder(tmp_path)
+    table = np.loadtxt(tmp_path / "vga_ac.txt", skiprows=1)
+    keep = ~np.isclose(table[:, 0], TOP)
+    write(tmp_path / "vga_ac.txt", {"ac_vc": table[keep, 0], "ac_gain": table[keep, 1], "ac_phase": table[keep, 2]})
+    with pytest.raises(MeasureError, match="no single point"):
+        post.vga(str(tmp_path))
+
+
+def test_a_missing_run_fails(tmp_path):
+    vga_folder(tmp_path)
+    (tmp_path / "vga_ampm_250.txt").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.vga(str(tmp_path))
+
+
+def test_the_command_exits_1_on_a_missing_run(tmp_path, capsys):
+    vga_folder(tmp_path)
+    (tmp_path / "vga_hd3_79.txt").unlink()
+    assert post.main(["post", "vga", str(tmp_path)]) == 1
+    assert "vga_hd3_79.txt" in capsys.readouterr().err
+
+
+def test_a_garbled_sweep_fails(tmp_path):
+    vga_folder(tmp_path)
+    (tmp_path / "vga_ac.txt").write_text(" ac_vc ac_gain ac_phase\n 0.1 nan 3\n")
+    with pytest.raises(MeasureError):
+        post.vga(str(tmp_path))
+
+
+def one_pole_loop(dc_gain, pole_hz, second_hz, frequency=None):
+    """A two-pole loop gain: magnitude and continuous phase in degrees."""
+    frequency = np.logspace(3, 10, 281) if frequency is None else frequency
+    response = dc_gain / ((1 + 1j * frequency / pole_hz) * (1 + 1j * frequency / second_hz))
+    return frequency, np.abs(response), np.degrees(np.unwrap(np.angle(response)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    # gain 1000, poles at 10 kHz and 10 MHz: unity near 7.86 MHz, margin 90 - atan(0.786) = 51.8 deg
+    frequency, magnitude, phase = one_pole_loop(1000, 1e4, 1e7)
+    ugf, _ = post.unity_crossing(frequency, magnitude, phase)
+    assert ugf == pytest.approx(7.86e6, rel=0.01)
+    assert post.phase_margin_deg(frequency, magnitude, phase) == pytest.approx(51.8, abs=0.3)
+
+
+def test_phase_margin_worst_of_both_control_points_in_both_orders(tmp_path, capsys):
+    for first, second in ((1e7, 3e7), (3e7, 1e7)):
+        for vc, pole in zip(post.CM_LOOP_VC, (first, second)):
+            frequency, magnitude, phase = one_pole_loop(1000, 1e4, pole)
+            write(tmp_path / f"cm_loop_{vc}.txt", {"frequency": frequency, "loop_mag": magnitude, "loop_deg": phase})
+        post.cm_loop(str(tmp_path))
+        assert figures(capsys.readouterr().out)["phase_margin_deg"] == pytest.approx(51.8, abs=0.3)
+
+
+def test_positive_feedback_is_refused():
+    frequency, magnitude, phase = one_pole_loop(1000, 1e4, 1e7)
+    with pytest.raises(MeasureError, match="negative-feedback"):
+        post.phase_margin_deg(frequency, magnitude, phase + 180)
+
+
+def test_a_loop_that_never_reaches_unity_fails():
+    frequency, magnitude, phase = one_pole_loop(1000, 1e4, 1e7, np.logspace(3, 6, 61))
+    with pytest.raises(MeasureError, match="never falls"):
+        post.phase_margin_deg(frequency, magnitude, phase)
+
+
+def test_a_loop_below_unity_fails():
+    frequency, magnitude, phase = one_pole_loop(0.5, 1e4, 1e7)
+    with pytest.raises(MeasureError, match="no loop"):
+        post.phase_margin_deg(frequency, magnitude, phase)
+
+
+def test_a_missing_loop_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.cm_loop(str(tmp_path))
