@@ -1,7 +1,7 @@
 * chain_am: 80 mV carrier with 1 MHz AM at 30 %, slicer output phase
 .include ../spice/agc.spice
 
-.param en0=0 ic_fsq=0 ic_fref=0
+.param en0=1 ic_fsq=0 ic_fref=0
 
 * envelope: 80 mV peak differential, 30 % at 1 MHz
 Vamp amp 0 SIN(0.08 0.024 1e6)
@@ -23,7 +23,6 @@ meas tran fref_end avg v(xdut.xlpf.fref) from=6.5u to=7.5u
 * fine run from the levelled state: 0.3 us, then two AM periods
 alterparam ic_fsq = $&fsq_end
 alterparam ic_fref = $&fref_end
-alterparam en0 = 1
 reset
 save emfp emfn xdut.outp xdut.outn car
 tran 25p 2.35u

@@ -1,7 +1,7 @@
 * chain_range: the chain levelled at 25, 44, 79, 141 and 250 mV
 .include ../spice/agc.spice
 
-.param amp_mv=79 en0=0
+.param amp_mv=79 en0=1
 .param ic_fsq=0 ic_fref=0
 
 Vamp amp 0 {amp_mv*1e-3}
@@ -16,7 +16,6 @@ set wr_vecnames
 foreach level 25 44 79 141 250
   * coarse run: 7.5 us, over 7 filter time constants at the slowest corner
   alterparam amp_mv = $level
-  alterparam en0 = 0
   reset
   save xdut.xlpf.fsq xdut.xlpf.fref
   tran 1n 7.5u
@@ -26,7 +25,6 @@ foreach level 25 44 79 141 250
   * fine run from the levelled state
   alterparam ic_fsq = $&fsq_end
   alterparam ic_fref = $&fref_end
-  alterparam en0 = 1
   reset
   save emfp emfn xdut.outp xdut.outn car vdd#branch
   save @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -35,6 +33,10 @@ foreach level 25 44 79 141 250
   save @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   save @m.xdut.xvga.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xvga.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xdut.xvga.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xvga.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xdut.xvga.xma1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xvga.xma1.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xdut.xvga.xma2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xvga.xma2.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xdut.xvga.xmb1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xvga.xmb1.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xdut.xvga.xmb2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xvga.xmb2.msky130_fd_pr__pfet_01v8[vdsat]
   tran 25p 0.6u
   let emf = v(emfp) - v(emfn)
   let vout = v(xdut.outp) - v(xdut.outn)
@@ -51,8 +53,17 @@ foreach level 25 44 79 141 250
   let vdsat_mc1 = @m.xdut.xvga.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
   let vds_mc2 = @m.xdut.xvga.xmc2.msky130_fd_pr__nfet_01v8[vds]
   let vdsat_mc2 = @m.xdut.xvga.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+  * absorbers: source-drain against the saturation voltage
+  let vds_ma1 = abs(@m.xdut.xvga.xma1.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_ma1 = abs(@m.xdut.xvga.xma1.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_ma2 = abs(@m.xdut.xvga.xma2.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_ma2 = abs(@m.xdut.xvga.xma2.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_mb1 = abs(@m.xdut.xvga.xmb1.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_mb1 = abs(@m.xdut.xvga.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_mb2 = abs(@m.xdut.xvga.xmb2.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_mb2 = abs(@m.xdut.xvga.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
   set fname = range_{$level}.txt
-  wrdata $fname emf vout car idd vds_mq1 vdsat_mq1 vds_mq2 vdsat_mq2 vds_mq3 vdsat_mq3 vds_mq4 vdsat_mq4 vds_mc1 vdsat_mc1 vds_mc2 vdsat_mc2
+  wrdata $fname emf vout car idd vds_mq1 vdsat_mq1 vds_mq2 vdsat_mq2 vds_mq3 vdsat_mq3 vds_mq4 vdsat_mq4 vds_mc1 vdsat_mc1 vds_mc2 vdsat_mc2 vds_ma1 vdsat_ma1 vds_ma2 vdsat_ma2 vds_mb1 vdsat_mb1 vds_mb2 vdsat_mb2
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 * chain_step: settling after 10 dB input steps, up and down
 .include ../spice/agc.spice
 
-.param en0=0 ic_fsq=0 ic_fref=0
+.param en0=1 ic_fsq=0 ic_fref=0
 .param first=0.079 second=0.25 step1=100u step2=106u
 
 * envelope: first level, a 20 ns step to the second at step1, back at step2
@@ -28,22 +28,20 @@ foreach run 1 2
   * coarse run at the first level, steps held off
   alterparam step1 = 100u
   alterparam step2 = 106u
-  alterparam en0 = 0
   reset
   save xdut.xlpf.fsq xdut.xlpf.fref
   tran 1n 7.5u
   meas tran fsq_end avg v(xdut.xlpf.fsq) from=7.3u to=7.5u
   meas tran fref_end avg v(xdut.xlpf.fref) from=7.3u to=7.5u
 
-  * from the levelled state: step at 0.5 us, back at 6.5 us, 6 us to settle each
+  * from the levelled state: step at 0.5 us, back at 6.5 us, 8.5 us to settle after it
   alterparam ic_fsq = $&fsq_end
   alterparam ic_fref = $&fref_end
   alterparam step1 = 0.5u
   alterparam step2 = 6.5u
-  alterparam en0 = 1
   reset
   save xdut.outp xdut.outn amp
-  tran 0.5n 12.5u
+  tran 0.5n 15u
   let vout = v(xdut.outp) - v(xdut.outn)
   wrdata $fname vout amp
 end

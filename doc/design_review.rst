@@ -92,11 +92,11 @@ datasheet's results table.
      - serious
      - Held for the plan's no-loop load: a 3 % error moves the output CM by
        0.18 to 0.27 V with Ro of 10 to 15 kohm per side. The vga now has a
-       common-mode loop from the Ro midpoint to part of the absorbers. Still
-       open: the loop runs out of range at ff_hot and ss_cold and has no
-       stability bench yet.
+       common-mode loop from the Ro midpoint to part of the absorbers, with
+       its reference taken from the quad's source node; it stays in range at
+       every corner and its phase margin is judged by ``cm_loop``.
      - row ``headroom``; row ``headroom_mismatch_ss_cold`` (10 samples at
-       ss_cold, vga bench); both pending
+       ss_cold, vga bench); row ``cm_stability``
    * - S2
      - Filter corner leaves 150 to 250 kHz when passives and temperature
        cross (high R and C at 70 C, low at 0 C).
@@ -106,3 +106,93 @@ datasheet's results table.
        and the process spread alone (about 1.70:1) exceeds the window. Still
        open and listed.
      - row ``lpf_corner_crossing`` (every corner at 0 and 70 C), pending
+
+Review of the first landing and of the revised plan
+---------------------------------------------------
+
+The first cut was read as netlists and run outside the sign-off (cases L1 to
+L7), and the revised plan was read again (cases V1 to V5). Status is that of
+the sign-off run that the README's results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The control law collapsed below 100 mV: the subtraction's error
+       exceeded the squared current and Vc sat at its ceiling.
+     - The lpf holds its reference branch at the IF node's voltage with an
+       amplifier; squarer resized (0.8 % squared part at 25 mV); cascoded
+       inverse-square-root loop.
+     - ``lpf.vc_*_mv``, ``lpf.law_db``, row ``law``; ``lpf.residual_25_pct``
+     - met at tt and ss_cold; ``law`` missed at ff_hot (pending)
+   * - L2
+     - VGA gain ceiling 6.2 from the EMF.
+     - Quad at W = 25 um, L = 1 um, absorbers at L = 1 um with saturation
+       spare, Ro 93 kohm; sinks outside the stack.
+     - ``vga.gain_max`` (at least 8, every corner)
+     - met (10.7, 11.4, 8.7)
+   * - L3
+     - vga and slicer benches measured a start-up transient.
+     - Operating point with EN high; the slicer bench searches the EMF for
+       100 and 200 mV and fails beyond 5 %.
+     - ``slicer.vout_100_mv``, ``slicer.vout_200_mv``; row ``slicer_ampm``
+     - met
+   * - L4
+     - The common-mode loop had no stability or start-up bench and once
+       latched.
+     - Slow loop (0.6 to 1 MHz) on part of the absorbers, reference from ZQ;
+       bench ``cm_loop``; bench ``chain_start``.
+     - rows ``cm_stability``, ``startup``
+     - ``cm_stability`` met; ``startup`` not measured (pending)
+   * - L5
+     - The stack did not fit 1.62 V.
+     - Steering sinks outside the stack, quad wells tied to sources, gate
+       bias from per-pair replicas.
+     - rows ``headroom``, ``headroom_mismatch_ss_cold``
+     - see the results table
+   * - L6
+     - Settling and HD3 could not be judged on an unlevelled chain.
+     - Read again once the chain levels.
+     - rows ``settle``, ``hd3``
+     - ``hd3`` met; ``settle`` missed at ss_cold (pending)
+   * - L7
+     - HD3 at the levelled output 1.5 to 1.9 %, set by the absorbers near
+       triode.
+     - Absorbers with saturation spare at the crest; gate division 0.50.
+     - ``vga.hd3_pct`` at 25, 79 and 250 mV; row ``hd3``
+     - met
+   * - V1
+     - Gain at 40 MHz is a gain-bandwidth budget.
+     - C_out 182 fF per side, pole 88 MHz (tt, scratch ``.ac``).
+     - ``vga.gain_max``
+     - met
+   * - V2
+     - A 0.1 % pedestal residual costs 1 dB at 25 mV.
+     - Residual under 0.011 % at every corner.
+     - ``lpf.residual_25_pct``, row ``law``
+     - met at tt and ss_cold
+   * - V3
+     - The control pair's moderate inversion compresses the gain law.
+     - Replica control pair in moderate inversion, whose compression
+       cancels the quad's expansion.
+     - ``vga.gain_law_db``
+     - -0.01, 0.33, -0.28 dB
+   * - V4
+     - A gate-bias replica of balance starves the control pair at full
+       steering.
+     - Each pair's gates biased from a quad device at that pair's current on
+       a common source node.
+     - ``vga.margin_mv``, row ``headroom``
+     - met
+   * - V5
+     - The output common-mode window is empty at ss_cold.
+     - Sinks outside the stack: 0.39 + 0.58 + 0.26 + 0.38 = 1.61 V at
+       ss_cold, every device with at least 0.1 V to spare.
+     - ``chain_range.margin_mv`` (quad, sinks, absorbers)
+     - met

@@ -5,20 +5,12 @@ import math
 import numpy as np
 import pytest
 
+from tables import write
 from meas import law, post
 from meas.signals import MeasureError
 
 F = 40e6
 PEDESTAL = 6.66e-6
-
-
-def write(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in data:
-            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def run_folder(folder, vc_of, emf_scale=1.0, excess=0.0, idd=60e-6, skip=None):

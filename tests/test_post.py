@@ -5,20 +5,12 @@ import math
 import numpy as np
 import pytest
 
+from tables import write
 from meas import post
 
 F = post.CARRIER_HZ
 T = 1 / F
 VDD = 1.8
-
-
-def write(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in data:
-            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def carrier(time, amplitude, lag_deg, duty=0.5):

@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from tables import write
 from meas import post
 from meas.signals import MeasureError
 
@@ -13,15 +14,6 @@ T = 1 / F
 VDD = 1.8
 EDGE = 20e-9
 BAND = 10 ** (-1 / 20)
-
-
-def write(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in data:
-            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def figures(text):

@@ -5,21 +5,13 @@ import math
 import numpy as np
 import pytest
 
+from tables import write
 from meas import post
 from meas.signals import MeasureError
 
 F = post.CARRIER_HZ
 T = 1 / F
 TOP = post.VGA_TOP_V
-
-
-def write(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in data:
-            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def figures(text):

@@ -60,13 +60,13 @@ C {devices/lab_pin.sym} 2080 300 0 0 {name=l29 lab=IB}
 C {devices/lab_pin.sym} 2120 330 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 2120 300 0 1 {name=l31 lab=VSS}
 T {10 uA into the CM replica} 2040 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MIN1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MIN1 W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l32 lab=O1N}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l33 lab=INP}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l34 lab=T1}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l35 lab=VSS}
-T {lvt, 5 uA/um, Vov 0.1 V; L 0.5: low gds so that a swapped load latches} -60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=MIN2 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, 2.5 uA/um: offset 1/sqrt2 of W 8; L 0.5: low gds so that a swapped load latches} -60 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=MIN2 W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l36 lab=O1P}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l37 lab=INN}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l38 lab=T1}
@@ -93,13 +93,13 @@ C {devices/lab_pin.sym} 1520 630 0 1 {name=l52 lab=O1P}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l53 lab=O1N}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l55 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=MNE1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=MNE1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l56 lab=O1P}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l57 lab=INP}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l58 lab=O1P}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l59 lab=VSS}
 T {half width, S=D: 2 overlaps cancel Cgd} 1740 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MNE2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MNE2 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 570 0 1 {name=l60 lab=O1N}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l61 lab=INN}
 C {devices/lab_pin.sym} 2120 630 0 1 {name=l62 lab=O1N}

@@ -15,35 +15,49 @@ video-rate envelope passes linearly to a continuous-time slicer whose cross-coup
 hysteresis.
 
 ```
-INP/INN --> vga_in --GP/GN--> vga (quad, Ro, absorbers) --OUTP/OUTN--> slicer_ac --> slicer --> CAR
-   |                               ^ VCP/VCN (Vc = alpha / A)
+INP/INN --> vga_in --GP1/GN1, GP2/GN2--> vga (quad, Ro, absorbers) --OUTP/OUTN--> slicer_ac --> slicer --> CAR
+   |                                      ^ VCP/VCN (Vc = alpha / A)
    +--> squarer --ISQ, IREF--> lpf --IF--> invsqrt
-IBIAS, EN --> bias --> every current, VCM_IN, VCM_Q, VCM_C, IR
+IBIAS, EN --> bias --> every current, VCM_IN, VCM_C, IR
 ```
+
+The VGA sinks its two steering currents with single devices mirrored from a replica control pair
+outside the stack, so the quad, its sinks and its absorbers fit 1.62 V. Each quad pair takes its gate
+bias from a quad device at that pair's own current, so both pairs' sources stay at one voltage at every
+gain, and a slow common-mode loop on part of the absorbers holds the output common mode.
 
 ## Results
 
-The first cut does not level yet: the chain is whole at transistor level, but its level control
-is not tuned against the VGA gain. These figures are from one `signoff run signoff/agc.toml` on the
-schematic at tt, ss_cold and ff_hot (worst of the corners, or of the 10 mismatch samples at tt).
+The chain levels at typical. These figures are from one `signoff run signoff/agc.toml` on the work
+tree of this change (schematic, tt, ss_cold and ff_hot, and 10 mismatch samples at tt and at
+ss_cold), which ended SIGNOFF OPEN in 1303 s on 8 cores. Each is the worst of the corners, or of the
+samples where the row names them.
 
 | figure | limit | result | status |
 |---|---|---|---|
-| level at 79 mV, tt | 178 to 224 mV | 408.7 mV | missed |
-| AM-PM, VGA output | at most 1 deg | 5.31 deg (tt) | missed |
-| spread, 25 to 250 mV | at most 2 dB | 20.0 dB (ff_hot) | missed |
-| HD3 at 250 mV | at most 1 % | 14.9 % (ff_hot) | missed |
-| slicer AM-PM, 100 to 200 mV | at most 2 deg | 1.35 deg (ss_cold) | met |
-| phase under 1 MHz AM | at most 2 deg | 2.59 deg (ss_cold) | missed |
-| duty over mismatch | 45 to 55 % | 47.2 to 54.0 % | met |
+| level at 79 mV, tt | 178 to 224 mV | 195.6 mV | met |
+| level at 79 mV, every corner | 141 to 283 mV | 163.9 (ss_cold) to 206.3 mV | met |
+| AM-PM, VGA output, 25 to 250 mV | at most 1 deg | 0.44 deg (ff_hot) | met |
+| AM-PM over 10 mismatch samples, tt | at most 1 deg | 1.85 deg (sample 7) | missed |
+| spread, 25 to 250 mV | at most 2 dB | 0.85 dB (ss_cold) | met |
+| HD3 at 250 mV | at most 1 % | 0.84 % (ss_cold) | met |
+| slicer AM-PM, 100 to 200 mV | at most 2 deg | 1.67 deg (ss_cold) | met |
+| phase under 1 MHz AM | at most 2 deg | 1.69 deg (ss_cold) | met |
+| duty over mismatch | 45 to 55 % | 48.2 to 54.2 % | met |
+| settling after a 10 dB step | at most 4 us | 4.28 us (ss_cold) | missed |
+| supply current, tt | at most 2.5 mA | 1.75 mA | met |
 | slicer hysteresis | at most 1 mV | 0.024 mV (ss_cold) | met |
-| supply current, tt | at most 2.5 mA | 1.68 mA | met |
+| common-mode loop phase margin | at least 60 deg | 61.6 deg (ff_hot) | met |
+| start-up from EN | at most 10 us | no value (25 mV not settled in 14 us) | missed |
+| filter corner | 150 to 250 kHz | 157.6 to 240.3 kHz | met |
+| headroom, quad, sinks and absorbers | at least 100 mV | 171.7 mV (ss_cold) | met |
+| control law, Vc A over 25 to 250 mV | at most 1 dB | 1.44 dB (ff_hot) | missed |
+| model agreement | at most 0.3 deg | no model yet | not built |
 
-Every missed row stands in `signoff/pending` with its reason.
-
-Every figure above is from the schematic (transistors with estimated wire loads, no layout yet),
-simulated by `signoff` in the run that the table names. The full table of every row at every corner,
-with the pending rows and their reasons, is in the datasheet.
+Every missed row stands in `signoff/pending` with its reason, and `doc/design-notes.md` records the
+attempts made on each. Every figure above is from the schematic (transistors with estimated wire
+loads, no layout yet), simulated by `signoff` in the run that the table names. A sign-off run leaves
+the full table of every row at every corner in `build/signoff/agc/spec/table.md`.
 
 ## Getting started
 
@@ -70,9 +84,9 @@ at every corner and mismatch sample):
 |---|---|
 | `xschem/` | the eight leaf cells, netlisted by `make netlist` into `build/netlist/` |
 | `spice/agc.spice` | the top level, ports `VDD VSS INP INN IBIAS EN CAR` |
-| `benches/` | ngspice testbenches, one per bench of the sign-off |
-| `meas/` | zero-crossing phase, amplitude, duty, HD3, settling and hysteresis, run after each bench |
+| `benches/` | ngspice testbenches, one per bench of the sign-off, and their shared fixtures (`source.inc`, `chain.inc`, `block.inc`) |
+| `meas/` | zero-crossing phase, amplitude, duty, HD3, settling, start-up, hysteresis and the control law, run after each bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, the inputs that they use, and the planted faults |
-| `docs/` | datasheet, design notes and plots |
+| `doc/design-notes.md` | each design failure met, with its cause and fix, and the attempts on each missed row |
 | `doc/design_review.rst` | the design review table and the status of each case |
