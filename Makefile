@@ -1,7 +1,7 @@
 # bondedphase-agc
 
 PYTHON ?= /usr/bin/python3
-CELLS := bias vga_in vga squarer lpf invsqrt slicer_ac slicer
+CELLS := bias vga_in vga vga_ctl squarer lpf invsqrt slicer_ac slicer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 

@@ -6,7 +6,8 @@
 xbias vdd 0 ibias en vcm_in vcm_c ibt ibp ibsq ibsl ir bias
 xin 0 inp inn gp1 gn1 gp2 gn2 vcm_in vg1 vg2 vga_in
 xsq vdd 0 inp inn ibsq isq iref squarer
-xvga vdd 0 gp1 gn1 gp2 gn2 outp outn vcp vcn ibt ibp vg1 vg2 cmc cmc vga
+xvga vdd 0 gp1 gn1 gp2 gn2 outp outn sp sn mid ibp pc vga
+xctl vdd 0 sp sn mid pc vcp vcn ibt ibp vg1 vg2 cmc cmc vga_ctl
 xac 0 outp outn slp sln vcms slicer_ac
 xsl vdd 0 slp sln ibsl en vcms car slicer
 

@@ -6,6 +6,8 @@
 
 Vamp amp 0 {amp_mv*1e-3}
 .include chain.inc
+.include probe_core.inc
+xprobe vdd xdut.gp1 xdut.gn1 xdut.gp2 xdut.gn2 xdut.outp xdut.outn xdut.sp xdut.sn xdut.ibp xdut.pc core_probe
 
 * levelled state of the filter capacitors
 .ic v(xdut.xlpf.fsq)={ic_fsq} v(xdut.xlpf.fref)={ic_fref}
@@ -27,41 +29,41 @@ foreach level 25 44 79 141 250
   alterparam ic_fref = $&fref_end
   reset
   save emfp emfn xdut.outp xdut.outn car vdd#branch
-  save @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xvga.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xvga.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xvga.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xvga.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xvga.xma1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xvga.xma1.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xdut.xvga.xma2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xvga.xma2.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xdut.xvga.xmb1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xvga.xmb1.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xdut.xvga.xmb2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xvga.xmb2.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vdsat]
   tran 25p 0.6u
   let emf = v(emfp) - v(emfn)
   let vout = v(xdut.outp) - v(xdut.outn)
   let idd = vdd#branch
-  let vds_mq1 = @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq1 = @m.xdut.xvga.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mq2 = @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq2 = @m.xdut.xvga.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mq3 = @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq3 = @m.xdut.xvga.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mq4 = @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq4 = @m.xdut.xvga.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mc1 = @m.xdut.xvga.xmc1.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mc1 = @m.xdut.xvga.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mc2 = @m.xdut.xvga.xmc2.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mc2 = @m.xdut.xvga.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds_mq1 = @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq1 = @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vds_mq2 = @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq2 = @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vds_mq3 = @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq3 = @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vds_mq4 = @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat_mq4 = @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vds_mc1 = @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat_mc1 = @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds_mc2 = @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat_mc2 = @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
   * absorbers: source-drain against the saturation voltage
-  let vds_ma1 = abs(@m.xdut.xvga.xma1.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_ma1 = abs(@m.xdut.xvga.xma1.msky130_fd_pr__pfet_01v8[vdsat])
-  let vds_ma2 = abs(@m.xdut.xvga.xma2.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_ma2 = abs(@m.xdut.xvga.xma2.msky130_fd_pr__pfet_01v8[vdsat])
-  let vds_mb1 = abs(@m.xdut.xvga.xmb1.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_mb1 = abs(@m.xdut.xvga.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
-  let vds_mb2 = abs(@m.xdut.xvga.xmb2.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_mb2 = abs(@m.xdut.xvga.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_ma1 = abs(@m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_ma1 = abs(@m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_ma2 = abs(@m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_ma2 = abs(@m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_mb1 = abs(@m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_mb1 = abs(@m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_mb2 = abs(@m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_mb2 = abs(@m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
   set fname = range_{$level}.txt
   wrdata $fname emf vout car idd vds_mq1 vdsat_mq1 vds_mq2 vdsat_mq2 vds_mq3 vdsat_mq3 vds_mq4 vdsat_mq4 vds_mc1 vdsat_mc1 vds_mc2 vdsat_mc2 vds_ma1 vdsat_ma1 vds_ma2 vdsat_ma2 vds_mb1 vdsat_mb1 vds_mb2 vdsat_mb2
 end

@@ -8,7 +8,8 @@ Vvc vcx 0 {vc}
 xbias vdd 0 ibias en vcm_in vcm_c ibt ibp ibsq ibsl ir bias
 xin 0 inp inn gp1 gn1 gp2 gn2 vcm_in vg1 vg2 vga_in
 xsq vdd 0 inp inn ibsq isq iref squarer
-xvga vdd 0 gp1 gn1 gp2 gn2 outp outn vcp vcn ibt ibp vg1 vg2 cmo cmi vga
+xvga vdd 0 gp1 gn1 gp2 gn2 outp outn sp sn mid ibp pc vga
+xctl vdd 0 sp sn mid pc vcp vcn ibt ibp vg1 vg2 cmo cmi vga_ctl
 xac 0 outp outn slp sln vcms slicer_ac
 xsl vdd 0 slp sln ibsl en vcms car slicer
 XDSQ isq isq 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

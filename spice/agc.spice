@@ -7,7 +7,8 @@ xbias VDD VSS IBIAS EN VCM_IN VCM_C IBT IBP IBSQ IBSL IR bias
 
 * signal path
 xin VSS INP INN GP1 GN1 GP2 GN2 VCM_IN VG1 VG2 vga_in
-xvga VDD VSS GP1 GN1 GP2 GN2 OUTP OUTN VCP VCN IBT IBP VG1 VG2 CMC CMC vga
+xvga VDD VSS GP1 GN1 GP2 GN2 OUTP OUTN SP SN MID IBP PC vga
+xctl VDD VSS SP SN MID PC VCP VCN IBT IBP VG1 VG2 CMC CMC vga_ctl
 xac VSS OUTP OUTN SLP SLN VCMS slicer_ac
 xsl VDD VSS SLP SLN IBSL EN VCMS CAR slicer
 

@@ -10,7 +10,8 @@ NETLIST = os.path.join(ROOT, "build", "netlist")
 PORTS = {
     "bias": "VDD VSS IBIAS EN VCM_IN VCM_C IBT IBP IBSQ IBSL IR",
     "vga_in": "VSS INP INN GP1 GN1 GP2 GN2 VCM_IN VG1 VG2",
-    "vga": "VDD VSS GP1 GN1 GP2 GN2 OUTP OUTN VCP VCN IBT IBP VG1 VG2 CMO CMI",
+    "vga": "VDD VSS GP1 GN1 GP2 GN2 OUTP OUTN SP SN MID IBP PC",
+    "vga_ctl": "VDD VSS SP SN MID PC VCP VCN IBT IBP VG1 VG2 CMO CMI",
     "squarer": "VDD VSS INP INN IB ISQ IREF",
     "lpf": "VDD VSS ISQ IREF IF",
     "invsqrt": "VDD VSS IF IR VCM_C VCP VCN",
