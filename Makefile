@@ -1,11 +1,12 @@
 # bondedphase-agc
 
+SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
 CELLS := bias vga_in vga vga_ctl squarer lpf invsqrt slicer_ac slicer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist main test pytest signoff clean
+.PHONY: all netlist main test pytest signoff clean crossings mismatch50
 
 all: netlist
 
@@ -18,22 +19,81 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt line for $*"; rm -f $@; exit 1; }
 	@! grep -nE '(^| )net[0-9]+( |$$)' $@ || { echo "$@: unconnected pins (netN)"; rm -f $@; exit 1; }
 
-# The main job: the chain levelled at typical, with its figures.
-main: netlist
+# The main job: the chain levelled at typical, with its figures (the VGA core extracted).
+main: netlist layout pex
 	signoff sim signoff/agc.toml chain_range --corner tt
 
 pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off; only SIGNOFF PASS is signed off, SIGNOFF OPEN leaves pending rows.
-signoff: netlist
+# The whole sign-off of each configuration: the drawn core alone, then the chain.
+# Only SIGNOFF PASS is signed off; SIGNOFF OPEN leaves pending rows.
+signoff: netlist layout pex
 	@mkdir -p build
-	@start=$$(date +%s); status=0; \
-	signoff run signoff/agc.toml 2>&1 | tee build/signoff.log || status=$$?; \
-	echo "sign-off run took $$(( $$(date +%s) - start )) s"; \
-	exit $$status
+	@status=0; for config in vga agc; do \
+	  start=$$(date +%s); \
+	  signoff run signoff/$$config.toml 2>&1 | tee build/signoff_$$config.log; \
+	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
+	  echo "sign-off run of $$config took $$(( $$(date +%s) - start )) s, exit $$code"; \
+	done; exit $$status
 
 test: pytest signoff
 
 clean:
 	rm -rf build
+
+# The drawn VGA core: Magic with the kit's device cells writes its GDS; the picture is KLayout's.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: layout
+layout: build/gds/vga.gds
+
+# A Tcl error leaves no GDS, which fails here.
+build/gds/vga.gds: layout/vga.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga.tcl < /dev/null
+	@test -s $@ || { echo "$@: Magic wrote no layout"; exit 1; }
+
+# The netlist that the benches simulate: Magic's extraction with its fingers merged.
+.PHONY: pex
+pex: build/pex/vga.spice
+
+build/pex/vga.spice: build/gds/vga.gds build/netlist/vga.spice layout/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/vga.toml vga -D vga_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/vga.spice $@
+
+doc/vga_layout.png: build/gds/vga.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# Crossing runs, outside CI: each block's shortest bench where the ranges cross.
+CROSS_BENCHES := cm_loop lpf slicer vga
+CROSS_CORNERS := ss_cold_lowrc ff_hot_lowvdd tt_highrc tt_lowrc
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).txt))
+
+crossings: netlist layout
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	$(MAKE) -j2 $(CROSS_RUNS)
+	@$(PYTHON) sweeps/table.py build/crossings --benches $(CROSS_BENCHES) --corners $(CROSS_CORNERS) \
+	  --config sweeps/crossings.toml signoff/vga.limits.toml > build/crossings/table.md; \
+	status=$$?; cat build/crossings/table.md; exit $$status
+
+# One bench at one crossing; a failed run is kept, and the table reports it.
+build/crossings/%.txt:
+	@mkdir -p $(@D)
+	signoff sim sweeps/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	mv $@.part $@
+
+# chain_range over 50 fixed-seed mismatch samples at typical (about 50 x 5.5 core-minutes).
+MISMATCH_JOBS ?= 2
+
+mismatch50: netlist layout
+	@mkdir -p build
+	signoff sim signoff/agc.toml chain_range --corner tt --samples 50 -j $(MISMATCH_JOBS) \
+	  --out build/mismatch50 > build/mismatch50.log 2>&1; echo "exit status $$?" >> build/mismatch50.log
+	@$(PYTHON) sweeps/mismatch.py build/mismatch50/spec/chain_range --expect 50 > build/mismatch50.md; \
+	status=$$?; cat build/mismatch50.md; exit $$status

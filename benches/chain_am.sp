@@ -14,6 +14,15 @@ Vamp amp 0 SIN(0.08 0.024 1e6)
 set wr_singlescale
 set wr_vecnames
 
+* the first coarse run starts from the filter's operating point, not from 0 V
+op
+let fsq_op = v(xdut.xlpf.fsq)
+let fref_op = v(xdut.xlpf.fref)
+alterparam ic_fsq = $&fsq_op
+alterparam ic_fref = $&fref_op
+reset
+
+
 * coarse run with the modulation on: 7.5 us
 save xdut.xlpf.fsq xdut.xlpf.fref
 tran 1n 7.5u

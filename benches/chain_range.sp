@@ -15,14 +15,32 @@ xprobe vdd xdut.gp1 xdut.gn1 xdut.gp2 xdut.gn2 xdut.outp xdut.outn xdut.sp xdut.
 .control
 set wr_singlescale
 set wr_vecnames
+
+* the first coarse run starts from the filter's operating point, not from 0 V
+op
+let fsq_op = v(xdut.xlpf.fsq)
+let fref_op = v(xdut.xlpf.fref)
+alterparam ic_fsq = $&fsq_op
+alterparam ic_fref = $&fref_op
+reset
+
 foreach level 25 44 79 141 250
   * coarse run: 7.5 us, over 7 filter time constants at the slowest corner
   alterparam amp_mv = $level
   reset
-  save xdut.xlpf.fsq xdut.xlpf.fref
+  save xdut.xlpf.fsq xdut.xlpf.fref xdut.vcp xdut.vcn
   tran 1n 7.5u
   meas tran fsq_end avg v(xdut.xlpf.fsq) from=7.3u to=7.5u
   meas tran fref_end avg v(xdut.xlpf.fref) from=7.3u to=7.5u
+
+  * Vc over the last 2 us in four 0.5 us means: a levelled state holds still
+  let vc_coarse = v(xdut.vcp) - v(xdut.vcn)
+  meas tran vc_a avg vc_coarse from=5.5u to=6u
+  meas tran vc_b avg vc_coarse from=6u to=6.5u
+  meas tran vc_c avg vc_coarse from=6.5u to=7u
+  meas tran vc_d avg vc_coarse from=7u to=7.5u
+  set fname = wander_{$level}.txt
+  echo $&vc_a $&vc_b $&vc_c $&vc_d > $fname
 
   * fine run from the levelled state
   alterparam ic_fsq = $&fsq_end

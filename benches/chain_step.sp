@@ -14,6 +14,15 @@ Vamp amp 0 PWL(0 {first} {step1} {first} {step1+20n} {second} {step2} {second} {
 .control
 set wr_singlescale
 set wr_vecnames
+
+* the first coarse run starts from the filter's operating point, not from 0 V
+op
+let fsq_op = v(xdut.xlpf.fsq)
+let fref_op = v(xdut.xlpf.fref)
+alterparam ic_fsq = $&fsq_op
+alterparam ic_fref = $&fref_op
+reset
+
 foreach run 1 2
   if $run = 1
     alterparam first = 0.079

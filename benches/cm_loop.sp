@@ -32,7 +32,8 @@ set wr_vecnames
 foreach v 0.038 0.38
   alterparam vc = $v
   reset
-  ac dec 40 1e3 1e10
+  * from 1 Hz: the degenerated loads put the dominant pole below 1 kHz
+  ac dec 40 1 1e10
   let loop = -v(cmo) / v(cmi)
   let loop_mag = mag(loop)
   let loop_deg = 180 / pi * cph(loop)

@@ -18,14 +18,14 @@ Eibp ibp_c 0 IBP 0 1
 Epc pc_c 0 PC 0 1
 
 * quad, body to source
-XMQ1 outn_c gp1_c sp_c sp_c sky130_fd_pr__nfet_01v8_lvt L=1 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMQ2 outp_c gn1_c sp_c sp_c sky130_fd_pr__nfet_01v8_lvt L=1 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMQ3 outp_c gp2_c sn_c sn_c sky130_fd_pr__nfet_01v8_lvt L=1 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMQ4 outn_c gn2_c sn_c sn_c sky130_fd_pr__nfet_01v8_lvt L=1 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMQ1 outn_c gp1_c sp_c sp_c sky130_fd_pr__nfet_01v8_lvt L=1 W=25 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
+XMQ2 outp_c gn1_c sp_c sp_c sky130_fd_pr__nfet_01v8_lvt L=1 W=25 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
+XMQ3 outp_c gp2_c sn_c sn_c sky130_fd_pr__nfet_01v8_lvt L=1 W=25 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
+XMQ4 outn_c gn2_c sn_c sn_c sky130_fd_pr__nfet_01v8_lvt L=1 W=25 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
 
 * fixed and controlled absorbers
-XMA1 outp_c ibp_c vdd_c vdd_c sky130_fd_pr__pfet_01v8 L=1 W=190 nf=19 ad=29.0 as=29.0 pd=205.8 ps=205.8
-XMA2 outn_c ibp_c vdd_c vdd_c sky130_fd_pr__pfet_01v8 L=1 W=190 nf=19 ad=29.0 as=29.0 pd=205.8 ps=205.8
-XMB1 outp_c pc_c vdd_c vdd_c sky130_fd_pr__pfet_01v8 L=1 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XMB2 outn_c pc_c vdd_c vdd_c sky130_fd_pr__pfet_01v8 L=1 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XMA1 outp_c ibp_c vdd_c vdd_c sky130_fd_pr__pfet_01v8 L=1 W=190 nf=20 ad=27.55 as=30.305 pd=195.8 ps=215.38
+XMA2 outn_c ibp_c vdd_c vdd_c sky130_fd_pr__pfet_01v8 L=1 W=190 nf=20 ad=27.55 as=30.305 pd=195.8 ps=215.38
+XMB1 outp_c pc_c vdd_c vdd_c sky130_fd_pr__pfet_01v8 L=1 W=60 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
+XMB2 outn_c pc_c vdd_c vdd_c sky130_fd_pr__pfet_01v8 L=1 W=60 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 .ends core_probe

@@ -196,3 +196,45 @@ the sign-off run that the README's results table names.
        ss_cold, every device with at least 0.1 V to spare.
      - ``chain_range.margin_mv`` (quad, sinks, absorbers)
      - met
+
+Review of the drawn core and of the long runs
+---------------------------------------------
+
+The drawn core was read from its extraction, and the chain was run for 20 us
+from EN and from the levelled state, outside the sign-off (cases D1 to D3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 18 12
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The plan puts a strap that crosses a gate line at about 1 fF and under
+       0.1 deg by eq. 7. The extracted core moves by about 0.33 deg per fF of
+       drain-gate imbalance at tt, and each device's drain contacts add 1.1 to
+       1.3 fF to its own gate that the neutralisers did not cancel (0.715 deg
+       at tt, 0.771 at ff_hot).
+     - Neutralisers sized against the drawn drain-gate capacitance.
+     - row ``vga_ampm`` (extracted), row ``ampm``
+     - see the README
+   * - D2
+     - At 25 mV the levelled chain swings by 15 % at about 0.9 MHz. The
+       squarer's pair takes the pins' common mode and its replica does not,
+       so a 1 mV common-mode ripple moves the pedestal as much as the squared
+       part at 25 mV, and the control path closes a loop through it. The
+       0.6 us fine window cannot see a 1.1 us period.
+     - Replica gate coupled to both pins; chain_range fails when Vc wanders
+       by over 1 % at the end of its coarse run.
+     - ``chain_range.vc_wander_pct``
+     - see the README
+   * - D3
+     - With EN low the common-mode loop's capacitor charges to VDD, and its
+       1 uA tail slews it at 0.1 V/us: the absorbers hold both outputs at VDD
+       for 10 us after EN.
+     - Slew aids that conduct only when MID is about 0.4 V from VREF.
+     - row ``startup`` (chain_start)
+     - see the README

@@ -18,6 +18,7 @@ LEVEL_MV = 79
 HD3_MV = 250
 MARGIN_MV = (25, 250)
 SETTLE_FROM_US = 0.3
+WANDER_PCT = 1.0
 
 
 def say(name, value):
@@ -63,11 +64,25 @@ def smallest_margin(table, source, level):
     return found[device]
 
 
+def levelled_vc(folder, level):
+    """Vc at the end of the coarse run, which must hold still: a wandering Vc is no levelled state."""
+    means = signals.read_means(os.path.join(folder, f"wander_{level}.txt"), 4)
+    wander = signals.wander_pct(means)
+    say(f"vc_{level}mv_v", float(means[-1]))
+    if wander > WANDER_PCT:
+        raise MeasureError(f"{level} mV: Vc wanders by {wander:.2f} % over the last 2 us of the coarse run, "
+                           f"over {WANDER_PCT:g} %: the chain is not levelled (a slow oscillation)")
+    return wander
+
+
 def chain_range(folder):
     vdd = supply_volts()
     phases, amplitudes = [], []
     worst_margin = None
+    worst_wander = None
     for level in RANGE_MV:
+        wander = levelled_vc(folder, level)
+        worst_wander = wander if worst_wander is None else max(worst_wander, wander)
         table = signals.read_table(os.path.join(folder, f"range_{level}.txt"), ["time", "emf", "vout", "car", "idd"])
         time = table["time"]
         start = fine_window(table)
@@ -90,6 +105,7 @@ def chain_range(folder):
     say("ampm_deg", signals.phase_range_deg(phases))
     say("spread_db", signals.spread_db(amplitudes))
     say("margin_mv", 1e3 * worst_margin)
+    say("vc_wander_pct", worst_wander)
 
 
 def chain_am(folder):

@@ -269,3 +269,32 @@ def phase_range_deg(phases):
         raise MeasureError("a phase range needs at least two finite phases")
     unwrapped = phases[0] + np.array([math.remainder(phase - phases[0], 360.0) for phase in phases])
     return float(unwrapped.max() - unwrapped.min())
+
+
+def read_means(path, count):
+    """Read one line of `count` numbers, as the deck's echo of its window means writes it."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    if len(lines) != 1 or len(lines[0]) != count:
+        raise MeasureError(f"{path}: one line of {count} numbers expected")
+    try:
+        values = np.array(lines[0], dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value that is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: a value that is not finite")
+    return values
+
+
+def wander_pct(means):
+    """Largest minus smallest of successive window means, in percent of their mean."""
+    means = np.asarray(means, dtype=float)
+    if means.ndim != 1 or len(means) < 2 or not np.all(np.isfinite(means)):
+        raise MeasureError("a wander needs at least two finite means")
+    centre = float(np.mean(means))
+    if centre <= 0:
+        raise MeasureError(f"the means average {centre:.4g}, not a positive control voltage")
+    return float(100 * (means.max() - means.min()) / centre)

@@ -62,6 +62,14 @@ def test_mos_have_junction_areas_and_no_copies(cell):
             assert not match or match[1] == "1", f"{cell}: {name}={match[1]} on {line.split()[0]}: copies share one mismatch draw"
 
 
+# drawn leaves: their extraction replaces the estimated wire loads
+DRAWN = {"vga"}
+
+
 def test_every_leaf_has_a_wire_load_estimate():
     for cell in PORTS:
-        assert any(line[0].upper() == "C" for line in cards(cell)), f"{cell} has no estimated wire load"
+        has = any(line[0].upper() == "C" for line in cards(cell))
+        if cell in DRAWN:
+            assert not has, f"{cell} is drawn, so it keeps no estimated wire load"
+        else:
+            assert has, f"{cell} has no estimated wire load"

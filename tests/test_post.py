@@ -30,9 +30,10 @@ def supply(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
 
 
-def range_folder(folder, lags, sizes, duty=0.5, margin=0.2):
+def range_folder(folder, lags, sizes, duty=0.5, margin=0.2, vc_means=(0.30, 0.30, 0.30, 0.30)):
     time = fine_time()
     for level, lag, size in zip(post.RANGE_MV, lags, sizes):
+        (folder / f"wander_{level}.txt").write_text(" ".join(f"{value:g}" for value in vc_means) + "\n")
         vout, car = carrier(time, size, lag, duty)
         columns = {"time": time, "emf": 1e-3 * level * np.sin(2 * math.pi * F * time), "vout": vout, "car": car,
                    "idd": np.full_like(time, -2.0e-3)}
@@ -64,6 +65,36 @@ def test_chain_range_figures(tmp_path, supply, capsys):
     assert found["idd_ma"] == pytest.approx([2.0] * 5)
     assert found["hd3_pct"][0] < 0.01
     assert found["margin_mv"][0] == pytest.approx(150.0)
+    assert found["vc_wander_pct"][0] == pytest.approx(0.0)
+    assert found["vc_25mv_v"][0] == pytest.approx(0.30)
+
+
+def test_chain_range_vc_wander_is_measured(tmp_path, supply, capsys):
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5, vc_means=(0.300, 0.302, 0.301, 0.299))
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["vc_wander_pct"][0] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("means", [(0.29, 0.31, 0.30, 0.30), (0.30, 0.30, 0.31, 0.29)])
+def test_chain_range_fails_on_a_wandering_vc(tmp_path, supply, capsys, means):
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5, vc_means=means)
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 1
+    assert "not levelled" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["", "0.3 0.3 0.3\n", "0.3 0.3 x 0.3\n", "0.3 0.3 0.3 0.3\n0.3 0.3 0.3 0.3\n"])
+def test_chain_range_fails_on_a_garbled_wander_file(tmp_path, supply, capsys, text):
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5)
+    (tmp_path / "wander_79.txt").write_text(text)
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 1
+    assert "wander_79.txt" in capsys.readouterr().err
+
+
+def test_chain_range_fails_without_a_wander_file(tmp_path, supply, capsys):
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5)
+    (tmp_path / "wander_250.txt").unlink()
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 1
+    assert "wander_250.txt" in capsys.readouterr().err
 
 
 def test_chain_range_worst_phase_in_either_order(tmp_path, supply, capsys):

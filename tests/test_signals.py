@@ -290,3 +290,15 @@ def test_read_table_refuses_a_garbled_file(case, message):
 def test_read_table_refuses_a_missing_vector():
     with pytest.raises(MeasureError, match="no vector"):
         signals.read_table(os.path.join(CASES, "table_ok.txt"), ["time", "v(c)"])
+
+
+def test_wander_of_steady_and_moving_means():
+    assert signals.wander_pct([0.2, 0.2, 0.2]) == pytest.approx(0.0)
+    assert signals.wander_pct([0.19, 0.2, 0.21]) == pytest.approx(10.0)
+    assert signals.wander_pct([0.21, 0.2, 0.19]) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("means", [[0.2], [0.0, 0.0], [-0.2, -0.1], [0.2, float("nan")]])
+def test_wander_refuses_what_is_no_control_voltage(means):
+    with pytest.raises(MeasureError):
+        signals.wander_pct(means)

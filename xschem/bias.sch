@@ -39,31 +39,31 @@ C {devices/lab_pin.sym} 1240 200 0 0 {name=l14 lab=ENB}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1280 200 0 1 {name=l16 lab=VSS}
 T {pulls every NMOS gate low} 1200 250 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 200 0 0 {name=MN0 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 200 0 0 {name=MN0 mult=1 nf=4 model=nfet_01v8 spiceprefix=X W=16 L=1}
 C {devices/lab_pin.sym} 1660 170 0 1 {name=l17 lab=NB}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l18 lab=NB}
 C {devices/lab_pin.sym} 1660 230 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1660 200 0 1 {name=l20 lab=VSS}
-T {10 uA reference diode} 1580 250 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 200 0 0 {name=MIBP mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=1}
+T {10 uA reference diode, 4 fingers: mirror mismatch x1/2} 1580 250 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 200 0 0 {name=MIBP mult=1 nf=16 model=nfet_01v8 spiceprefix=X W=64 L=1}
 C {devices/lab_pin.sym} 2040 170 0 1 {name=l21 lab=IBP}
 C {devices/lab_pin.sym} 2000 200 0 0 {name=l22 lab=NB}
 C {devices/lab_pin.sym} 2040 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 2040 200 0 1 {name=l24 lab=VSS}
-T {sinks vga PMOS reference} 1960 250 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 460 0 0 {name=MIBSQ mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=1}
+T {40 uA from the vga PMOS reference} 1960 250 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 460 0 0 {name=MIBSQ mult=1 nf=4 model=nfet_01v8 spiceprefix=X W=16 L=1}
 C {devices/lab_pin.sym} 140 430 0 1 {name=l25 lab=IBSQ}
 C {devices/lab_pin.sym} 100 460 0 0 {name=l26 lab=NB}
 C {devices/lab_pin.sym} 140 490 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 140 460 0 1 {name=l28 lab=VSS}
 T {sinks squarer reference} 60 510 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 460 0 0 {name=MNP mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 460 0 0 {name=MNP mult=1 nf=4 model=nfet_01v8 spiceprefix=X W=16 L=1}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l29 lab=PG}
 C {devices/lab_pin.sym} 480 460 0 0 {name=l30 lab=NB}
 C {devices/lab_pin.sym} 520 490 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 520 460 0 1 {name=l32 lab=VSS}
 T {feeds the PMOS reference} 440 510 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 460 0 0 {name=MP0 mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=4 L=1}
+C {sky130_fd_pr/pfet_01v8.sym} 880 460 0 0 {name=MP0 mult=1 nf=4 model=pfet_01v8 spiceprefix=X W=16 L=1}
 C {devices/lab_pin.sym} 900 430 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 860 460 0 0 {name=l34 lab=PG}
 C {devices/lab_pin.sym} 900 490 0 1 {name=l35 lab=PG}
@@ -75,19 +75,19 @@ C {devices/lab_pin.sym} 1240 460 0 0 {name=l38 lab=EN}
 C {devices/lab_pin.sym} 1280 490 0 1 {name=l39 lab=PG}
 C {devices/lab_pin.sym} 1280 460 0 1 {name=l40 lab=VDD}
 T {pulls every PMOS gate high} 1200 510 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 460 0 0 {name=MPIBT mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=4 L=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 460 0 0 {name=MPIBT mult=1 nf=4 model=pfet_01v8 spiceprefix=X W=16 L=1}
 C {devices/lab_pin.sym} 1660 430 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1620 460 0 0 {name=l42 lab=PG}
 C {devices/lab_pin.sym} 1660 490 0 1 {name=l43 lab=IBT}
 C {devices/lab_pin.sym} 1660 460 0 1 {name=l44 lab=VDD}
 T {10 uA into vga NMOS reference} 1580 510 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 460 0 0 {name=MPIBSL mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=4 L=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 460 0 0 {name=MPIBSL mult=1 nf=4 model=pfet_01v8 spiceprefix=X W=16 L=1}
 C {devices/lab_pin.sym} 2040 430 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 2000 460 0 0 {name=l46 lab=PG}
 C {devices/lab_pin.sym} 2040 490 0 1 {name=l47 lab=IBSL}
 C {devices/lab_pin.sym} 2040 460 0 1 {name=l48 lab=VDD}
 T {10 uA into slicer diode} 1960 510 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 720 0 0 {name=MPC mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=4 L=1}
+C {sky130_fd_pr/pfet_01v8.sym} 120 720 0 0 {name=MPC mult=1 nf=4 model=pfet_01v8 spiceprefix=X W=16 L=1}
 C {devices/lab_pin.sym} 140 690 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 100 720 0 0 {name=l50 lab=PG}
 C {devices/lab_pin.sym} 140 750 0 1 {name=l51 lab=VCM_C}
@@ -108,7 +108,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 720 0 0 {name=CVC MF=1 model=cap_mim_m3_1
 C {devices/lab_pin.sym} 1260 690 0 1 {name=l60 lab=VCM_C}
 C {devices/lab_pin.sym} 1260 750 0 1 {name=l61 lab=VSS}
 T {bypass} 1200 770 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 720 0 0 {name=MPI mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=4 L=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 720 0 0 {name=MPI mult=1 nf=4 model=pfet_01v8 spiceprefix=X W=16 L=1}
 C {devices/lab_pin.sym} 1660 690 0 1 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 1620 720 0 0 {name=l63 lab=PG}
 C {devices/lab_pin.sym} 1660 750 0 1 {name=l64 lab=VCM_IN}
@@ -124,13 +124,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 120 980 0 0 {name=CVI MF=1 model=cap_mim_m3_1 
 C {devices/lab_pin.sym} 120 950 0 1 {name=l70 lab=VCM_IN}
 C {devices/lab_pin.sym} 120 1010 0 1 {name=l71 lab=VSS}
 T {bypass} 60 1030 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 980 0 0 {name=MR2 mult=1 nf=4 model=nfet_01v8 spiceprefix=X W=40 L=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 980 0 0 {name=MR2 mult=1 nf=16 model=nfet_01v8 spiceprefix=X W=160 L=1}
 C {devices/lab_pin.sym} 520 950 0 1 {name=l72 lab=PR}
 C {devices/lab_pin.sym} 480 980 0 0 {name=l73 lab=NB}
 C {devices/lab_pin.sym} 520 1010 0 1 {name=l74 lab=NR}
 C {devices/lab_pin.sym} 520 980 0 1 {name=l75 lab=VSS}
-T {weak inversion at 1 uA: IR = dVgs / RR} 440 1030 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 880 980 0 0 {name=RR mult=1 model=res_high_po spiceprefix=X W=0.35 L=180}
+T {weak inversion at 1 uA: IR = dVgs / RR; 10 x MN0} 440 1030 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 880 980 0 0 {name=RR mult=1 model=res_high_po spiceprefix=X W=0.35 L=153}
 C {devices/lab_pin.sym} 880 950 0 1 {name=l76 lab=NR}
 C {devices/lab_pin.sym} 880 1010 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 860 980 0 0 {name=l78 lab=VSS}

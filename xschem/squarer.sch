@@ -185,3 +185,11 @@ C {capa.sym} 1200 1000 0 0 {name=CW4 m=1 value=2f footprint=1206 device="wire lo
 C {lab_pin.sym} 1200 970 0 0 {name=l15p lab=gn}
 C {lab_pin.sym} 1200 1030 0 0 {name=l15m lab=VSS}
 T {wire load estimate} 1260 940 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CCRP model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 370 0 0 {name=l9r0 lab=INP}
+C {lab_pin.sym} 1600 430 0 0 {name=l9r1 lab=gr}
+T {0.9 pF from each pin: the pins' common mode moves the replica as it moves the pair} 1660 340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 400 0 0 {name=CCRN model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 370 0 0 {name=l9r2 lab=INN}
+C {lab_pin.sym} 2000 430 0 0 {name=l9r3 lab=gr}
+T {matches CCRP: the carrier cancels at gr} 2060 340 0 0 0.25 0.25 {}

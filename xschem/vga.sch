@@ -18,46 +18,48 @@ C {devices/iopin.sym} 0 -20 0 0 {name=p10 lab=SN}
 C {devices/opin.sym} 0 0 0 0 {name=p11 lab=MID}
 C {devices/ipin.sym} 0 20 0 0 {name=p12 lab=IBP}
 C {devices/ipin.sym} 0 40 0 0 {name=p13 lab=PC}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 300 0 0 {name=MQ1 mult=1 nf=5 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 300 0 0 {name=MQ1 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
 C {devices/lab_pin.sym} 900 270 0 1 {name=l9 lab=OUTN}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l10 lab=GP1}
 C {devices/lab_pin.sym} 900 330 0 1 {name=l11 lab=SP}
 C {devices/lab_pin.sym} 900 300 0 1 {name=l12 lab=SP}
 T {Vov 0.33 V at Ig/4 with 0.5 gate division} 820 350 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 300 0 0 {name=MQ2 mult=1 nf=5 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
+T {nf 4: two halves of 2 fingers, ABBA in its well} 820 370 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 300 0 0 {name=MQ2 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
 C {devices/lab_pin.sym} 1280 270 0 1 {name=l13 lab=OUTP}
 C {devices/lab_pin.sym} 1240 300 0 0 {name=l14 lab=GN1}
 C {devices/lab_pin.sym} 1280 330 0 1 {name=l15 lab=SP}
 C {devices/lab_pin.sym} 1280 300 0 1 {name=l16 lab=SP}
 T {L 1 um: DIBL gds flat in steering at Vds 0.7 V} 1200 350 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 300 0 0 {name=MQ3 mult=1 nf=5 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 300 0 0 {name=MQ3 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
 C {devices/lab_pin.sym} 1660 270 0 1 {name=l17 lab=OUTP}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l18 lab=GP2}
 C {devices/lab_pin.sym} 1660 330 0 1 {name=l19 lab=SN}
 C {devices/lab_pin.sym} 1660 300 0 1 {name=l20 lab=SN}
 T {body to source (deep n-well)} 1580 350 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 300 0 0 {name=MQ4 mult=1 nf=5 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 300 0 0 {name=MQ4 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=25 L=1}
 C {devices/lab_pin.sym} 2040 270 0 1 {name=l21 lab=OUTN}
 C {devices/lab_pin.sym} 2000 300 0 0 {name=l22 lab=GN2}
 C {devices/lab_pin.sym} 2040 330 0 1 {name=l23 lab=SN}
 C {devices/lab_pin.sym} 2040 300 0 1 {name=l24 lab=SN}
-T {Cgd 6.4 fF, neutralised by CN1..CN4} 1960 350 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1080 0 0 {name=CN1 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.65 L=1.65}
+T {Cgd 6.4 fF + 1.2 fF drawn, neutralised by CN1..CN4} 1960 350 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1080 0 0 {name=CN1 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.78 L=1.78}
 C {devices/lab_pin.sym} 1640 1050 0 1 {name=l88 lab=GP1}
 C {devices/lab_pin.sym} 1640 1110 0 1 {name=l89 lab=OUTP}
-T {6.5 fF: Cgd of MQ1, to the other output} 1580 1130 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1080 0 0 {name=CN2 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.65 L=1.65}
+T {7.5 fF: Cgd of MQ1 + drawn 1.2 fF (eq. 7)} 1580 1130 0 0 0.20 0.20 {}
+T {MIM moves 20 % with its corner: 1.78 um equalises ss_cold and ff_hot AM-PM} 1580 1150 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1080 0 0 {name=CN2 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.78 L=1.78}
 C {devices/lab_pin.sym} 2020 1050 0 1 {name=l90 lab=GN1}
 C {devices/lab_pin.sym} 2020 1110 0 1 {name=l91 lab=OUTN}
-T {6.5 fF: Cgd of MQ2} 1960 1130 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1340 0 0 {name=CN3 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.65 L=1.65}
+T {7.5 fF: Cgd + drawn 1.2 fF of MQ2} 1960 1130 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1340 0 0 {name=CN3 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.78 L=1.78}
 C {devices/lab_pin.sym} 120 1310 0 1 {name=l92 lab=GP2}
 C {devices/lab_pin.sym} 120 1370 0 1 {name=l93 lab=OUTN}
-T {6.5 fF: Cgd of MQ3} 60 1390 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1340 0 0 {name=CN4 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.65 L=1.65}
+T {7.5 fF: Cgd + drawn 1.2 fF of MQ3} 60 1390 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1340 0 0 {name=CN4 MF=1 model=cap_mim_m3_1 spiceprefix=X W=1.78 L=1.78}
 C {devices/lab_pin.sym} 500 1310 0 1 {name=l94 lab=GN2}
 C {devices/lab_pin.sym} 500 1370 0 1 {name=l95 lab=OUTP}
-T {6.5 fF: Cgd of MQ4} 440 1390 0 0 0.20 0.20 {}
+T {7.5 fF: Cgd + drawn 1.2 fF of MQ4} 440 1390 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po.sym} 880 1340 0 0 {name=RLP mult=1 model=res_high_po spiceprefix=X W=0.35 L=100}
 C {devices/lab_pin.sym} 880 1310 0 1 {name=l96 lab=OUTP}
 C {devices/lab_pin.sym} 880 1370 0 1 {name=l97 lab=MID}
@@ -68,35 +70,29 @@ C {devices/lab_pin.sym} 1260 1310 0 1 {name=l99 lab=OUTN}
 C {devices/lab_pin.sym} 1260 1370 0 1 {name=l100 lab=MID}
 C {devices/lab_pin.sym} 1240 1340 0 0 {name=l101 lab=VSS}
 T {MID senses the output CM} 1200 1390 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 1340 0 0 {name=MA1 mult=1 nf=19 model=pfet_01v8 spiceprefix=X W=190 L=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 1340 0 0 {name=MA1 mult=1 nf=20 model=pfet_01v8 spiceprefix=X W=190 L=1}
 C {devices/lab_pin.sym} 1660 1310 0 1 {name=l102 lab=VDD}
 C {devices/lab_pin.sym} 1620 1340 0 0 {name=l103 lab=IBP}
 C {devices/lab_pin.sym} 1660 1370 0 1 {name=l104 lab=OUTP}
 C {devices/lab_pin.sym} 1660 1340 0 1 {name=l105 lab=VDD}
 T {fixed absorber 0.55 mA, Vdsat 0.26 V} 1580 1390 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 1340 0 0 {name=MA2 mult=1 nf=19 model=pfet_01v8 spiceprefix=X W=190 L=1}
+T {nf 20: two halves of 10, common centroid with MA2} 1580 1410 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 1340 0 0 {name=MA2 mult=1 nf=20 model=pfet_01v8 spiceprefix=X W=190 L=1}
 C {devices/lab_pin.sym} 2040 1310 0 1 {name=l106 lab=VDD}
 C {devices/lab_pin.sym} 2000 1340 0 0 {name=l107 lab=IBP}
 C {devices/lab_pin.sym} 2040 1370 0 1 {name=l108 lab=OUTN}
 C {devices/lab_pin.sym} 2040 1340 0 1 {name=l109 lab=VDD}
 T {L 1 um: gds 25 uS against 37 fF} 1960 1390 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 1600 0 0 {name=MB1 mult=1 nf=6 model=pfet_01v8 spiceprefix=X W=60 L=1}
+C {sky130_fd_pr/pfet_01v8.sym} 120 1600 0 0 {name=MB1 mult=1 nf=8 model=pfet_01v8 spiceprefix=X W=60 L=1}
 C {devices/lab_pin.sym} 140 1570 0 1 {name=l110 lab=VDD}
 C {devices/lab_pin.sym} 100 1600 0 0 {name=l111 lab=PC}
 C {devices/lab_pin.sym} 140 1630 0 1 {name=l112 lab=OUTP}
 C {devices/lab_pin.sym} 140 1600 0 1 {name=l113 lab=VDD}
 T {controlled absorber, nominal 0.1 mA} 60 1650 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1600 0 0 {name=MB2 mult=1 nf=6 model=pfet_01v8 spiceprefix=X W=60 L=1}
+T {nf 8: two halves of 4, sources at both ends} 60 1670 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1600 0 0 {name=MB2 mult=1 nf=8 model=pfet_01v8 spiceprefix=X W=60 L=1}
 C {devices/lab_pin.sym} 520 1570 0 1 {name=l114 lab=VDD}
 C {devices/lab_pin.sym} 480 1600 0 0 {name=l115 lab=PC}
 C {devices/lab_pin.sym} 520 1630 0 1 {name=l116 lab=OUTN}
 C {devices/lab_pin.sym} 520 1600 0 1 {name=l117 lab=VDD}
 T {range 0 to 0.25 mA covers the ratio spread} 440 1650 0 0 0.20 0.20 {}
-C {devices/capa.sym} 880 2120 0 0 {name=CWP m=1 value=5f}
-C {devices/lab_pin.sym} 880 2090 0 1 {name=l161 lab=OUTP}
-C {devices/lab_pin.sym} 880 2150 0 1 {name=l162 lab=VSS}
-T {wire-load estimate} 820 2170 0 0 0.20 0.20 {}
-C {devices/capa.sym} 1260 2120 0 0 {name=CWN m=1 value=5f}
-C {devices/lab_pin.sym} 1260 2090 0 1 {name=l163 lab=OUTN}
-C {devices/lab_pin.sym} 1260 2150 0 1 {name=l164 lab=VSS}
-T {wire-load estimate} 1200 2170 0 0 0.20 0.20 {}

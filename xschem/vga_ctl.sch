@@ -25,31 +25,31 @@ C {devices/lab_pin.sym} 100 300 0 0 {name=l2 lab=IBT}
 C {devices/lab_pin.sym} 140 330 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 140 300 0 1 {name=l4 lab=VSS}
 T {10 uA NMOS reference, low density for MRT} 60 350 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MPD mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=2.9 L=1}
+C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MPD mult=1 nf=4 model=pfet_01v8 spiceprefix=X W=12.2 L=1}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l6 lab=IBP}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l7 lab=IBP}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l8 lab=VDD}
-T {10 uA PMOS reference, absorber density} 440 350 0 0 0.20 0.20 {}
+T {40 uA, 4 fingers: mismatch x1/2 into MA} 440 350 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 560 0 0 {name=MC1 mult=1 nf=16 model=nfet_01v8 spiceprefix=X W=160 L=0.5}
 C {devices/lab_pin.sym} 140 530 0 1 {name=l25 lab=SP}
 C {devices/lab_pin.sym} 100 560 0 0 {name=l26 lab=ND1}
 C {devices/lab_pin.sym} 140 590 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 140 560 0 1 {name=l28 lab=VSS}
-T {sink I1 = 57 x MD1, up to 1.3 mA} 60 610 0 0 0.20 0.20 {}
+T {sink I1 = 29 x MD1, up to 1.3 mA} 60 610 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 560 0 0 {name=MC2 mult=1 nf=16 model=nfet_01v8 spiceprefix=X W=160 L=0.5}
 C {devices/lab_pin.sym} 520 530 0 1 {name=l29 lab=SN}
 C {devices/lab_pin.sym} 480 560 0 0 {name=l30 lab=ND2}
 C {devices/lab_pin.sym} 520 590 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 520 560 0 1 {name=l32 lab=VSS}
 T {Vdsat 0.15 V at full steering, Vds = ZQ} 440 610 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 560 0 0 {name=MD1 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=2.8 L=0.5}
+C {sky130_fd_pr/nfet_01v8.sym} 880 560 0 0 {name=MD1 mult=1 nf=2 model=nfet_01v8 spiceprefix=X W=5.6 L=0.5}
 C {devices/lab_pin.sym} 900 530 0 1 {name=l33 lab=ND1}
 C {devices/lab_pin.sym} 860 560 0 0 {name=l34 lab=ND1}
 C {devices/lab_pin.sym} 900 590 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 900 560 0 1 {name=l36 lab=VSS}
-T {sink diode, 1/57 of MC1} 820 610 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 560 0 0 {name=MD2 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=2.8 L=0.5}
+T {sink diode, 1/29 of MC1; area for matching} 820 610 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 560 0 0 {name=MD2 mult=1 nf=2 model=nfet_01v8 spiceprefix=X W=5.6 L=0.5}
 C {devices/lab_pin.sym} 1280 530 0 1 {name=l37 lab=ND2}
 C {devices/lab_pin.sym} 1240 560 0 0 {name=l38 lab=ND2}
 C {devices/lab_pin.sym} 1280 590 0 1 {name=l39 lab=VSS}
@@ -73,37 +73,37 @@ C {devices/lab_pin.sym} 100 820 0 0 {name=l50 lab=VCN}
 C {devices/lab_pin.sym} 140 850 0 1 {name=l51 lab=RT}
 C {devices/lab_pin.sym} 140 820 0 1 {name=l52 lab=RT}
 T {W 5 L 2: law flat to Vc 0.35 V} 60 870 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 820 0 0 {name=MPL1 mult=1 nf=4 model=pfet_01v8_lvt spiceprefix=X W=64 L=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 820 0 0 {name=MPL1 mult=1 nf=8 model=pfet_01v8_lvt spiceprefix=X W=128 L=2}
 C {devices/lab_pin.sym} 520 790 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 480 820 0 0 {name=l54 lab=P1}
 C {devices/lab_pin.sym} 520 850 0 1 {name=l55 lab=P1}
 C {devices/lab_pin.sym} 520 820 0 1 {name=l56 lab=VDD}
 T {lvt: keeps P1 high enough for MR1} 440 870 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 820 0 0 {name=MPL2 mult=1 nf=4 model=pfet_01v8_lvt spiceprefix=X W=64 L=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 820 0 0 {name=MPL2 mult=1 nf=8 model=pfet_01v8_lvt spiceprefix=X W=128 L=2}
 C {devices/lab_pin.sym} 900 790 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 860 820 0 0 {name=l58 lab=P2}
 C {devices/lab_pin.sym} 900 850 0 1 {name=l59 lab=P2}
 C {devices/lab_pin.sym} 900 820 0 1 {name=l60 lab=VDD}
 T {L 2 um for mirror accuracy} 820 870 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 820 0 0 {name=MPS1 mult=1 nf=2 model=pfet_01v8_lvt spiceprefix=X W=32 L=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 820 0 0 {name=MPS1 mult=1 nf=8 model=pfet_01v8_lvt spiceprefix=X W=128 L=2}
 C {devices/lab_pin.sym} 1280 790 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1240 820 0 0 {name=l62 lab=P1}
 C {devices/lab_pin.sym} 1280 850 0 1 {name=l63 lab=ND1}
 C {devices/lab_pin.sym} 1280 820 0 1 {name=l64 lab=VDD}
-T {half of the pair current into MD1} 1200 870 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 820 0 0 {name=MPG1 mult=1 nf=2 model=pfet_01v8_lvt spiceprefix=X W=32 L=2}
+T {pair current into MD1} 1200 870 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 820 0 0 {name=MPG1 mult=1 nf=4 model=pfet_01v8_lvt spiceprefix=X W=64 L=2}
 C {devices/lab_pin.sym} 1660 790 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1620 820 0 0 {name=l66 lab=P1}
 C {devices/lab_pin.sym} 1660 850 0 1 {name=l67 lab=VG1}
 C {devices/lab_pin.sym} 1660 820 0 1 {name=l68 lab=VDD}
-T {half into the gate-bias replica MQR1} 1580 870 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 820 0 0 {name=MPS2 mult=1 nf=2 model=pfet_01v8_lvt spiceprefix=X W=32 L=2}
+T {half into MQR1; W 64 for Vdsat at ss_cold} 1580 870 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 820 0 0 {name=MPS2 mult=1 nf=8 model=pfet_01v8_lvt spiceprefix=X W=128 L=2}
 C {devices/lab_pin.sym} 2040 790 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 2000 820 0 0 {name=l70 lab=P2}
 C {devices/lab_pin.sym} 2040 850 0 1 {name=l71 lab=ND2}
 C {devices/lab_pin.sym} 2040 820 0 1 {name=l72 lab=VDD}
 T {matched to MPS1} 1960 870 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1080 0 0 {name=MPG2 mult=1 nf=2 model=pfet_01v8_lvt spiceprefix=X W=32 L=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1080 0 0 {name=MPG2 mult=1 nf=4 model=pfet_01v8_lvt spiceprefix=X W=64 L=2}
 C {devices/lab_pin.sym} 140 1050 0 1 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 100 1080 0 0 {name=l74 lab=P2}
 C {devices/lab_pin.sym} 140 1110 0 1 {name=l75 lab=VG2}
@@ -132,17 +132,17 @@ C {devices/lab_pin.sym} 860 1600 0 0 {name=l119 lab=PC}
 C {devices/lab_pin.sym} 900 1630 0 1 {name=l120 lab=PC}
 C {devices/lab_pin.sym} 900 1600 0 1 {name=l121 lab=VDD}
 T {1:4 to MB1, MB2} 820 1650 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1600 0 0 {name=MRF mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=2.9 L=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1600 0 0 {name=MRF mult=1 nf=2 model=pfet_01v8 spiceprefix=X W=5.1 L=4}
 C {devices/lab_pin.sym} 1280 1570 0 1 {name=l122 lab=VDD}
 C {devices/lab_pin.sym} 1240 1600 0 0 {name=l123 lab=IBP}
 C {devices/lab_pin.sym} 1280 1630 0 1 {name=l124 lab=VREF}
 C {devices/lab_pin.sym} 1280 1600 0 1 {name=l125 lab=VDD}
-T {10 uA into RREF} 1200 1650 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 1640 1600 0 0 {name=RREF mult=1 model=res_high_po spiceprefix=X W=0.35 L=70}
+T {3.7 uA into RREF; L 4 for matching} 1200 1650 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 1640 1600 0 0 {name=RREF mult=1 model=res_high_po spiceprefix=X W=0.35 L=90}
 C {devices/lab_pin.sym} 1640 1570 0 1 {name=l126 lab=VREF}
 C {devices/lab_pin.sym} 1640 1630 0 1 {name=l127 lab=ZQ}
 C {devices/lab_pin.sym} 1620 1600 0 0 {name=l128 lab=VSS}
-T {65 kohm: CM 0.68 V above the quad sources} 1580 1650 0 0 0.20 0.20 {}
+T {91 kohm: CM 0.72 V above the quad sources at tt} 1580 1650 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 1600 0 0 {name=MCT mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=0.84 L=2}
 C {devices/lab_pin.sym} 2040 1570 0 1 {name=l129 lab=CMS}
 C {devices/lab_pin.sym} 2000 1600 0 0 {name=l130 lab=IBT}
@@ -172,13 +172,13 @@ C {devices/lab_pin.sym} 1260 1890 0 1 {name=l145 lab=CMS}
 C {devices/lab_pin.sym} 1240 1860 0 0 {name=l146 lab=VSS}
 T {matched to RCS1} 1200 1910 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 1860 0 0 {name=MCL1 mult=1 nf=1 model=pfet_01v8_lvt spiceprefix=X W=2 L=1}
-C {devices/lab_pin.sym} 1660 1830 0 1 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 1660 1830 0 1 {name=l147 lab=LS1}
 C {devices/lab_pin.sym} 1620 1860 0 0 {name=l148 lab=X1}
 C {devices/lab_pin.sym} 1660 1890 0 1 {name=l149 lab=X1}
 C {devices/lab_pin.sym} 1660 1860 0 1 {name=l150 lab=VDD}
-T {lvt mirror load} 1580 1910 0 0 0.20 0.20 {}
+T {lvt mirror load, degenerated} 1580 1910 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 1860 0 0 {name=MCL2 mult=1 nf=1 model=pfet_01v8_lvt spiceprefix=X W=2 L=1}
-C {devices/lab_pin.sym} 2040 1830 0 1 {name=l151 lab=VDD}
+C {devices/lab_pin.sym} 2040 1830 0 1 {name=l151 lab=LS2}
 C {devices/lab_pin.sym} 2000 1860 0 0 {name=l152 lab=X1}
 C {devices/lab_pin.sym} 2040 1890 0 1 {name=l153 lab=CMO}
 C {devices/lab_pin.sym} 2040 1860 0 1 {name=l154 lab=VDD}
@@ -201,3 +201,54 @@ C {devices/capa.sym} 1260 2380 0 0 {name=CWSN m=1 value=5f}
 C {devices/lab_pin.sym} 1260 2350 0 1 {name=l303 lab=SN}
 C {devices/lab_pin.sym} 1260 2410 0 1 {name=l304 lab=VSS}
 T {wire-load estimate, sink to quad} 1200 2430 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 1860 0 0 {name=RLD1 mult=1 model=res_high_po spiceprefix=X W=0.35 L=200}
+C {devices/lab_pin.sym} 2400 1830 0 1 {name=l161 lab=VDD}
+C {devices/lab_pin.sym} 2400 1890 0 1 {name=l162 lab=LS1}
+C {devices/lab_pin.sym} 2380 1860 0 0 {name=l163 lab=VSS}
+T {190 kohm: load mismatch no longer gained up by the degenerated pair} 2340 1910 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 2780 1860 0 0 {name=RLD2 mult=1 model=res_high_po spiceprefix=X W=0.35 L=200}
+C {devices/lab_pin.sym} 2780 1830 0 1 {name=l164 lab=VDD}
+C {devices/lab_pin.sym} 2780 1890 0 1 {name=l165 lab=LS2}
+C {devices/lab_pin.sym} 2760 1860 0 0 {name=l166 lab=VSS}
+T {matched to RLD1} 2720 1910 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 2640 0 0 {name=MSP mult=1 nf=1 model=pfet_01v8_lvt spiceprefix=X W=4 L=1}
+C {devices/lab_pin.sym} 140 2610 0 1 {name=l401 lab=MID}
+C {devices/lab_pin.sym} 100 2640 0 0 {name=l402 lab=VREF}
+C {devices/lab_pin.sym} 140 2670 0 1 {name=l403 lab=SLEWDN}
+C {devices/lab_pin.sym} 140 2640 0 1 {name=l404 lab=VDD}
+T {slew aid: on only with MID 0.4 V over VREF} 60 2690 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2640 0 0 {name=MSD mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=1 L=1}
+C {devices/lab_pin.sym} 520 2610 0 1 {name=l405 lab=SLEWDN}
+C {devices/lab_pin.sym} 480 2640 0 0 {name=l406 lab=SLEWDN}
+C {devices/lab_pin.sym} 520 2670 0 1 {name=l407 lab=VSS}
+C {devices/lab_pin.sym} 520 2640 0 1 {name=l408 lab=VSS}
+T {slew aid mirror} 440 2690 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2640 0 0 {name=MSN mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=1}
+C {devices/lab_pin.sym} 900 2610 0 1 {name=l409 lab=CMO}
+C {devices/lab_pin.sym} 860 2640 0 0 {name=l410 lab=SLEWDN}
+C {devices/lab_pin.sym} 900 2670 0 1 {name=l411 lab=VSS}
+C {devices/lab_pin.sym} 900 2640 0 1 {name=l412 lab=VSS}
+T {x4: discharges CY from the EN-low state} 820 2690 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 2640 0 0 {name=MSQ mult=1 nf=1 model=nfet_01v8_lvt spiceprefix=X W=4 L=1}
+C {devices/lab_pin.sym} 1280 2610 0 1 {name=l413 lab=SLEWUP}
+C {devices/lab_pin.sym} 1240 2640 0 0 {name=l414 lab=VREF}
+C {devices/lab_pin.sym} 1280 2670 0 1 {name=l415 lab=MID}
+C {devices/lab_pin.sym} 1280 2640 0 1 {name=l416 lab=VSS}
+T {slew aid: on only with MID 0.4 V under VREF} 1200 2690 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 2640 0 0 {name=MSE mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=2 L=1}
+C {devices/lab_pin.sym} 1660 2610 0 1 {name=l417 lab=VDD}
+C {devices/lab_pin.sym} 1620 2640 0 0 {name=l418 lab=SLEWUP}
+C {devices/lab_pin.sym} 1660 2670 0 1 {name=l419 lab=SLEWUP}
+C {devices/lab_pin.sym} 1660 2640 0 1 {name=l420 lab=VDD}
+T {slew aid mirror} 1580 2690 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 2640 0 0 {name=MSF mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=8 L=1}
+C {devices/lab_pin.sym} 2040 2610 0 1 {name=l421 lab=VDD}
+C {devices/lab_pin.sym} 2000 2640 0 0 {name=l422 lab=SLEWUP}
+C {devices/lab_pin.sym} 2040 2670 0 1 {name=l423 lab=CMO}
+C {devices/lab_pin.sym} 2040 2640 0 1 {name=l424 lab=VDD}
+T {x4: charges CY; both aids off in the levelled state} 1960 2690 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 3160 1600 0 0 {name=RV mult=1 model=res_high_po spiceprefix=X W=0.35 L=180}
+C {devices/lab_pin.sym} 3160 1570 0 1 {name=l167 lab=VDD}
+C {devices/lab_pin.sym} 3160 1630 0 1 {name=l168 lab=VREF}
+C {devices/lab_pin.sym} 3140 1600 0 0 {name=l169 lab=VSS}
+T {2 x RREF: VREF takes a third of the supply change, so the CM falls at ss_cold and rises at ff_hot against the R spread} 3100 1650 0 0 0.20 0.20 {}

@@ -26,6 +26,13 @@ outside the stack, so the quad, its sinks and its absorbers fit 1.62 V. Each qua
 bias from a quad device at that pair's own current, so both pairs' sources stay at one voltage at every
 gain, and a slow common-mode loop on part of the absorbers holds the output common mode.
 
+The VGA core (`vga`: quad, neutralisers, Ro and absorbers) is drawn in Magic by `layout/vga.tcl`.
+Each quad pair sits in its own p-well in a deep n-well, common-centroid with dummies at both ends, and
+the two outputs' drain straps are equal and cross the same gate fingers. The chain simulates the core's
+extraction (capacitance only); the rest of the VGA (`vga_ctl`) and the other blocks are schematics.
+
+![VGA core layout](doc/vga_layout.png)
+
 ## Results
 
 The chain levels at typical. These figures are from one `signoff run signoff/agc.toml` on the work
@@ -82,11 +89,13 @@ at every corner and mismatch sample):
 
 | path | contents |
 |---|---|
-| `xschem/` | the eight leaf cells, netlisted by `make netlist` into `build/netlist/` |
+| `xschem/` | the nine leaf cells, netlisted by `make netlist` into `build/netlist/` |
+| `layout/` | the Magic script of the VGA core (`make layout` writes `build/gds/vga.gds`), the finger merge of its extraction (`make pex`) and the layout picture's script |
 | `spice/agc.spice` | the top level, ports `VDD VSS INP INN IBIAS EN CAR` |
 | `benches/` | ngspice testbenches, one per bench of the sign-off, and their shared fixtures (`source.inc`, `chain.inc`, `block.inc`) |
 | `meas/` | zero-crossing phase, amplitude, duty, HD3, settling, start-up, hysteresis and the control law, run after each bench |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`agc.toml`, the chain; `vga.toml`, the drawn core), the locked limits and the pending list |
+| `sweeps/` | runs too long for CI: the crossings of the specification's ranges (`make crossings`) and 50 mismatch samples of chain_range (`make mismatch50`), with the scripts that tabulate them |
 | `tests/` | pytest cases, the inputs that they use, and the planted faults |
 | `doc/design-notes.md` | each design failure met, with its cause and fix, and the attempts on each missed row |
 | `doc/design_review.rst` | the design review table and the status of each case |

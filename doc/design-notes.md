@@ -136,9 +136,137 @@ is named.
   and headroom at tt, ss_cold and ff_hot (runs of 19:26 to 19:42: spread 0.84 dB at ss_cold and 0.66 dB
   at ff_hot, AM-PM 0.20 and 0.41 degree, level 167 and 209 mV at 79 mV).
 
+## vga, split for layout
+
+- The vga leaf held the quad and its loads together with the sinks, the replica control pair, the
+  gate-bias replicas and the common-mode amplifier, 34 devices in all. It is now two leaves: `vga`,
+  the core that is drawn (quad, neutralisers, Ro and both absorber pairs), and `vga_ctl`, which stays a
+  schematic. The sink-to-quad wiring (SP, SN) got an estimated 5 fF each. After the split, chain_range
+  at tt read what the last sign-off run read there (195.6 mV at 79 mV, AM-PM 0.242 against 0.241
+  degree, headroom 229.9 mV; `signoff sim` run of 22:10), and the vga bench at tt read gain_max 10.53
+  and AM-PM 0.415 degree.
+- An extracted netlist renumbers its devices, so the headroom figures could no longer name the quad
+  and absorbers by instance. The vga and chain_range benches now read Vds and Vdsat from probe copies
+  (`benches/probe_core.inc`): kit devices of the core's sizes, held by controlled sources at the core's
+  terminal voltages, which draw nothing from the core's nets. They gave the same margins as the
+  devices themselves (217.8 and 180.1 mV in the vga bench at tt).
+
+## vga, drawn
+
+The core is drawn by `layout/vga.tcl` (Magic, the kit's device cells only). Each quad pair sits in
+its own p-well in one deep n-well: MQ1 MQ2 MQ2 MQ1 with dummies at both ends, and the second pair
+turned by 180 degrees, so the outputs read N P P N and P N N P. The OUTP and OUTN straps are equal and
+cross the same gate fingers. RLP and RLN alternate over eight rows with a dummy row at each end, MB is
+drawn C D D C and MA in two rows (B A over A B). The quad went from 5 to 4 fingers, MA from 19 to 20 and
+MB from 6 to 8, so that each device splits into two equal halves. W and L are unchanged.
+
+- LVS first found two res_generic_po where the schematic has res_high_po. Magic's DRC had switched its
+  output style, and the GDS written after it lacked the high-resistance implant. The script now
+  writes the GDS first (`cif ostyle gdsii`), then checks DRC.
+- Magic's DRC flagged capm.11 (the neutraliser's via stack too close to its plate) and LU.3 (p-diffusion
+  more than 15 um from an n-tap in the middle of the MA rows). The via moved, and an n-tap strip now runs
+  between the MA rows.
+- The first extraction gave OUTP 84.55 fF against OUTN 82.49 fF (about 0.3 degree by the paper's
+  eq. 7). With 3 fingers per half, each MB half ended in a drain, and in the C D D C row the OUTP ends
+  faced VDD sources while the OUTN ends faced each other. With 4 fingers per half both ends are sources:
+  83.08 against 82.84 fF (`signoff extract signoff/vga.toml vga`).
+- On the extracted core the vga bench read AM-PM 0.715 degree at tt, 0.070 at ss_cold and 0.771 at ff_hot
+  (`signoff sim signoff/vga.toml vga`), against about 0.4 on the schematic. The drain contact columns
+  couple to each device's own gate fingers, about 1.1 to 1.3 fF per device that the neutralisers
+  do not cancel. In scratch copies of the extracted netlist at tt, AM-PM fell to 0.34 degree with the
+  neutralisers at 1.8 um and 0.04 degree at 1.9 um. The architecture's estimate that a strap crossing a
+  gate line (about 1 fF) moves AM-PM by under 0.1 degree is too low by about three: the drawn core
+  moves by about 0.33 degree per fF of drain-gate imbalance at tt.
+- The neutralisers were swept on the extracted core at the three corners (vga bench, AM-PM as the
+  25 mV phase minus the 250 mV phase, positive when under-neutralised):
+
+  | CN side (um) | tt | ss_cold | ff_hot | worst |
+  |---|---|---|---|---|
+  | 1.75 | +0.315 | -0.397 | +0.587 | 0.587 |
+  | 1.78 | +0.229 | -0.505 | +0.525 | 0.525 |
+  | 1.80 | +0.169 | -0.580 | +0.482 | 0.580 |
+  | 1.85 | +0.013 | -0.777 | +0.370 | 0.777 |
+  | 1.90 | -0.155 | -0.989 | +0.249 | 0.989 |
+
+  1.78 um is kept. ss_cold and ff_hot stay about 1 degree apart at any size, because the MIM moves
+  with the kit's capacitor corner (+23 % at high, -20 % at low, about 1.5 fF here) while the
+  drain-gate capacitance that it cancels does not. The specification's 0.5 degree stretch needs a
+  neutraliser that tracks the quad's own capacitance, such as off quad fingers cross-coupled, and is
+  not reached by sizing.
+- Magic extracts every finger as a device, 82 in the core instead of 8, and a chain_range run at tt
+  took about 10 minutes on a loaded machine instead of 5.5. The benches now simulate the extraction
+  with its fingers merged (`layout/merge_fingers.py`, run by `make pex`): fingers of one model, length
+  and width that join the same nets become one device with nf fingers and the summed width, junction
+  areas and perimeters, on the nets where they sit, and shorted dummies are dropped. Every wiring
+  capacitor is kept. The same run then took about 7 minutes.
+
+## The chain, third cut
+
+- A 20 us run of chain_start at tt showed the output at 25 mV swinging between 140 and 200 mV with a
+  period of about 1.1 us, long after it had levelled. The same deck on the committed schematics with
+  the operating point taken with EN high gave 171 to 195 mV (scratch runs). The 0.6 us fine window of
+  chain_range could not see it. Opening the VGA's common-mode loop, or feeding the squarer from an ideal
+  copy of the pin signal around VCM_IN, left it in place. Feeding the squarer around a fixed voltage
+  removed it. Cause: the squarer's pair takes the pins' common mode through its coupling capacitors, and
+  its replica does not, so a common-mode ripple of 1 mV moves the pedestal by about 0.7 %, as much as
+  the squared part itself at 25 mV. Which path carries Vc's motion back to the pins and VCM_IN (the
+  quad's gate bias follows Vc through its replica, and the output common mode moved by 20 mV) was not
+  traced further. Fix: the replica's gate now
+  takes 0.9 pF from each pin, so the pins' common mode moves pair and replica alike while the carrier
+  cancels at the replica's gate. The scratch run then held 184 to 187 mV from 4 us on.
+- chain_range now checks that the levelled state holds still: the coarse run writes Vc's mean over
+  four 0.5 us windows at its end, and the post fails when they differ by more than 1 % (figure
+  `vc_wander_pct`).
+- The chain benches' first coarse run started with the filter capacitors forced to 0 V by their
+  `.ic` (whose parameters start at 0), so at 25 mV, the first level, Vc was still falling by 7 % over
+  the last 2 us of the coarse run and the new check refused the run. The decks now take an operating
+  point first and start the filter from it: Vc then moved by 0.4 % over those 2 us at tt.
+- With the drawn core and the larger bias mirrors, the level at 79 mV read 180.2 mV at tt, 2 mV inside
+  level_tt. Rc went from 95 to 104 um: 169.8 mV at ss_cold and 214.9 mV at ff_hot (`signoff sim` runs
+  of 00:07, extracted core), with AM-PM 0.78 and 0.80 degree there.
+- Start-up from EN took 14.6 us at tt (`signoff sim` of 22:14, 20 us window). The common-mode loop
+  was the cause, not the control path: with EN low, CY charges to VDD, and the loop's 1 uA tail slews
+  it at 0.1 V/us, so MX holds PC low and the controlled absorbers pull both outputs to VDD for 10 us.
+  Two slew aids were added in vga_ctl: a PMOS that conducts only when MID is about 0.4 V over VREF, and
+  an NMOS that conducts only when it is 0.4 V under, each mirrored four times onto CMO. Both are off in
+  the levelled state. In the scratch run the loop settled in 1.5 us and the output reached its level
+  at 5 us at 25 and 250 mV. With them, and the squarer's fix above, chain_start read 6.45 us at tt,
+  7.35 us at ss_cold and 5.53 us at ff_hot (`signoff sim` runs of 00:08 to 00:20, extracted core), and
+  the row startup is met.
+
 ## Rows still missed, with their attempts
 
 Each attempt below is a change to the circuit and the figure that the row's bench gave after it.
+
+ampm_mismatch (1 degree over the 10 samples at tt, chain_range) and headroom_mismatch_ss_cold (100 mV
+over the 10 samples at ss_cold, vga bench). The last sign-off read 1.85 degree (sample 7) and 46 mV
+(sample 1). Sensitivities to a 1 mV gate source on each device, scaled by the kit's mismatch
+coefficient over the root of W L (scratch runs, schematic core), gave:
+- The VGA's phase change over its gain range had a sigma of 0.61 degree, mostly from the output common
+  mode (sigma 54 mV at about 0.01 degree per mV): the common-mode amplifier's lvt loads MCL1 and MCL2
+  (28 mV each, the input pair being degenerated and the loads not), the VREF chain MN0, MIBP, MPD and
+  MRF (16 to 21 mV each), and the sink diodes MD1 and MD2 (0.22 degree). The same common-mode error set
+  the absorbers' margin at ss_cold (sigma 63 mV).
+- The squarer and filter pedestal error has a sigma of 278 nA against a squared part of 55, 169 and
+  544 nA at 25, 44 and 79 mV (filter MP1 and MP2 124 nA each, MD1, MM1, MD2 and MM2 84 nA each, squarer
+  M1 to M4 68 nA each). In many samples Vc therefore sits at its ceiling at 44 or even 79 mV, where an
+  output of 400 to 600 mV moves the VGA's phase by 0.7 to 1.0 degree even without mismatch, and the
+  core's untrimmed output offset (sigma about 50 mV) can exceed the output at the lowest levels.
+1. Bias mirrors and MPD at four times the area, MRF at L = 4 um, degenerated common-mode loads (RLD1,
+   RLD2), MPL, MPS and MPG twice as wide, MD1 and MD2 twice the area: common-mode sigma 54 to 27 mV,
+   phase-range sigma 0.61 to 0.35 degree (scratch sensitivities). In the chain (extracted core, a run
+   cut at 141 mV by its time limit) sample 2 read 1.30 degree with 44 mV at the ceiling.
+2. Attempt 1 with RV (twice RREF) from VDD to VREF, so the output common mode follows the supply
+   (1.04, 1.09 and 1.14 V at ss_cold, tt and ff_hot): small-signal phase range over Vc 0.03 to 0.38 V of
+   0.34, 0.33 and 0.33 degree at ss_cold, tt and ff_hot, against 0.71, 0.50 and 0.47 before.
+   headroom_mismatch_ss_cold is met at 136.0 mV (sample 6, MA1; 136 to 210 mV over the samples,
+   `signoff sim ... vga --corner ss_cold --samples 10`). ampm_mismatch read 2.7 degree (sample 8, 79 mV
+   at the ceiling, 622 mV out) over 25 to 141 mV, in a run cut by its time limit; samples 4, 6 and 7 gave
+   no value because the output offset exceeded the output at the low levels. The pedestal floor sets it.
+   With the filter mirrors at 16 times their area (scratch DC), the pedestal sigma would be 152 nA,
+   and the squarer would then set it at 139 nA.
+3. The squarer's replica coupled to the pins' common mode and the neutralisers resized for the drawn
+   core (below): the figure is the one that the README's results table names.
 
 settle (4 us, chain_step), missed at ss_cold only. The slowest case is the step down from 79 to 25 mV,
 where the filter needs 3.55 time constants (3.6 us at 158 kHz) and the IF node's response at its
@@ -156,8 +284,8 @@ Cause: the filter itself takes 90 % of the budget at ss_cold, and R C spreads 1.
 at ff_hot. The next step is a filter whose R tracks C over process, or a faster IF node (a low-impedance
 IF input with a fixed voltage, which would also cure the start-up below).
 
-startup (10 us, chain_start), not measured: at 25 mV the output is not within 1 dB of its final level
-at the end of the 14 us window.
+startup (10 us, chain_start), not measured at first: at 25 mV the output was not within 1 dB of its
+final level at the end of the 14 us window.
 1. First cut of the second round (earlier inverse-square-root cell, no clamp): 4.98 us at tt and
    5.75 us at ss_cold, no value at ff_hot, where the IF node fell from 2.05 V to 0.76 V over 13 us with
    Vc at its ceiling; in a 30 us scratch run the output stayed within 1 dB from 5.85 us.
@@ -168,10 +296,11 @@ at the end of the 14 us window.
 3. Hold amplifier tail raised four times, alone and with its capacitor cut to a quarter: the IF node
    latched at 1.70 V with the amplifier's output at 1.0 V and Vc at its ceiling for the whole window
    (scratch runs). Taken back.
-Cause: the IF node of the lpf-invsqrt interface is high-impedance at small squared currents, and the
-hold amplifier feeds back positively through it when MX is off. The fix is a structural one: an
-inverse-square-root input that holds IF at a fixed low-impedance voltage, so that the subtraction needs
-no hold amplifier.
+The cause given then (the IF node and its hold amplifier) was only part of it. A 20 us run with the
+nodes saved showed the control path settled by 5 us while the output stayed small until 10 us: the
+common-mode loop's slow slew from the disabled state held both outputs at VDD (third cut, above).
+4. Slew aids on the common-mode loop, with the squarer's common-mode fix: 6.45 us at tt, 7.35 us at
+   ss_cold, 5.53 us at ff_hot. Met; the row is no longer pending.
 
 law (1 dB, project row), missed at ff_hot: Vc A rises 1.44 dB from 25 to 250 mV there (0.86 at tt, 0.63
 at ss_cold). The squarer and lpf lose 16 % of IF/A^2 from 25 to 250 mV at ff_hot (about 0.74 dB), and
@@ -179,9 +308,85 @@ the inverse-square-root cell adds about 0.7 dB of its own.
 1. First round: 1.058 dB. 2. Cascoded loop, equal-unit Ir mirror, L = 4 um output mirror: 1.44 dB.
 3. MX and MY, MZ halved (settle attempt 2): 1.18 dB, taken back because of its 25 mV level.
 
-lpf_corner_crossing (150 to 250 kHz at 0 and 70 C at every corner): 251.5 kHz at ff_hot and 0 C. Every
-allowed kit resistor has a positive temperature coefficient, so no series pair is flat, and the process
-spread of res_high_po and MIM alone is about 1.5:1 to 1.7:1 against the 1.67:1 window.
+lpf_corner_crossing (150 to 250 kHz at 0 and 70 C at every corner): 251.5 kHz at ff_hot and 0 C
+(150.7 kHz at ss_cold and 70 C), a spread of 1.669:1 against the 1.667:1 window, already centred
+(geometric mean 194.7 kHz against 193.6 kHz). Figures from `signoff sim signoff/agc.toml lpf --corner
+ss_cold,ff_hot --at temp=0,70` (schematic) unless marked scratch.
+Cause, from the kit's models: res_high_po is 325 ohm/sq +45/-48 (+13.8/-14.8 %) with tc1 +0.514e-3/K,
+partly offset by the poly width at the fet corner (+-3 % at W = 0.35 um); cap_mim_m3_1 is
+2 fF/um2 +-11.5 % with dw +-0.095 um and no tempco. Process alone gives 1.596:1 (ff_hot against ss_cold
+at one temperature), the resistor's tempco 1.037:1 over 0 to 70 C, and the diode's 1/gm (about 5 % of
+the series resistance) 1.014:1 between 25 and 250 mV. res_generic_po has the larger tempco
+(+0.89e-3/K); res_xhigh_po (negative tempco) is excluded by the project's rules.
+1. Gate-oxide filter capacitor (nfet_01v8_lvt, W = L = 13.2 um, Vgs about 0.9 V, 7.5 fF/um2, within 1 %
+   over corners and 0 to 70 C in the kit) in place of each MIM: 177.5 to 230.2 kHz (margins 18 % and
+   8 %), lpf_corner 184.4 to 222.2 kHz, law 1.442 dB at ff_hot (1.443 before), settle 3.80 us at ss_cold
+   (4.28 before), am_phase 1.77 deg at ss_cold (1.69 before). Taken back: the specification puts the
+   filter on cap_mim_m3_1, and the kit holds the oxide thickness fixed at its corners, so the gate
+   capacitor's spread is understated there (the kit's unused corner values are +-3.6 %).
+2. R against C at the same R C (scratch, 25 and 250 mV): R 285, 427, 570, 855, 1140 um with MIM 36.9,
+   30.1, 26, 21.2, 18.4 um gave spreads 1.679, 1.671, 1.669, 1.669, 1.672:1. A larger R cuts the
+   diode's share but adds the MIM's dw and the resistor's substrate capacitance; 570 um sits at the floor.
+3. Filter mirror devices MD1, MM1, MD2, MM2 from W = 1 to 4 um (diode 1/gm halved) and MIM 26 x 26.06 um
+   to centre: 150.72 to 248.87 kHz, met by 0.5 % at each end; law 1.399 dB at ff_hot, 0.749 at ss_cold
+   (0.623 before); but the pedestal residual at 25 mV rose from 0.003 % to 0.04 to 0.056 % (budget
+   0.02 %, design review V2), MM1's gate grew to about 4 % of the filter capacitance (plan: 2 %), and
+   settle stays at the ss_cold corner of 157 kHz. Taken back.
+The row is out of reach with res_high_po and cap_mim_m3_1: their process and temperature floor
+(1.596 x 1.037 = 1.655:1 with the diode's share removed) leaves under 0.4 % at each end even when
+centred, before mismatch. Attempt 1 is the design that meets it, and it needs the filter off MIM.
+
+## Crossing runs
+
+Run of 2026-12-22, 22:49 to 23:14 UTC, by `make crossings` (configuration `sweeps/crossings.toml`,
+which includes `signoff/agc.toml` and adds four corners), no mismatch samples, on the working tree
+after commit 2ef029d with the vga split, its layout and bench edits not yet committed: the vga core
+came from its extracted layout (cm_loop, slicer and vga benches), which changed twice during the run;
+the other blocks are schematics. Corners:
+ss_cold_lowrc (ss, 1.62 V, 0 C, R and C low), ff_hot_lowvdd (ff, 1.62 V, 70 C, R and C low), tt_highrc
+(tt, 1.8 V, 27 C, R and C high), tt_lowrc (tt, 1.8 V, 27 C, R and C low). Rows are judged by
+`sweeps/table.py` (build/crossings/table.md); the lpf bench adds 0 and 70 C for lpf_corner_crossing.
+
+| Bench | Row | ss_cold_lowrc | ff_hot_lowvdd | tt_highrc | tt_lowrc |
+|---|---|---|---|---|---|
+| cm_loop | cm_stability (>= 60 deg) | 63.1 | 69.4 | 75.9 | 61.9 |
+| lpf | lpf_corner (150 to 250 kHz) | **262.9 to 267.4** | 237.0 to 240.2 | 150.6 to 152.2 | **251.3 to 255.3** |
+| lpf | lpf_corner_crossing, 0 C | **262.9 to 267.4** | **247.8 to 251.4** | 153.0 to 154.6 | **255.7 to 259.6** |
+| lpf | lpf_corner_crossing, 70 C | **252.9 to 255.3** | 237.0 to 240.2 | **146.4 to 148.0** | 245.1 to 247.9 |
+| lpf | law (<= 1 dB) | 0.77 | **1.45** | 0.82 | 0.91 |
+| slicer | slicer_ampm (<= 2 deg) | 1.62 | 1.56 | 1.49 | 1.44 |
+| slicer | slicer_hysteresis (<= 1 mV) | 0.024 | 0.009 | 0.011 | 0.011 |
+| vga | vga_ampm (<= 1 deg) | 0.27 | **1.21** | 0.57 | 0.15 |
+| vga | margin_mv (>= 100 mV) | 128.6 | 138.6 | 230.2 | 141.6 |
+
+Where a block misses a row:
+- lpf, the filter corner (specification row lpf_corner at ss_cold_lowrc and tt_lowrc; project row
+  lpf_corner_crossing at all four crossings, at 0 C, 70 C or both). Cause: R C alone spreads 255.3 / 150.6 =
+  1.695:1 between the kit's low and high passives at tt and 27 C, above the 1.667:1 window before any
+  temperature. The three sign-off corners hide part of it: the poly width at the ss fet corner lowers
+  res_high_po by about 3 % and raises it at ff, so ss with low R and C (267.4 kHz at 0 C) is the fastest
+  case, faster than ff_hot. Listed, not mended: with res_high_po and cap_mim_m3_1, as the specification
+  asks, no centring fits (1.83:1 over the crossings, 146.4 to 267.4 kHz). The gate-oxide capacitor of
+  attempt 1 under lpf_corner_crossing gave 244.6 kHz at ss_cold_lowrc and 0 C and 172.6 kHz at tt_highrc
+  and 70 C (scratch runs, 25 and 250 mV), 1.42:1: it would fit with about 8 % at each end once centred
+  (estimate from those two ends), but it leaves MIM.
+- lpf, law at ff_hot_lowvdd: 1.45 dB, as at ff_hot (1.44 dB, pending row law): the same cause (squarer
+  compression and the inverse-square-root loop at fast and hot), not the supply.
+- vga at ff_hot_lowvdd: the gain ceiling falls with the supply at fast and hot, and 25 mV no longer
+  levels. In the crossing run AM-PM read 1.21 deg against 1 deg (vga_ampm) with gain_max 7.11 and the
+  25 mV level at 190.5 mV. Rerun at 23:24 (same configuration, `--corner ff_hot_lowvdd`): gain_max
+  7.01, 25 mV reaches 188.6 mV and the vga bench's post refuses the run (more than 5 % off 200 mV).
+  Runs at 23:17 on ff_hot (1.98 V) and with `--corner ff_hot_lowvdd --at vdd=1.8` gave gain_max 8.34
+  and 7.82, AM-PM 0.25 and 0.46 deg (the extracted core was being revised between these runs, so
+  rerun them on the final core). Likely cause (not yet probed): Vc at the top of its range,
+  where one pair of the quad is nearly off and the phase moves with steering. Listed for the vga and
+  vga_ctl cells: at least 6 % more gain (200 / 188.6 mV) at the top of the range at 1.62 V, fast and
+  hot, plus margin.
+- chain_range at ff_hot_lowvdd (23:24, `signoff sim sweeps/crossings.toml chain_range --corner
+  ff_hot_lowvdd`, extracted core): no figure; the post refuses the run because at 25 mV Vc wanders by
+  1.85 % over the last 2 us of the coarse run (limit 1 %), so the chain does not level there. Not
+  analysed; presumably the vga bench's case, 25 mV at the gain ceiling.
+- cm_loop at tt_lowrc: 61.9 deg, met, with 1.9 deg of margin (ff_hot: 61.6 deg).
 
 ## Benches
 
