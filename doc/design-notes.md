@@ -200,6 +200,13 @@ MB from 6 to 8, so that each device splits into two equal halves. W and L are un
   areas and perimeters, on the nets where they sit, and shorted dummies are dropped. Every wiring
   capacitor is kept. The same run then took about 7 minutes.
 
+- The first whole run of `signoff/vga.toml` listed every leaf that the vga bench instantiates, and
+  the kind-analog spec check failed vga_ampm because those leaves have no layout ("met on the
+  schematic"). The configuration now lists only the drawn leaf and gives the bench's fixture (bias,
+  input network, control, squarer and slicer load, all schematics) through `[spice] include`. The
+  row then read 0.227, 0.514 and 0.529 degree at tt, ss_cold and ff_hot on the merged extraction
+  (`signoff run signoff/vga.toml --only spec` of 00:37).
+
 ## The chain, third cut
 
 - A 20 us run of chain_start at tt showed the output at 25 mV swinging between 140 and 200 mV with a
