@@ -87,7 +87,11 @@ def chain_range(folder):
         time = table["time"]
         start = fine_window(table)
         keep = time >= start
-        phase = signals.phase_deg(time, table["vout"], table["emf"], CARRIER_HZ, start)
+        # Crossings are taken at the output's own mean: the untrimmed offset can exceed the
+        # carrier at the low levels, and a cycle's mean crossing time does not move with it.
+        offset = float(np.mean(table["vout"][keep]))
+        say(f"offset_{level}mv_mv", 1e3 * offset)
+        phase = signals.phase_deg(time, table["vout"], table["emf"], CARRIER_HZ, start, level=offset)
         size = signals.amplitude(time, table["vout"], start)
         phases.append(phase)
         amplitudes.append(size)

@@ -30,11 +30,12 @@ def supply(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
 
 
-def range_folder(folder, lags, sizes, duty=0.5, margin=0.2, vc_means=(0.30, 0.30, 0.30, 0.30)):
+def range_folder(folder, lags, sizes, duty=0.5, margin=0.2, vc_means=(0.30, 0.30, 0.30, 0.30), offsets=None):
     time = fine_time()
-    for level, lag, size in zip(post.RANGE_MV, lags, sizes):
+    for index, (level, lag, size) in enumerate(zip(post.RANGE_MV, lags, sizes)):
         (folder / f"wander_{level}.txt").write_text(" ".join(f"{value:g}" for value in vc_means) + "\n")
         vout, car = carrier(time, size, lag, duty)
+        vout = vout + (offsets[index] if offsets else 0.0)
         columns = {"time": time, "emf": 1e-3 * level * np.sin(2 * math.pi * F * time), "vout": vout, "car": car,
                    "idd": np.full_like(time, -2.0e-3)}
         if level in post.MARGIN_MV:
@@ -67,6 +68,19 @@ def test_chain_range_figures(tmp_path, supply, capsys):
     assert found["margin_mv"][0] == pytest.approx(150.0)
     assert found["vc_wander_pct"][0] == pytest.approx(0.0)
     assert found["vc_25mv_v"][0] == pytest.approx(0.30)
+
+
+def test_chain_range_phase_ignores_an_offset_over_the_carrier(tmp_path, supply, capsys):
+    lags = [10.0, 10.2, 10.4, 10.1, 10.6]
+    range_folder(tmp_path, lags, [0.05, 0.1, 0.2, 0.2, 0.2], offsets=[0.08, -0.15, 0.0, 0.01, 0.0])
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["phase_25mv_deg"][0] == pytest.approx(10.0, abs=0.05)
+    assert found["phase_44mv_deg"][0] == pytest.approx(10.2, abs=0.05)
+    assert found["ampm_deg"][0] == pytest.approx(0.6, abs=0.02)
+    assert found["offset_25mv_mv"][0] == pytest.approx(80.0, abs=3.0)
+    assert found["offset_44mv_mv"][0] == pytest.approx(-150.0, abs=3.0)
+    assert found["vout_25mv_mv"][0] == pytest.approx(50.0, rel=1e-2)
 
 
 def test_chain_range_vc_wander_is_measured(tmp_path, supply, capsys):

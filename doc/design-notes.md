@@ -286,7 +286,11 @@ smallest current adds the rest.
    was taken back.
 3. Quad gate bias resistors from 200 to 100 kohm (faster re-bias of the gates after a change of Vc),
    with attempt 2: 4.33 us. Taken back with attempt 2.
-Cause: the filter itself takes 90 % of the budget at ss_cold, and R C spreads 1.52:1 between ss_cold
+4. With the squarer's common-mode fix, the start-up slew aids, Rc at 104 um and the benches' coarse
+   runs started from the filter's operating point: 3.63 us at ss_cold, 3.03 us at tt and 2.43 us at
+   ff_hot (clean-clone CI run of 362b6b7). Met; the row is no longer pending. Which of these changes
+   made the difference was not separated.
+Cause found before attempt 4: the filter itself takes 90 % of the budget at ss_cold, and R C spreads 1.52:1 between ss_cold
 (158 kHz) and ff_hot (240 kHz), so the corner cannot rise at ss_cold without leaving the 250 kHz limit
 at ff_hot. The next step is a filter whose R tracks C over process, or a faster IF node (a low-impedance
 IF input with a fixed voltage, which would also cure the start-up below).
