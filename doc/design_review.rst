@@ -200,8 +200,9 @@ the sign-off run that the README's results table names.
 Review of the drawn core and of the long runs
 ---------------------------------------------
 
-The drawn core was read from its extraction, and the chain was run for 20 us
+The drawn core was run on its extraction, and the chain was run for 20 us
 from EN and from the levelled state, outside the sign-off (cases D1 to D3).
+Status is that of the CI run that the README's results table names.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +221,7 @@ from EN and from the levelled state, outside the sign-off (cases D1 to D3).
        at tt, 0.771 at ff_hot).
      - Neutralisers sized against the drawn drain-gate capacitance.
      - row ``vga_ampm`` (extracted), row ``ampm``
-     - see the README
+     - met (0.53 deg); stretch 0.5 deg missed
    * - D2
      - At 25 mV the levelled chain swings by 15 % at about 0.9 MHz. The
        squarer's pair takes the pins' common mode and its replica does not,
@@ -230,11 +231,11 @@ from EN and from the levelled state, outside the sign-off (cases D1 to D3).
      - Replica gate coupled to both pins; chain_range fails when Vc wanders
        by over 1 % at the end of its coarse run.
      - ``chain_range.vc_wander_pct``
-     - see the README
+     - met
    * - D3
      - With EN low the common-mode loop's capacitor charges to VDD, and its
        1 uA tail slews it at 0.1 V/us: the absorbers hold both outputs at VDD
        for 10 us after EN.
      - Slew aids that conduct only when MID is about 0.4 V from VREF.
      - row ``startup`` (chain_start)
-     - see the README
+     - met (7.35 us)

@@ -35,55 +35,70 @@ extraction (capacitance only); the rest of the VGA (`vga_ctl`) and the other blo
 
 ## Results
 
-The chain levels at typical. These figures are from one `signoff run signoff/agc.toml` on the work
-tree of this change (schematic, tt, ss_cold and ff_hot, and 10 mismatch samples at tt and at
-ss_cold), which ended SIGNOFF OPEN in 1303 s on 8 cores. Each is the worst of the corners, or of the
-samples where the row names them.
+These figures are from the clean-clone CI run of commit 7a6ef48 (`.ci/run`, 8 cores, about 28 minutes):
+`signoff run signoff/vga.toml` ended SIGNOFF PASS and `signoff run signoff/agc.toml` ended SIGNOFF OPEN.
+Each is the worst of the corners (tt, ss_cold, ff_hot), or of the 10 fixed-seed mismatch samples at
+tt (ss_cold for the headroom row) where the row names them. "Extracted core" means that the bench
+simulated the VGA core's merged extraction (capacitance only) with every other block as a schematic;
+the lpf bench holds no VGA and is all schematic.
 
-| figure | limit | result | status |
-|---|---|---|---|
-| level at 79 mV, tt | 178 to 224 mV | 195.6 mV | met |
-| level at 79 mV, every corner | 141 to 283 mV | 163.9 (ss_cold) to 206.3 mV | met |
-| AM-PM, VGA output, 25 to 250 mV | at most 1 deg | 0.44 deg (ff_hot) | met |
-| AM-PM over 10 mismatch samples, tt | at most 1 deg | 1.85 deg (sample 7) | missed |
-| spread, 25 to 250 mV | at most 2 dB | 0.85 dB (ss_cold) | met |
-| HD3 at 250 mV | at most 1 % | 0.84 % (ss_cold) | met |
-| slicer AM-PM, 100 to 200 mV | at most 2 deg | 1.67 deg (ss_cold) | met |
-| phase under 1 MHz AM | at most 2 deg | 1.69 deg (ss_cold) | met |
-| duty over mismatch | 45 to 55 % | 48.2 to 54.2 % | met |
-| settling after a 10 dB step | at most 4 us | 4.28 us (ss_cold) | missed |
-| supply current, tt | at most 2.5 mA | 1.75 mA | met |
-| slicer hysteresis | at most 1 mV | 0.024 mV (ss_cold) | met |
-| common-mode loop phase margin | at least 60 deg | 61.6 deg (ff_hot) | met |
-| start-up from EN | at most 10 us | no value (25 mV not settled in 14 us) | missed |
-| filter corner | 150 to 250 kHz | 157.6 to 240.3 kHz | met |
-| headroom, quad, sinks and absorbers | at least 100 mV | 171.7 mV (ss_cold) | met |
-| control law, Vc A over 25 to 250 mV | at most 1 dB | 1.44 dB (ff_hot) | missed |
-| model agreement | at most 0.3 deg | no model yet | not built |
+| figure | limit | result | where | netlist | configuration | status |
+|---|---|---|---|---|---|---|
+| level at 79 mV, tt | 178 to 224 mV | 197.0 mV | tt | extracted core | agc | met |
+| level at 79 mV, every corner | 141 to 283 mV | 169.6 to 214.8 mV | ss_cold, ff_hot | extracted core | agc | met |
+| AM-PM at the VGA output, 25 to 250 mV | at most 1 deg | 0.80 deg | ff_hot | extracted core | agc | met |
+| AM-PM of the VGA alone, top to bottom of its range | at most 1 deg | 0.529 deg | ff_hot | extracted core | vga | met |
+| stretch: AM-PM, extracted, worst corner | at most 0.5 deg | 0.80 deg | ff_hot | extracted core | agc | missed |
+| AM-PM over 10 mismatch samples, tt | at most 1 deg | 3.64 deg | tt sample 6 | extracted core | agc | missed |
+| spread, 25 to 250 mV | at most 2 dB | 1.01 dB | ff_hot | extracted core | agc | met |
+| HD3 at 250 mV | at most 1 % | 0.491 % | ss_cold | extracted core | agc | met |
+| slicer AM-PM, 100 to 200 mV | at most 2 deg | 1.70 deg | ss_cold | extracted core | agc | met |
+| phase under 1 MHz AM | at most 2 deg | 1.79 deg | ss_cold | extracted core | agc | met |
+| duty over mismatch | 45 to 55 % | 45.32 to 52.39 % | tt samples 9 and 1 | extracted core | agc | met |
+| settling after a 10 dB step | at most 4 us | 3.63 us | ss_cold | extracted core | agc | met |
+| supply current, tt | at most 2.5 mA | 1.86 mA | tt | extracted core | agc | met |
+| slicer hysteresis | at most 1 mV | 0.024 mV | ss_cold | extracted core | agc | met |
+| common-mode loop phase margin | at least 60 deg | 63.3 deg | ff_hot | extracted core | agc | met |
+| start-up from EN | at most 10 us | 7.35 us | ss_cold | extracted core | agc | met |
+| filter corner | 150 to 250 kHz | 157.6 to 240.3 kHz | ss_cold, ff_hot | schematic | agc | met |
+| headroom, quad, sinks and absorbers | at least 100 mV | 180.5 mV | ff_hot | extracted core | agc | met |
+| headroom over 10 samples, ss_cold | at least 100 mV | 146.2 mV | ss_cold sample 6 | extracted core | agc | met |
+| control law | at most 1 dB | 1.46 dB | ff_hot | schematic | agc | missed |
+| filter corner at 0 and 70 C, every R and C | 150 to 250 kHz | 150.7 to 251.5 kHz | ss_cold 70 C, ff_hot 0 C | schematic | agc | missed |
+| stretch: spread over 10 samples | at most 2 dB | 11.1 dB | tt sample 6 | extracted core | agc | missed |
+| model agreement | at most 0.3 deg | no model yet | | | agc | not built |
 
-Every missed row stands in `signoff/pending` with its reason, and `doc/design-notes.md` records the
-attempts made on each. Every figure above is from the schematic (transistors with estimated wire
-loads, no layout yet), simulated by `signoff` in the run that the table names. A sign-off run leaves
-the full table of every row at every corner in `build/signoff/agc/spec/table.md`.
+The drawn core is DRC clean (the kit's KLayout deck and Magic's rules), matches its schematic in LVS
+(area 4078 um2), and its planted fault (a drain strap to the wrong output) is caught. Every missed
+binding row stands in `signoff/pending` with its reason, and `doc/design-notes.md` records the attempts
+made on each, the crossing runs, the 50-sample mismatch run and what changed from schematic to
+extracted. A sign-off run leaves the full table of every row at every corner in
+`build/signoff/NAME/spec/table.md`.
 
 ## Getting started
 
-You need the machine's tools: `ngspice`, `xschem`, the SKY130 kit under `$PDK_ROOT`, and the sign-off
-command `signoff`, which judges the project. Only a run whose last line is SIGNOFF PASS is signed off;
+You need the machine's tools: `ngspice`, `xschem`, `magic`, the SKY130 kit under `$PDK_ROOT`, and the
+sign-off command `signoff`, which judges the project. The layout picture also needs the Python with
+the klayout module (`$PYTHON_EXE`). Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
-Run the main job (netlists the leaf cells, then the whole chain at the typical corner, printing its
-figures):
+Run the main job (netlists the leaf cells, draws and extracts the VGA core, then runs the whole chain
+at the typical corner, printing its figures):
 
     make main
 
-Run the tests (the measurement code's pytest cases and the netlist rules, then the whole sign-off run
-at every corner and mismatch sample):
+Run the tests (the measurement code's pytest cases, the netlist and layout rules, then the whole
+sign-off of the drawn core, `signoff/vga.toml`, and of the chain, `signoff/agc.toml`, at every corner
+and mismatch sample):
 
     make test
 
 `.ci/run` does the same from a fresh machine: it installs the Debian packages that the project uses
 (make, python3, python3-numpy, python3-pytest, python3-matplotlib) and calls `make test`.
+
+Two longer runs are kept out of CI: `make crossings` runs each block's shortest bench where the
+specification's ranges cross, and `make mismatch50 MISMATCH_JOBS=8` runs chain_range over 50 mismatch
+samples at tt. Their last results are recorded in `doc/design-notes.md`.
 
 ## Files
 

@@ -199,7 +199,6 @@ MB from 6 to 8, so that each device splits into two equal halves. W and L are un
   and width that join the same nets become one device with nf fingers and the summed width, junction
   areas and perimeters, on the nets where they sit, and shorted dummies are dropped. Every wiring
   capacitor is kept. The same run then took about 7 minutes.
-
 - The first whole run of `signoff/vga.toml` listed every leaf that the vga bench instantiates, and
   the kind-analog spec check failed vga_ampm because those leaves have no layout ("met on the
   schematic"). The configuration now lists only the drawn leaf and gives the bench's fixture (bias,
@@ -218,8 +217,7 @@ MB from 6 to 8, so that each device splits into two equal halves. W and L are un
   its replica does not, so a common-mode ripple of 1 mV moves the pedestal by about 0.7 %, as much as
   the squared part itself at 25 mV. Which path carries Vc's motion back to the pins and VCM_IN (the
   quad's gate bias follows Vc through its replica, and the output common mode moved by 20 mV) was not
-  traced further. Fix: the replica's gate now
-  takes 0.9 pF from each pin, so the pins' common mode moves pair and replica alike while the carrier
+  traced further. Fix: the replica's gate now takes 0.9 pF from each pin, so the pins' common mode moves pair and replica alike while the carrier
   cancels at the replica's gate. The scratch run then held 184 to 187 mV from 4 us on.
 - chain_range now checks that the levelled state holds still: the coarse run writes Vc's mean over
   four 0.5 us windows at its end, and the post fails when they differ by more than 1 % (figure
@@ -240,6 +238,29 @@ MB from 6 to 8, so that each device splits into two equal halves. W and L are un
   at 5 us at 25 and 250 mV. With them, and the squarer's fix above, chain_start read 6.45 us at tt,
   7.35 us at ss_cold and 5.53 us at ff_hot (`signoff sim` runs of 00:08 to 00:20, extracted core), and
   the row startup is met.
+
+## Schematic against extracted
+
+The same tree was run with the core's schematic (`--schematic`; the drawn leaf carries no wire-load
+estimate any more, so this is the core with no wiring at all) and with its merged extraction, the
+rest of the chain being schematics in both. The extraction adds about 83 fF to each output (wiring
+and drawn junctions), which lowers the gain at 40 MHz by about 13 %.
+
+| figure | corner | schematic core | extracted core |
+|---|---|---|---|
+| chain_range level at 79 mV | tt | 227.2 mV (over level_tt) | 197.0 mV |
+| chain_range AM-PM | tt | 0.42 deg | 0.40 deg |
+| chain_range spread | tt | 0.49 dB | 0.43 dB |
+| chain_range HD3 at 250 mV | tt | 0.52 % | 0.44 % |
+| chain_range headroom | tt | 209.7 mV | 211.6 mV |
+| vga gain_max | tt, ss_cold, ff_hot | 11.14, 11.92, 9.37 | 9.69, 10.41, 8.17 |
+| vga AM-PM | tt, ss_cold, ff_hot | 0.19, 0.83, 0.11 deg | 0.23, 0.51, 0.53 deg |
+
+Schematic figures are `signoff sim ... --schematic` runs of 01:08 to 01:19 on commit 7a6ef48; the
+extracted figures are the clean-clone CI run of that commit (chain_range in `signoff/agc.toml`, the
+vga bench in `signoff/vga.toml`). The level moved most: Rc was set on the extracted core.
+The neutralisers are sized for the drawn core, so the schematic core is over-neutralised at
+ss_cold (0.83 degree) and AM-PM there is better extracted.
 
 ## Rows still missed, with their attempts
 
@@ -272,8 +293,15 @@ coefficient over the root of W L (scratch runs, schematic core), gave:
    no value because the output offset exceeded the output at the low levels. The pedestal floor sets it.
    With the filter mirrors at 16 times their area (scratch DC), the pedestal sigma would be 152 nA,
    and the squarer would then set it at 139 nA.
-3. The squarer's replica coupled to the pins' common mode and the neutralisers resized for the drawn
-   core (below): the figure is the one that the README's results table names.
+3. The squarer's replica coupled to the pins' common mode, the start-up slew aids, the neutralisers
+   resized for the drawn core and Rc at 104 um, with the chain's output crossings taken at its own
+   mean (sample 7's offset of -172 mV exceeded its 111 mV carrier at 25 mV, and left no figure
+   before): 3.64 degree at sample 6, 1.37 at sample 8, 1.01 at sample 5 and 0.27 to 0.96 degree in the
+   other seven; headroom_mismatch_ss_cold 146.2 mV (clean-clone CI run of 7a6ef48). Sample 6's 79 mV
+   level read 595 mV with Vc at its ceiling, and that run's operating point came from ngspice's
+   transient fallback after gmin and source stepping failed, so its figure is not trusted as a design
+   value. The row stays pending: the pedestal floor is the cause that analysis found, and the filter
+   mirrors at about 16 times their area are the next step.
 
 settle (4 us, chain_step), missed at ss_cold only. The slowest case is the step down from 79 to 25 mV,
 where the filter needs 3.55 time constants (3.6 us at 158 kHz) and the IF node's response at its
@@ -346,6 +374,25 @@ the series resistance) 1.014:1 between 25 and 250 mV. res_generic_po has the lar
 The row is out of reach with res_high_po and cap_mim_m3_1: their process and temperature floor
 (1.596 x 1.037 = 1.655:1 with the diode's share removed) leaves under 0.4 % at each end even when
 centred, before mismatch. Attempt 1 is the design that meets it, and it needs the filter off MIM.
+
+## Fifty mismatch samples
+
+`make mismatch50 MISMATCH_JOBS=8` on commit 7a6ef48, 01:36 to 02:22 (chain_range at tt, extracted
+core, 50 fixed-seed samples). The target ended with status 1, as it should: 4 of the 50 samples
+(11, 12, 16 and 17) were refused at 44 mV because Vc wandered by 2.7 to 22.6 % over the last 2 us of
+the coarse run, so the chain did not level there, and `sweeps/mismatch.py` then stopped on the
+missing figures. Over the other 46 samples (read from their post logs):
+
+| figure | limit | worst | median | samples outside |
+|---|---|---|---|---|
+| AM-PM, 25 to 250 mV | at most 1 deg | 3.64 deg (sample 6) | 0.47 deg | 10 of 46 |
+| spread | at most 2 dB | 11.1 dB (sample 6) | 5.9 dB | 44 of 46 |
+| duty | 45 to 55 % | 45.3 to 54.0 % | | none |
+| level at 79 mV | | 121 to 652 mV | | |
+
+The untrimmed squarer and filter pedestal sets all of these (rows ampm_mismatch and spread_mismatch
+above). The refused samples show that near Vc's ceiling the control path does not settle in the
+coarse run; they are kept as misses, not dropped.
 
 ## Crossing runs
 
