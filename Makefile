@@ -73,7 +73,7 @@ CROSS_BENCHES := cm_loop lpf slicer vga
 CROSS_CORNERS := ss_cold_lowrc ff_hot_lowvdd tt_highrc tt_lowrc
 CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).txt))
 
-crossings: netlist layout
+crossings: netlist layout pex
 	rm -rf build/crossings
 	@mkdir -p build/crossings
 	$(MAKE) -j2 $(CROSS_RUNS)
@@ -88,10 +88,10 @@ build/crossings/%.txt:
 	  --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
 	mv $@.part $@
 
-# chain_range over 50 fixed-seed mismatch samples at typical (about 50 x 5.5 core-minutes).
+# chain_range over 50 fixed-seed mismatch samples at typical (about 50 x 7 core-minutes; 46 minutes on 8 cores).
 MISMATCH_JOBS ?= 2
 
-mismatch50: netlist layout
+mismatch50: netlist layout pex
 	@mkdir -p build
 	signoff sim signoff/agc.toml chain_range --corner tt --samples 50 -j $(MISMATCH_JOBS) \
 	  --out build/mismatch50 > build/mismatch50.log 2>&1; echo "exit status $$?" >> build/mismatch50.log

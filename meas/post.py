@@ -71,7 +71,7 @@ def levelled_vc(folder, level):
     say(f"vc_{level}mv_v", float(means[-1]))
     if wander > WANDER_PCT:
         raise MeasureError(f"{level} mV: Vc wanders by {wander:.2f} % over the last 2 us of the coarse run, "
-                           f"over {WANDER_PCT:g} %: the chain is not levelled (a slow oscillation)")
+                           f"over {WANDER_PCT:g} %: the chain is not levelled (still settling, or a slow oscillation)")
     return wander
 
 
