@@ -6,7 +6,7 @@ CELLS := bias vga_in vga vga_ctl squarer lpf invsqrt slicer_ac slicer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist main test pytest signoff clean crossings mismatch50
+.PHONY: all netlist main test pytest signoff clean crossings mismatch50 temperature schematic datasheet limiter
 
 all: netlist
 
@@ -97,3 +97,49 @@ mismatch50: netlist layout pex
 	  --out build/mismatch50 > build/mismatch50.log 2>&1; echo "exit status $$?" >> build/mismatch50.log
 	@$(PYTHON) sweeps/mismatch.py build/mismatch50/spec/chain_range --expect 50 > build/mismatch50.md; \
 	status=$$?; cat build/mismatch50.md; exit $$status
+
+# chain_range at typical at 0, 27 and 70 C, for the datasheet's temperature section; a 12 us coarse
+# run, because at 70 C and 25 mV Vc still moves by over 1 % at the end of the sign-off's 7.5 us.
+temperature: netlist layout pex
+	signoff sim signoff/agc.toml chain_range --corner tt --samples 0 --at temp=0,27,70 --at coarse_us=12 -j 3 \
+	  --out build/temperature
+
+# Every bench with every leaf a schematic (the VGA core too), for the datasheet's second column.
+SCHEMATIC_JOBS ?= 3
+SCHEMATIC_BENCHES = $(shell awk '/^\[\[bench\]\]/ {b = 1; next} b && /^name *=/ {gsub(/^name *= *"|".*$$/, ""); print; b = 0}' signoff/agc.toml)
+
+schematic: netlist
+	signoff sim signoff/agc.toml $(SCHEMATIC_BENCHES) --schematic -j $(SCHEMATIC_JOBS) --out build/schematic
+	signoff sim signoff/vga.toml vga --schematic --out build/schematic_vga
+
+# The datasheet's generated section and plots, from the runs above; a run folder that is absent reads "not run".
+RUN_LABEL ?=
+AGC_RUN ?= build/signoff/agc
+VGA_RUN ?= build/signoff/vga
+SCHEMATIC_RUN ?= build/schematic
+SCHEMATIC_VGA_RUN ?= build/schematic_vga
+TEMPERATURE_RUN ?= build/temperature
+AGC_LABEL ?= $(RUN_LABEL)
+VGA_LABEL ?= $(RUN_LABEL)
+SCHEMATIC_LABEL ?= $(RUN_LABEL)
+TEMPERATURE_LABEL ?= $(RUN_LABEL)
+DATASHEET_NOT_RUN ?= $(if $(wildcard $(SCHEMATIC_RUN)),,schematic) $(if $(wildcard $(SCHEMATIC_VGA_RUN)),,schematic_vga)
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --agc $(AGC_RUN) --vga $(VGA_RUN) --schematic $(SCHEMATIC_RUN) \
+	  --schematic-vga $(SCHEMATIC_VGA_RUN) --temperature $(TEMPERATURE_RUN) \
+	  --label "agc=$(AGC_LABEL)" --label "vga=$(VGA_LABEL)" --label "schematic=$(SCHEMATIC_LABEL)" \
+	  --label "schematic_vga=$(SCHEMATIC_LABEL)" --label "temperature=$(TEMPERATURE_LABEL)" \
+	  $(foreach run,$(DATASHEET_NOT_RUN),--not-run $(run))
+
+# Hard-limiter comparison, outside CI: a limiter of the chain's supply current through the same
+# phase measurement at three corners; the log starts with the run's date.
+limiter: netlist layout pex
+	rm -rf build/limiter
+	@mkdir -p build
+	@echo "make limiter, started $$(date -u '+%Y-%m-%d %H:%M UTC')" > build/limiter.log
+	signoff sim sweeps/limiter.toml limiter --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	  --out build/limiter >> build/limiter.log 2>&1; echo "exit status $$?" >> build/limiter.log
+	@{ head -1 build/limiter.log; echo; $(PYTHON) sweeps/limiter_table.py build/limiter/spec/limiter \
+	  --corners tt ss_cold ff_hot; } > build/limiter.md; \
+	status=$$?; cat build/limiter.md; exit $$status

@@ -3,6 +3,9 @@
 
 .param amp_mv=79 en0=1
 .param ic_fsq=0 ic_fref=0
+* coarse run length; longer only for runs outside the sign-off (make temperature)
+.param coarse_us=7.5
+.csparam tcoarse={coarse_us*1e-6}
 
 Vamp amp 0 {amp_mv*1e-3}
 .include chain.inc
@@ -24,21 +27,36 @@ alterparam ic_fsq = $&fsq_op
 alterparam ic_fref = $&fref_op
 reset
 
+* coarse run's end, the end of its last 0.2 us, and the four 0.5 us windows of its last 2 us
+let t_x = tcoarse
+set t_end = "$&t_x"
+let t_x = tcoarse - 0.2u
+set t_avg = "$&t_x"
+let t_x = tcoarse - 2u
+set t_a = "$&t_x"
+let t_x = tcoarse - 1.5u
+set t_b = "$&t_x"
+let t_x = tcoarse - 1u
+set t_c = "$&t_x"
+let t_x = tcoarse - 0.5u
+set t_d = "$&t_x"
+echo "coarse run of each level: $t_end s"
+
 foreach level 25 44 79 141 250
-  * coarse run: 7.5 us, over 7 filter time constants at the slowest corner
+  * coarse run: 7.5 us by default, over 7 filter time constants at the slowest corner
   alterparam amp_mv = $level
   reset
   save xdut.xlpf.fsq xdut.xlpf.fref xdut.vcp xdut.vcn
-  tran 1n 7.5u
-  meas tran fsq_end avg v(xdut.xlpf.fsq) from=7.3u to=7.5u
-  meas tran fref_end avg v(xdut.xlpf.fref) from=7.3u to=7.5u
+  tran 1n $t_end
+  meas tran fsq_end avg v(xdut.xlpf.fsq) from=$t_avg to=$t_end
+  meas tran fref_end avg v(xdut.xlpf.fref) from=$t_avg to=$t_end
 
   * Vc over the last 2 us in four 0.5 us means: a levelled state holds still
   let vc_coarse = v(xdut.vcp) - v(xdut.vcn)
-  meas tran vc_a avg vc_coarse from=5.5u to=6u
-  meas tran vc_b avg vc_coarse from=6u to=6.5u
-  meas tran vc_c avg vc_coarse from=6.5u to=7u
-  meas tran vc_d avg vc_coarse from=7u to=7.5u
+  meas tran vc_a avg vc_coarse from=$t_a to=$t_b
+  meas tran vc_b avg vc_coarse from=$t_b to=$t_c
+  meas tran vc_c avg vc_coarse from=$t_c to=$t_d
+  meas tran vc_d avg vc_coarse from=$t_d to=$t_end
   set fname = wander_{$level}.txt
   echo $&vc_a $&vc_b $&vc_c $&vc_d > $fname
 

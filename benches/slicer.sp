@@ -7,16 +7,8 @@ Vvc vcx 0 {vc}
 .include block.inc
 
 * slicer alone, DC-coupled: a slow triangle around its own VCMS through 1 kohm per side
-Ibias2 0 ibias2 10u
-xbias2 vdd 0 ibias2 en vcm_in2 vcm_c2 ibt2 ibp2 ibsq2 ibsl2 ir2 bias
-xsl2 vdd 0 hp hn ibsl2 en vcms2 out2 slicer
+.include slicer_alone.inc
 Vsweep sweep 0 PWL(0 0 1u 0 11u {-20m*sweep_on} 31u {20m*sweep_on} 51u {-20m*sweep_on})
-Bhp hsp 0 V = v(vcms2) + v(sweep)/2
-Bhn hsn 0 V = v(vcms2) - v(sweep)/2
-Rhp hsp hp 1k
-Rhn hsn hn 1k
-XLN2 lout2 out2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP2 lout2 out2 vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set wr_singlescale

@@ -239,3 +239,19 @@ Status is that of the CI run that the README's results table names.
      - Slew aids that conduct only when MID is about 0.4 V from VREF.
      - row ``startup`` (chain_start)
      - met (7.35 us)
+   * - D4
+     - The plan's model fault, "one quad drain given a few tens of fF more
+       than its partner, such as a wire-load estimate placed on one drain
+       only", read as a capacitor to ground, moves no AM-PM: 30 fF from OUTP
+       to ground shifted the vga's phase at 40 MHz by 1.4 deg at every Vc
+       from 0.038 to 0.38 V (span 0.74 deg with it and without it, .ac at
+       tt). Eq. 7 needs a gate-drain inequality. The routes between the
+       drawn core and its neighbours also had no estimate at all.
+     - The top-level routes get their own estimated loads (``vga_routes``,
+       2 to 3 fF a net, symmetric). The planted fault ties one drain's
+       estimate to the gate route beside it: 25 fF from OUTN to GP1, which
+       is MQ1's own drain and gate.
+     - fault ``quad_drain_cap`` (row ``ampm``)
+     - caught: ampm 2.27 deg and level_tt 149.3 mV at tt, against 0.40 deg
+       and 195.8 mV without it (``signoff sim`` of chain_range at tt on a
+       patched copy and on the product, 2026-12-23 03:09)

@@ -354,8 +354,49 @@ def cm_loop(folder):
     say("phase_margin_deg", min(margins))
 
 
+LIMITER_STEP_S = 25e-12
+
+
+def small_signal(frequency, gain, phase_deg):
+    """(gain at the carrier, -3 dB frequency against the sweep's lowest frequency) of an .ac sweep."""
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=float)
+    if len(frequency) < 2 or not frequency[0] < CARRIER_HZ < frequency[-1]:
+        raise MeasureError(f"the .ac sweep does not span the {CARRIER_HZ / 1e6:g} MHz carrier")
+    corner, _ = unity_crossing(frequency, gain * math.sqrt(2) / gain[0], phase_deg)
+    return float(np.interp(math.log(CARRIER_HZ), np.log(frequency), gain)), corner
+
+
+def limiter(folder):
+    sweep = signals.read_table(os.path.join(folder, "limiter_ac.txt"), ["frequency", "gain", "gain_deg"])
+    gain, corner = small_signal(sweep["frequency"], sweep["gain"], sweep["gain_deg"])
+    say("gain_db", 20 * math.log10(gain))
+    say("bw_mhz", corner / 1e6)
+
+    phases, sizes, currents = [], [], []
+    for level in RANGE_MV:
+        name = f"limiter_{level}.txt"
+        table = signals.read_table(os.path.join(folder, name), ["time", "emf", "vout", "idd"])
+        time = table["time"]
+        start = fine_window(table)
+        keep = time >= start
+        if np.max(np.diff(time[keep])) > 1.01 * LIMITER_STEP_S:
+            raise MeasureError(f"{name}: a time step over {LIMITER_STEP_S * 1e12:g} ps in the measured window")
+        _, drive = signals.cycle_amplitudes(time, table["emf"], start)
+        on_level(f"emf_{level}mv_mv", drive, 1e-3 * level)
+        # crossings at the output's own mean, as the chain's are taken
+        offset = float(np.mean(table["vout"][keep]))
+        phases.append(signals.phase_deg(time, table["vout"], table["emf"], CARRIER_HZ, start, level=offset))
+        sizes.append(signals.amplitude(time, table["vout"], start))
+        currents.append(-1e3 * float(np.trapezoid(table["idd"][keep], time[keep]) / (time[keep][-1] - time[keep][0])))
+        say(f"phase_{level}mv_deg", phases[-1])
+        say(f"amp_{level}mv_mv", 1e3 * sizes[-1])
+    say("idd_ma", max(currents))
+    say("ampm_deg", signals.phase_range_deg(phases))
+    say("spread_db", signals.spread_db(sizes))
+
+
 BENCHES = {"chain_range": chain_range, "vga": vga, "cm_loop": cm_loop, "chain_am": chain_am, "chain_step": chain_step, "slicer": slicer,
-           "chain_start": chain_start, "lpf": lambda folder: law.lpf(folder, say)}
+           "chain_start": chain_start, "lpf": lambda folder: law.lpf(folder, say), "limiter": limiter}
 
 
 def main(argv):

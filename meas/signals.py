@@ -127,11 +127,13 @@ def cycle_amplitudes(time, signal, start=0.0, level=None):
     if len(rising) < 2:
         raise MeasureError(f"fewer than two rising crossings after {start:g} s")
     ends, amplitudes = [], []
-    for first, last in zip(rising[:-1], rising[1:]):
-        inside = (time >= first) & (time <= last)
-        if inside.sum() < 4:
+    # each cycle's samples by index, so that a long run costs one pass
+    starts = np.searchsorted(time, rising[:-1], side="left")
+    stops = np.searchsorted(time, rising[1:], side="right")
+    for begin, stop, last in zip(starts, stops, rising[1:]):
+        if stop - begin < 4:
             raise MeasureError("fewer than 4 samples in a cycle: the time step is too coarse")
-        part = signal[inside]
+        part = signal[begin:stop]
         ends.append(last)
         amplitudes.append(0.5 * (part.max() - part.min()))
     return np.array(ends), np.array(amplitudes)

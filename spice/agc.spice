@@ -1,4 +1,5 @@
 * bondedphase-agc top level
+.include routes.spice
 
 .subckt agc VDD VSS INP INN IBIAS EN CAR
 
@@ -8,6 +9,7 @@ xbias VDD VSS IBIAS EN VCM_IN VCM_C IBT IBP IBSQ IBSL IR bias
 * signal path
 xin VSS INP INN GP1 GN1 GP2 GN2 VCM_IN VG1 VG2 vga_in
 xvga VDD VSS GP1 GN1 GP2 GN2 OUTP OUTN SP SN MID IBP PC vga
+xrt VSS GP1 GN1 GP2 GN2 OUTP OUTN vga_routes
 xctl VDD VSS SP SN MID PC VCP VCN IBT IBP VG1 VG2 CMC CMC vga_ctl
 xac VSS OUTP OUTN SLP SLN VCMS slicer_ac
 xsl VDD VSS SLP SLN IBSL EN VCMS CAR slicer

@@ -1,4 +1,4 @@
-"""Data files in the form that ngspice's wrdata writes, for the measurement tests."""
+"""Data files in the form that ngspice's wrdata writes, and the figures that posts print, for the tests."""
 
 import numpy as np
 
@@ -11,3 +11,13 @@ def write(path, columns):
         handle.write(" " + " ".join(names) + "\n")
         for row in data:
             handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def figures(text):
+    """{name: [values]} of every "name = value" line that a post printed."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found.setdefault(name, []).append(float(value))
+    return found

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from tables import write
+from tables import figures, write
 from meas import post
 
 F = post.CARRIER_HZ
@@ -42,15 +42,6 @@ def range_folder(folder, lags, sizes, duty=0.5, margin=0.2, vc_means=(0.30, 0.30
             columns |= {"vds_xm1": np.full_like(time, 0.5), "vdsat_xm1": np.full_like(time, 0.5 - margin),
                         "vds_xm2": np.full_like(time, 0.6), "vdsat_xm2": np.full_like(time, 0.2)}
         write(folder / f"range_{level}.txt", columns)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found.setdefault(name, []).append(float(value))
-    return found
 
 
 def test_chain_range_figures(tmp_path, supply, capsys):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from tables import write
+from tables import figures, write
 from meas import post
 from meas.signals import MeasureError
 
@@ -14,15 +14,6 @@ T = 1 / F
 VDD = 1.8
 EDGE = 20e-9
 BAND = 10 ** (-1 / 20)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found.setdefault(name, []).append(float(value))
-    return found
 
 
 @pytest.fixture

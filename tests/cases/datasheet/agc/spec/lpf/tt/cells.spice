@@ -1,0 +1,3 @@
+* netlist of the bench
+.subckt lpf VDD VSS ISQ IREF IF
+.ends lpf

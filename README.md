@@ -77,10 +77,11 @@ extracted. A sign-off run leaves the full table of every row at every corner in
 
 ## Getting started
 
-You need the machine's tools: `ngspice`, `xschem`, `magic`, the SKY130 kit under `$PDK_ROOT`, and the
-sign-off command `signoff`, which judges the project. The layout picture also needs the Python with
-the klayout module (`$PYTHON_EXE`). Only a run whose last line is SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+You need the machine's tools: `ngspice`, `openvaf` (the model bench compiles the Verilog-A model),
+`xschem`, `magic`, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges
+the project. The layout picture also needs the Python with the klayout module (`$PYTHON_EXE`). Only a
+run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands
+in `signoff/pending` with its reason.
 
 Run the main job (netlists the leaf cells, draws and extracts the VGA core, then runs the whole chain
 at the typical corner, printing its figures):
@@ -96,9 +97,12 @@ and mismatch sample):
 `.ci/run` does the same from a fresh machine: it installs the Debian packages that the project uses
 (make, python3, python3-numpy, python3-pytest, python3-matplotlib) and calls `make test`.
 
-Two longer runs are kept out of CI: `make crossings` runs each block's shortest bench where the
-specification's ranges cross, and `make mismatch50 MISMATCH_JOBS=8` runs chain_range over 50 mismatch
-samples at tt. Their last results are recorded in `doc/design-notes.md`.
+Longer runs are kept out of CI: `make crossings` runs each block's shortest bench where the
+specification's ranges cross, `make mismatch50 MISMATCH_JOBS=8` runs chain_range over 50 mismatch
+samples at tt, `make limiter` runs the hard limiter that the datasheet compares, `make temperature`
+runs chain_range at tt at 0, 27 and 70 C, and `make schematic` runs every bench with every leaf a
+schematic. Their last results are recorded in `doc/design-notes.md` and `doc/datasheet.md`;
+`make datasheet RUN_LABEL="..."` rewrites the datasheet's tables and plots from the runs.
 
 ## Files
 
@@ -107,10 +111,13 @@ samples at tt. Their last results are recorded in `doc/design-notes.md`.
 | `xschem/` | the nine leaf cells, netlisted by `make netlist` into `build/netlist/` |
 | `layout/` | the Magic script of the VGA core (`make layout` writes `build/gds/vga.gds`), the finger merge of its extraction (`make pex`) and the layout picture's script |
 | `spice/agc.spice` | the top level, ports `VDD VSS INP INN IBIAS EN CAR` |
-| `benches/` | ngspice testbenches, one per bench of the sign-off, and their shared fixtures (`source.inc`, `chain.inc`, `block.inc`) |
+| `spice/routes.spice` | the estimated loads of the top-level routes around the drawn core |
+| `benches/` | ngspice testbenches, one per bench of the sign-off, their shared fixtures (`source.inc`, `chain.inc`, `block.inc`, `control.inc`, `slicer_alone.inc`), and the hard limiter that the datasheet compares (`limiter.spice`, `limiter.sp`) |
 | `meas/` | zero-crossing phase, amplitude, duty, HD3, settling, start-up, hysteresis and the control law, run after each bench |
+| `model/agc.va` | the Verilog-A model for OpenVAF (VGA with its residual zero, squarer, filter, inverse square root, tanh slicer); the `model` bench (`meas/model.py`, decks in `benches/model/`) fits it from block runs at each corner and compares it with the transistors |
 | `signoff/` | the sign-off configurations (`agc.toml`, the chain; `vga.toml`, the drawn core), the locked limits and the pending list |
-| `sweeps/` | runs too long for CI: the crossings of the specification's ranges (`make crossings`) and 50 mismatch samples of chain_range (`make mismatch50`), with the scripts that tabulate them |
+| `sweeps/` | runs too long for CI: the crossings of the specification's ranges (`make crossings`), 50 mismatch samples of chain_range (`make mismatch50`) and the hard-limiter comparison (`make limiter`), with the scripts that tabulate them |
 | `tests/` | pytest cases, the inputs that they use, and the planted faults |
+| `doc/datasheet.md` | the user guide: pins, conditions, every row at every corner and over mismatch, plots, the model, the temperature cost of the MOS loop and the limiter comparison; its tables and plots are written by `doc/datasheet.py` (`make datasheet`) |
 | `doc/design-notes.md` | each design failure met, with its cause and fix, and the attempts on each missed row |
 | `doc/design_review.rst` | the design review table and the status of each case |

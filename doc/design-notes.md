@@ -446,6 +446,66 @@ Where a block misses a row:
   analysed; presumably the vga bench's case, 25 mV at the gain ceiling.
 - cm_loop at tt_lowrc: 61.9 deg, met, with 1.9 deg of margin (ff_hot: 61.6 deg).
 
+## Top-level routes and the model's fault
+
+- The routes that join the drawn core to vga_in and to slicer_ac are not drawn, and had no estimate. They now have one, in the hand-written leaf `vga_routes` (spice/routes.spice): 2 fF on each gate route, 3 fF on each output route, symmetric. The top level and the block fixture both instantiate it. Effect (extracted core, tt, `signoff sim`, 2026-12-23 03:09): level_tt 197.0 to 195.8 mV, ampm 0.396 deg (unchanged), vga gain_max 9.69 to 9.63, vga_ampm 0.227 to 0.232 deg.
+- The plan's model fault was "one quad drain given a few tens of fF more than its partner, as a wire-load estimate placed on one drain only". As a capacitor to ground it is not a fault of AM-PM: 30 fF from OUTP to ground moved the vga's phase at 40 MHz by 1.4 deg at every Vc from 0.038 to 0.38 V, and the span over Vc stayed at 0.74 deg (.ac, tt). The quad's outputs carry no common-mode signal current, so an unequal load to ground turns no gain into phase. Eq. 7 needs a gate-drain inequality.
+- The planted fault (`quad_drain_cap`, tests/faults/quad_drain_cap.patch) therefore ties one drain's estimate to the gate route beside it: 25 fF from OUTN to GP1, in parallel with MQ1's own gate-drain capacitance. In the .ac (tt), 20 fF there cut the gain by 20 % and moved the phase by 1.35 deg over Vc, most of it at low gain, as eq. 7 has it. With 25 fF the chain at tt reads ampm 2.27 deg (0.40 without it) and level_tt 149.3 mV (195.8 without it): the ampm row catches it.
+- Tied the other way (OUTP to GP1, the neutraliser's side), 30 fF raised the gain by 32 % and moved the phase by 6.6 deg: over-neutralisation, a positive feedback through the gate network. The fault uses the side that a real drain route would couple to.
+
+## Hard-limiter comparison
+
+The specification asks for the VGA's AM-PM beside that of a hard limiter of the same supply current in the same kit, through the same zero-crossing measurement. `benches/limiter.spice` is that limiter: three DC-coupled, resistor-loaded NMOS pairs (the stage of the paper's Fig. 2(a)), 0.15 um low-Vt pairs, tails mirrored from the bench's 10 uA, loads that give 200 mV peak differential into the same slicer_ac, slicer and 50 fF gate. It is a comparison circuit, not part of the IP: not drawn, no row reads it. `make limiter` runs it at the three corners (sweeps/limiter.toml).
+
+Run: `make limiter`, 2026-12-23 03:17 UTC, schematic, exit status 0.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| AM-PM, 25 to 250 mV (deg) | 0.109 | 0.263 | 0.015 |
+| amplitude spread (dB) | 0.11 | 0.44 | 0.47 |
+| supply current (mA) | 1.853 | 1.772 | 1.928 |
+| small-signal gain (dB) | 28.3 | 32.1 | 22.0 |
+| -3 dB bandwidth (MHz) | 1099 | 889 | 1436 |
+
+At this current the limiter's AM-PM is lower than the VGA's (chain `ampm` 0.40, 0.78 and 0.80 deg at tt, ss_cold and ff_hot). Its bandwidth is 22 to 36 times the carrier, and eq. 2 then bounds the sine-to-square change at 0.64 deg at tt; the measured shift is a sixth of that. The 3 to 5 deg that the paper quotes (Section V) came from a process where the bandwidth was a few times the carrier. The limiter was not run over mismatch; being DC-coupled with 28 dB of gain, its offset is not bounded here.
+
+Failures met on the way:
+- 25 mV did not limit at ff_hot: with 0.94 kohm loads the gain was 19.7 dB, and 25 mV gave 163 mV against 184 mV at 250 mV (1.07 dB). Hot devices and low R cut the gain by 6 dB from tt. Loads went to 1.14 kohm: 22.0 dB and 0.47 dB at ff_hot, and the tt AM-PM rose from 0.061 to 0.109 deg.
+- The supply current read 1.794 mA in the first `signoff sim` against 1.856 mA in scratch runs of the same netlist: the scratch runs lacked the start-up lines that signoff gives ngspice (`set ngbehavior=hsa` among them), and the tails differed by 3.7 %. The tails went from 50/50/73 to 52/52/75 fingers (1.853 mA).
+- A four-stage version (36.9 dB, 953 MHz) moved its crossings by 0.32 deg at tt, more than three stages: the least gain that limits at every corner was kept.
+
+## Behavioural model
+
+`model/agc.va` (OpenVAF, continuous time only) holds three modules: `agc_vga` (gain alpha_m Vc with a bend, eq. 5; Ro || Cout; the residual zero of eq. 6 as a ddt(dCgd v_in) feedthrough, with dCgd = dc0 + dc2 Vc^2 + dc4 Vc^4 for the mismatch and bias dependence of Section IV-A; a third-order term, eq. 8), `agc_control` (squarer, eq. 13 and 16, with its compression; first-order current-mode RC filter; the inverse square root of eq. 14, 17 and 18 with a fitted exponent and the no-signal ceiling) and `agc_slicer` (tanh). The command bench `model` (meas/model.py, decks in benches/model/) fits it at the run's corner from transistor runs that share the other benches' fixtures (block.inc, control.inc, slicer_alone.inc): the control path as the lpf bench drives it, the vga's .ac at 40 MHz over 16 values of Vc and its output impedance at 20 to 80 MHz, a 250 mV block run for the third-order term, and the slicer's DC transfer. It then runs the transistors' block fixture and the model at chain_range's five levels; the five transient points are compared, never fitted.
+
+First runs (`signoff sim signoff/agc.toml model --corner C`, 2026-12-23 03:45 to 03:56, VGA core extracted):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ampm_err_deg | 0.159 | 0.163 | 0.134 |
+| transistors' / model's AM-PM (deg) | 0.396 / 0.257 | 0.780 / 0.512 | 0.794 / 0.811 |
+| am1k_db (output depth) | 35.19 (0.522 %) | 36.27 (0.461 %) | 34.98 (0.535 %) |
+| alpha_m (1/V), output pole (MHz) | 30.82, 57.5 | 36.31, 53.6 | 23.71, 61.8 |
+| dc0 (fF) | -0.23 | -0.33 | +0.21 |
+| filter corner (kHz), Vc ceiling (mV), law exponent | 192.3, 353.7, 0.484 | 158.4, 303.6, 0.493 | 239.0, 408.5, 0.472 |
+| command wall time | 5 min 05 s | 5 min 12 s | 5 min 33 s |
+
+With the planted fault `quad_drain_cap` applied to a copy (tt), the fitted dc0 moved from -0.23 to +3.11 fF, the transistors' AM-PM read 2.27 deg and the model's 2.23 deg (ampm_err_deg 0.025 deg): the model follows the fault through its fitted zero.
+
+Failures met on the way:
+- The .ac fit read alpha_m 463/V, an 8.5 pF input and an 8.5 deg AM-PM error: `compose ... values` read unbracketed negative numbers as subtractions. The values are bracketed, as vga.sp does.
+- Scratch runs with plain `ngspice -b` read a gain of 9.514 and -36.67 deg at Vc 0.38 V (tt), against 9.634 and -36.15 deg with the sign-off's start-up settings (`ngbehavior=hsa`). The command writes those settings into its own run folder.
+- With the law's exponent held at 1/2, Vc was off by up to 1.4 % (0.1 dB), as large as the law slope that sets the 1 kHz figure. The exponent is fitted (0.484 at tt), residual 0.02 %.
+- The slicer's DC gain (89 k at tt) was not resolved by a 20 uV sweep step; a second sweep of 0.2 mV either side of the crossing at 0.5 uV gives it.
+- The 1 kHz figure read 35 to 42 dB with the step: at reltol 1e-4 Newton stops one linearisation short on the squarer, an error of one sign that the filter integrates (a plain RC test read its mean 3.7 % low at 32 steps a cycle, exact at reltol 1e-7). The model deck runs fixed steps of 1/16 carrier period at reltol 1e-7: 0.522 % output depth against 0.520 % from the static law. The model's input capacitance is left out, because its 1 GHz pole rang at that step.
+- Seen, not chased: the same tolerance effect in the transistor benches. In a scratch run of the lpf fixture (tt, 25 mV) the squared part read 54.89 nA at 0.1 ns and reltol 1e-4 (as the benches run), 53.51 nA at reltol 1e-7, and 53.49 nA at 1 ns and reltol 1e-7; Vc 282.48, 285.72 and 285.81 mV. So the lpf and chain benches probably read Vc about 1 % low at 25 mV, and the lpf bench's note that a 1 ns step overstates the squared part may be this effect. Other levels and corners were not run.
+
+## Temperature runs
+
+- `make temperature` runs chain_range at tt at 0, 27 and 70 C for the datasheet's temperature section. Its first run (2026-12-23 03:00, 7.5 us coarse runs) gave no figures at 70 C: chain_range refused the 25 mV level, because Vc moved by 1.32 % over the last 2 us of the coarse run (0.3643, 0.3614, 0.3600, 0.3595 V in four 0.5 us means; the bound is 1 %). It was still settling, not oscillating. At 70 C and 25 mV Vc is highest (0.36 V) and the control path's currents smallest, and the coarse run starts from the filter's operating point with no carrier, so Vc comes down from its ceiling.
+- Fix: chain_range's coarse run length is a parameter (`coarse_us`, 7.5 by default, which the sign-off keeps), and `make temperature` sets 12 us. The run of 2026-12-23 03:25 (all three temperatures at 12 us) settles to 0.02 %; at 27 C it gives the same figures as the 7.5 us run to 0.01 mV.
+- Not mended: the slow tail itself. A 10 dB step settles within the settle row's 4 us at every sign-off corner; tt at 70 C is not one of them, and its settling was not measured.
+
 ## Benches
 
 - The slicer bench measured a start-up transient: the VGA output envelope grew from 7 to 18 mV over
@@ -466,6 +526,14 @@ Where a block misses a row:
   a duty of 55.3 % at 60 mV out (sign-off run of 19:55). The first stage's input pair was widened from
   8 to 16 um (neutralisers from 4 to 8 um): 48.2 to 54.2 % over the samples, slicer AM-PM 1.43 degree
   at tt (`signoff sim` runs of 20:17).
+- The model bench's first decks copied the lpf and slicer benches' fixtures line for line, so a change
+  to one would have missed the other. The control path's fixture is now `benches/control.inc` (lpf
+  bench and the model's control run) and the lone slicer's `benches/slicer_alone.inc` (slicer bench
+  and the model's slicer run). The lpf and slicer benches gave the same figures before and after
+  (`signoff sim`, tt, 2026-12-23 04:10: fc 191.214 kHz, law 0.848 dB, hysteresis 0.0105 mV).
+- Benches and post scripts share no results, so the model bench cannot read chain_range's phases: it
+  runs the VGA block at the levels' Vc from its own control-path run. At tt those phases are within
+  0.02 deg of chain_range's (35.533 against 35.549 deg at 25 mV).
 
 ## Tools
 
