@@ -70,11 +70,11 @@ extraction (capacitance only) with every other leaf as a schematic. The schemati
 
 | Run | Made by | Netlist |
 |---|---|---|
-| agc | sign-off run of commit 7a6ef48, 2026-12-23 | VGA core extracted, other leaves schematic |
-| schematic | not run | all schematic |
-| vga | sign-off run of commit 7a6ef48, 2026-12-23 | VGA core extracted, its bench fixture schematic |
-| schematic_vga | not run | all schematic |
-| temperature | temperature run of 2026-12-23, 03:00 UTC, working tree after commit 0b820f4 | VGA core extracted, other leaves schematic |
+| agc | clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC | VGA core extracted, other leaves schematic |
+| schematic | schematic runs of 2026-12-23 03:09 to 04:40 UTC (make schematic's commands on the tree of commit a116a3e; the model bench run apart and merged into the folder) | all schematic |
+| vga | clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC | VGA core extracted, its bench fixture schematic |
+| schematic_vga | schematic runs of 2026-12-23 03:09 to 04:40 UTC (make schematic's commands on the tree of commit a116a3e; the model bench run apart and merged into the folder) | all schematic |
+| temperature | make temperature, 2026-12-23 03:25 UTC, tree of commit a116a3e | VGA core extracted, other leaves schematic |
 
 Each figure below names its run by its column or its caption. A value in bold misses its limit. A row with no figure in a run reads "no value", a run not made reads "not run", and "n/a" marks a corner where the row is not judged. Each cell is the worst of its corner (of every temperature or repeated figure there) or of the mismatch samples, which it names.
 
@@ -108,33 +108,33 @@ Each figure below names its run by its column or its caption. A value in bold mi
 
 ### The chain: results
 
-Extracted columns: sign-off run of commit 7a6ef48, 2026-12-23 (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
+Extracted columns: clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, other leaves schematic). Schematic columns: schematic runs of 2026-12-23 03:09 to 04:40 UTC (make schematic's commands on the tree of commit a116a3e; the model bench run apart and merged into the folder) (all schematic).
 
 | Row | Limit | Unit | extracted: tt | ss_cold | ff_hot | samples | status | schematic: tt | ss_cold | ff_hot | samples | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ampm` | at most 1 | deg | 0.3958 | 0.7815 | 0.8004 | n/a | met | not run | not run | not run | not run | not run |
-| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | **3.638** (sample 6) | missed | not run | not run | not run | not run | not run |
-| `slicer_ampm` | at most 2 | deg | 1.452 | 1.702 | 1.328 | n/a | met | not run | not run | not run | not run | not run |
-| `am_phase` | at most 2 | deg | 1.618 | 1.795 | 1.403 | n/a | met | not run | not run | not run | not run | not run |
-| `spread` | at most 2 | dB | 0.4288 | 0.3053 | 1.013 | n/a | met | not run | not run | not run | not run | not run |
-| `hd3` | at most 1 | % | 0.4421 | 0.4907 | 0.3499 | n/a | met | not run | not run | not run | not run | not run |
-| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | 45.32 (sample 9) | met | not run | not run | not run | not run | not run |
-| `settle` | at most 4 | us | 3.027 | 3.628 | 2.427 | n/a | met | not run | not run | not run | not run | not run |
-| `idd` | at most 2.5 | mA | 1.862 | n/a | n/a | n/a | met | not run | not run | not run | not run | not run |
-| `model_agreement` | at most 0.3 | deg | no value | no value | no value | n/a | no value | not run | not run | not run | not run | not run |
-| `lpf_corner` | 150 to 250 | kHz | 191.2 | 157.6 | 240.3 | n/a | met | not run | not run | not run | not run | not run |
-| `level_tt` | 178 to 224 | mV | 197.0 | n/a | n/a | n/a | met | not run | not run | not run | not run | not run |
-| `level` | 141 to 283 | mV | 197.0 | 169.6 | 214.8 | n/a | met | not run | not run | not run | not run | not run |
-| `slicer_hysteresis` | at most 1 | mV | 0.01055 | 0.02391 | 0.007083 | n/a | met | not run | not run | not run | not run | not run |
-| `cm_stability` | at least 60 | deg | 67.80 | 72.59 | 63.27 | n/a | met | not run | not run | not run | not run | not run |
-| `startup` | at most 10 | us | 6.450 | 7.350 | 5.525 | n/a | met | not run | not run | not run | not run | not run |
-| `ampm_stretch` | at most 0.5 | deg | 0.3958 | **0.7815** | **0.8004** | n/a | missed (stretch) | not run | not run | not run | not run | not run |
-| `am1k_suppression` | at least 20 | dB | no value | no value | no value | n/a | no value (stretch) | not run | not run | not run | not run | not run |
-| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | **11.11** (sample 6) | missed (stretch) | not run | not run | not run | not run | not run |
-| `headroom` | at least 100 | mV | 211.6 | 230.2 | 180.5 | n/a | met | not run | not run | not run | not run | not run |
-| `lpf_corner_crossing` | 150 to 250 | kHz | 185.7 (temp=70) | 150.7 (temp=70) | **251.5** (temp=0) | n/a | missed | not run | not run | not run | not run | not run |
-| `law` | at most 1 | dB | 0.8484 | 0.6074 | **1.457** | n/a | missed | not run | not run | not run | not run | not run |
-| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | 146.2 (ss_cold sample 6) | met | not run | not run | not run | not run | not run |
+| `ampm` | at most 1 | deg | 0.3957 | 0.7808 | 0.8043 | n/a | met | 0.4227 | 0.8778 | 0.4055 | n/a | met |
+| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | **1.362** (sample 8) | missed | n/a | n/a | n/a | no value | no value |
+| `slicer_ampm` | at most 2 | deg | 1.453 | 1.703 | 1.330 | n/a | met | 1.418 | 1.668 | 1.294 | n/a | met |
+| `am_phase` | at most 2 | deg | 1.612 | 1.788 | 1.401 | n/a | met | 1.710 | 1.940 | 1.450 | n/a | met |
+| `spread` | at most 2 | dB | 0.4267 | 0.3043 | 1.012 | n/a | met | 0.4855 | 0.3652 | 1.058 | n/a | met |
+| `hd3` | at most 1 | % | 0.4378 | 0.4866 | 0.3465 | n/a | met | 0.5199 | 0.5629 | 0.4165 | n/a | met |
+| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | 45.29 (sample 9) | met | n/a | n/a | n/a | no value | no value |
+| `settle` | at most 4 | us | 3.003 | 3.653 | 2.427 | n/a | met | 3.027 | 3.602 | 2.427 | n/a | met |
+| `idd` | at most 2.5 | mA | 1.862 | n/a | n/a | n/a | met | 1.863 | n/a | n/a | n/a | met |
+| `model_agreement` | at most 0.3 | deg | 0.1590 | 0.1626 | 0.1344 | n/a | met | 0.1497 | 0.1469 | 0.1258 | n/a | met |
+| `lpf_corner` | 150 to 250 | kHz | 191.2 | 157.6 | 240.3 | n/a | met | 191.2 | 157.6 | 240.3 | n/a | met |
+| `level_tt` | 178 to 224 | mV | 195.8 | n/a | n/a | n/a | met | **225.9** | n/a | n/a | n/a | missed |
+| `level` | 141 to 283 | mV | 195.8 | 168.6 | 213.5 | n/a | met | 225.9 | 194.5 | 245.3 | n/a | met |
+| `slicer_hysteresis` | at most 1 | mV | 0.01055 | 0.02391 | 0.007083 | n/a | met | 0.01055 | 0.02391 | 0.007083 | n/a | met |
+| `cm_stability` | at least 60 | deg | 67.80 | 72.59 | 63.27 | n/a | met | 72.82 | 76.45 | 69.03 | n/a | met |
+| `startup` | at most 10 | us | 6.450 | 7.350 | 5.525 | n/a | met | 6.450 | 7.475 | 5.500 | n/a | met |
+| `ampm_stretch` | at most 0.5 | deg | 0.3957 | **0.7808** | **0.8043** | n/a | missed (stretch) | 0.4227 | **0.8778** | 0.4055 | n/a | missed (stretch) |
+| `am1k_suppression` | at least 20 | dB | 35.19 | 36.27 | 34.98 | n/a | met (stretch) | 34.53 | 35.72 | 34.29 | n/a | met (stretch) |
+| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | **11.07** (sample 1) | missed (stretch) | n/a | n/a | n/a | no value | no value (stretch) |
+| `headroom` | at least 100 | mV | 211.7 | 230.2 | 180.5 | n/a | met | 209.7 | 228.4 | 178.5 | n/a | met |
+| `lpf_corner_crossing` | 150 to 250 | kHz | 185.7 (temp=70) | 150.7 (temp=70) | **251.5** (temp=0) | n/a | missed | 185.7 (temp=70) | 150.7 (temp=70) | **251.5** (temp=0) | n/a | missed |
+| `law` | at most 1 | dB | 0.8484 | 0.6074 | **1.457** | n/a | missed | 0.8484 | 0.6074 | **1.457** | n/a | missed |
+| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | 145.8 (ss_cold sample 6) | met | n/a | n/a | n/a | 140.2 (ss_cold sample 6) | met |
 
 The benches of rows `lpf_corner`, `lpf_corner_crossing`, `law` hold no VGA core, so their extracted columns are all schematic too.
 
@@ -148,11 +148,11 @@ Rows `model_agreement`, `am1k_suppression` are figures of the model bench: the V
 
 ### The VGA core alone: results
 
-Extracted columns: sign-off run of commit 7a6ef48, 2026-12-23 (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
+Extracted columns: clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: schematic runs of 2026-12-23 03:09 to 04:40 UTC (make schematic's commands on the tree of commit a116a3e; the model bench run apart and merged into the folder) (all schematic).
 
 | Row | Limit | Unit | extracted: tt | ss_cold | ff_hot | samples | status | schematic: tt | ss_cold | ff_hot | samples | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `vga_ampm` | at most 1 | deg | 0.2275 | 0.5143 | 0.5290 | n/a | met | not run | not run | not run | not run | not run |
+| `vga_ampm` | at most 1 | deg | 0.2315 | 0.5121 | 0.5331 | n/a | met | 0.1845 | 0.8355 | 0.1153 | n/a | met |
 
 ### Pending rows
 
@@ -161,47 +161,42 @@ Rows and parts that do not yet pass, with their reasons as the project records t
 | Item | Reason |
 |---|---|
 | `agc:spec:law` | not yet met: 1.46 dB at ff_hot (0.85 dB at tt, 0.61 dB at ss_cold), control path alone, schematic; squarer compression and the inverse-square-root loop add in the same sense there; three attempts recorded in the design notes |
-| `agc:spec:ampm_mismatch` | not yet met: 3.64 deg at tt sample 6 on the extracted core (its 79 mV level read 595 mV with Vc at its ceiling, and that run took its operating point by ngspice's transient fallback), 1.37 deg at sample 8 and 1.01 deg at sample 5, the other 7 samples 0.27 to 0.96 deg; the squarer and filter pedestal error (sigma 278 nA against a squared part of 55, 169 and 544 nA at 25, 44 and 79 mV) puts Vc at its ceiling in some samples, where a 300 to 600 mV output moves the phase; three attempts recorded in the design notes; the rest needs the filter mirrors at about 16 times their area |
+| `agc:spec:ampm_mismatch` | not yet met: 1.36 deg at tt sample 8 and 1.01 deg at sample 5 on the extracted core (CI run of a116a3e), the other 8 samples 0.27 to 0.96 deg (sample 6, 3.64 deg in the run of 7a6ef48 where its operating point fell back to ngspice's transient, now 0.60 deg); the squarer and filter pedestal error (sigma 278 nA against a squared part of 55, 169 and 544 nA at 25, 44 and 79 mV) puts Vc at its ceiling in some samples, where a 300 to 600 mV output moves the phase; three attempts recorded in the design notes; the rest needs the filter mirrors at about 16 times their area |
 | `agc:spec:lpf_corner_crossing` | not yet met: 251.5 kHz at ff_hot and 0 C (150.7 kHz at ss_cold and 70 C), 1.669:1 against the 1.667:1 window and already centred; res_high_po and cap_mim_m3_1 alone spread 1.655:1 (process 1.596, resistor tempco 1.037); three attempts recorded in the design notes (gate-oxide capacitor met it at 177.5 to 230.2 kHz but leaves the specification's MIM; R:C swept 0.5 to 2x, no gain; 4x mirror diodes met it by 0.5 % with a 10x pedestal residual), all taken back |
-| `agc:spec:model_agreement` | not built yet: the Verilog-A model and its command bench do not exist |
-| `model` | not built yet: the Verilog-A model of gain, residual zero, filter, inverse square root and slicer |
-| `fault_quad_drain_cap` | not built yet: it needs the model, whose fitted zero it must move |
 
 ### Untrimmed floor over mismatch
 
-Over the 10 mismatch samples of sign-off run of commit 7a6ef48, 2026-12-23 (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 11.11 dB (sample 6), against at most 2 dB, and the level at 79 mV input lies between 121.0 mV (sample 9) and 594.8 mV (sample 6), that is -4.4 to +9.5 dB from 200 mV.
+Over the 10 mismatch samples of clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 11.07 dB (sample 1), against at most 2 dB, and the level at 79 mV input lies between 120.3 mV (sample 9) and 276.4 mV (sample 5), that is -4.4 to +2.8 dB from 200 mV.
 
 ### Level against temperature
 
-chain_range at tt, temperature run of 2026-12-23, 03:00 UTC, working tree after commit 0b820f4 (VGA core extracted, other leaves schematic). Output amplitude in mV peak differential at each input, their mean, and the control voltage at 79 mV:
+chain_range at tt, make temperature, 2026-12-23 03:25 UTC, tree of commit a116a3e (VGA core extracted, other leaves schematic). Output amplitude in mV peak differential at each input, their mean, and the control voltage at 79 mV:
 
 | Temperature | 25 mV in | 44 mV in | 79 mV in | 141 mV in | 250 mV in | mean | Vc at 79 mV |
 |---|---|---|---|---|---|---|---|
-| 0 C | 187.1 | 188.0 | 190.0 | 191.5 | 193.4 | 190.0 | 82.1 mV |
-| 27 C | 191.1 | 193.4 | 195.8 | 198.0 | 200.7 | 195.8 | 97.7 mV |
-| 70 C | no figure | no figure | no figure | no figure | no figure | no figure | no figure |
+| 0 C | 186.9 | 188.0 | 190.0 | 191.5 | 193.4 | 190.0 | 82.1 mV |
+| 27 C | 190.9 | 193.4 | 195.8 | 198.0 | 200.7 | 195.8 | 97.6 mV |
+| 70 C | 188.5 | 196.8 | 199.7 | 203.3 | 208.5 | 199.4 | 125.3 mV |
 
-At 70 C the post refused the run: 25 mV: Vc wanders by 1.32 % over the last 2 us of the coarse run, over 1 %: the chain is not levelled (still settling, or a slow oscillation)
-
-From 0 to 27 C the mean level moves +0.26 dB (+0.18 to +0.32 dB over the five inputs), and Vc at 79 mV moves +1.50 dB. The drift leaves out 70 C, which gave no figure.
+From 0 to 70 C the mean level moves +0.42 dB (+0.07 to +0.65 dB over the five inputs), and Vc at 79 mV moves +3.66 dB.
 
 ### Plots
 
 ![Output level against input amplitude at the three corners (chain_range)](level_vs_input.png)
 
-Output level against input amplitude at the three corners (chain_range). Run: sign-off run of commit 7a6ef48, 2026-12-23 (VGA core extracted, other leaves schematic).
+Output level against input amplitude at the three corners (chain_range). Run: clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, other leaves schematic).
 
 ![Output phase against input amplitude, about each corner's mid-range, with the ampm row's band (chain_range)](phase_vs_input.png)
 
-Output phase against input amplitude, about each corner's mid-range, with the ampm row's band (chain_range). Run: sign-off run of commit 7a6ef48, 2026-12-23 (VGA core extracted, other leaves schematic).
+Output phase against input amplitude, about each corner's mid-range, with the ampm row's band (chain_range). Run: clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, other leaves schematic).
 
 ![Gain at 40 MHz from the source EMF against Vc at the three corners (vga bench)](gain_vs_vc.png)
 
-Gain at 40 MHz from the source EMF against Vc at the three corners (vga bench). Run: sign-off run of commit 7a6ef48, 2026-12-23 (VGA core extracted, its bench fixture schematic).
+Gain at 40 MHz from the source EMF against Vc at the three corners (vga bench). Run: clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, its bench fixture schematic).
 
-![Output level against temperature at tt (chain_range), without 70 C (no figure)](level_vs_temperature.png)
+![Output level against temperature at tt (chain_range)](level_vs_temperature.png)
 
-Output level against temperature at tt (chain_range), without 70 C (no figure). Run: temperature run of 2026-12-23, 03:00 UTC, working tree after commit 0b820f4 (VGA core extracted, other leaves schematic).
+Output level against temperature at tt (chain_range). Run: make temperature, 2026-12-23 03:25 UTC, tree of commit a116a3e (VGA core extracted, other leaves schematic).
 
 <!-- generated by doc/datasheet.py: end -->
 
@@ -223,6 +218,12 @@ VGA core extracted, 50 fixed-seed samples) refused 4 samples, whose control volt
 | Spread, 25 to 250 mV | at most 2 dB | 11.1 dB (sample 6) | 5.9 dB | 44 of 46 |
 | Duty | 45 to 55 % | 45.3 to 54.0 % | | none |
 | Level at 79 mV | | 121 to 652 mV | | |
+
+In that run sample 6 read 3.64 deg because its 79 mV run took its operating point by ngspice's
+transient fallback; the same sample reads 0.60 deg in the CI run of commit a116a3e, whose worst of
+the 10 samples is 1.36 deg (sample 8). In the schematic run, samples 7 and 9 gave no figures: at 44 and
+79 mV their control voltage was still leaving its ceiling at the end of the 7.5 us coarse run (7.8 and
+13.8 % over its last 2 us), so the rows over mismatch read "no value" in the schematic columns.
 
 You should therefore expect an untrimmed part to hold its level within the specification's 2 dB only
 at typical matching. Where a part's pedestal error pushes Vc to its ceiling, the output grows to 300 to
@@ -377,10 +378,9 @@ paper's Fig. 2(a)), 1.85 mA at tt, 200 mV peak differential out. Its run of 2026
 | limiter AM-PM, 25 to 250 mV | 0.109 deg | 0.263 deg | 0.015 deg |
 | limiter supply current | 1.853 mA | 1.772 mA | 1.928 mA |
 | limiter small-signal gain, -3 dB bandwidth | 28.3 dB, 1.10 GHz | 32.1 dB, 0.89 GHz | 22.0 dB, 1.44 GHz |
-| this IP's AM-PM (row `ampm`, the sign-off run in the tables above) | see the table | see the table | see the table |
+| this IP's AM-PM (row `ampm`, clean-clone CI run of commit a116a3e) | 0.396 deg | 0.781 deg | 0.804 deg |
 
-At this current in this kit the limiter's AM-PM is lower than this IP's (0.40, 0.78 and 0.80 deg at
-tt, ss_cold and ff_hot in the sign-off run of commit 7a6ef48). Its bandwidth is 22 to 36 times the
+At this current in this kit the limiter's AM-PM is lower than this IP's. Its bandwidth is 22 to 36 times the
 carrier, where equation (2) bounds the sine-to-square change at 0.64 deg at tt; the measured shift is
 a sixth of that. The 3 to 5 deg that the paper quotes for bipolar limiters near 1 mA (Section V) came
 from a process whose bandwidth was a few times the carrier. What the VGA keeps here is a linear

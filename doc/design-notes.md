@@ -262,6 +262,19 @@ vga bench in `signoff/vga.toml`). The level moved most: Rc was set on the extrac
 The neutralisers are sized for the drawn core, so the schematic core is over-neutralised at
 ss_cold (0.83 degree) and AM-PM there is better extracted.
 
+A whole schematic run for the datasheet (`make schematic`'s commands: every bench of signoff/agc.toml
+with `--schematic`, 2026-12-23 03:09 to 04:36, the model bench from 04:23, and the vga bench of
+signoff/vga.toml), on the working tree that became commit a116a3e (route estimates included; the
+fixtures of the lpf and slicer benches were moved into shared files later, with the same figures):
+level_tt reads 225.9 mV,
+over its 224 mV (the extracted core is the sign-off's, and Rc was set on it); every other row measured
+at the corners is met but the three pending ones and the stretch AM-PM (0.88 deg at ss_cold). Two of
+the ten mismatch samples gave no figures: sample 7 at 44 mV (Vc 0.326 to 0.302 V over the last 2 us,
+7.76 %) and sample 9 at 79 mV (13.75 %). Both are samples whose pedestal error holds Vc at its ceiling
+at 25 mV (and 44 mV in sample 9); at the next level the squared part only just exceeds that error, the
+filtered current is a few nA, and Vc leaves the ceiling slowly. The cause is the one of the pending
+row ampm_mismatch; duty_mismatch and spread_mismatch have no figure in those two samples of that run.
+
 ## Rows still missed, with their attempts
 
 Each attempt below is a change to the circuit and the figure that the row's bench gave after it.
@@ -302,6 +315,9 @@ coefficient over the root of W L (scratch runs, schematic core), gave:
    transient fallback after gmin and source stepping failed, so its figure is not trusted as a design
    value. The row stays pending: the pedestal floor is the cause that analysis found, and the filter
    mirrors at about 16 times their area are the next step.
+   With the top-level route estimates added (no change to any mismatched device), the clean-clone CI
+   run of a116a3e read 1.36 degree at sample 8, 1.01 at sample 5 and 0.27 to 0.96 degree in the other
+   eight; sample 6 took a proper operating point this time and read 0.60 degree.
 
 settle (4 us, chain_step), missed at ss_cold only. The slowest case is the step down from 79 to 25 mV,
 where the filter needs 3.55 time constants (3.6 us at 158 kHz) and the IF node's response at its
