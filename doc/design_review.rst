@@ -252,6 +252,7 @@ Status is that of the CI run that the README's results table names.
        estimate to the gate route beside it: 25 fF from OUTN to GP1, which
        is MQ1's own drain and gate.
      - fault ``quad_drain_cap`` (row ``ampm``)
-     - caught: ampm 2.27 deg and level_tt 149.3 mV at tt, against 0.40 deg
-       and 195.8 mV without it (``signoff sim`` of chain_range at tt on a
-       patched copy and on the product, 2026-12-23 03:09)
+     - caught: ampm 1.71 to 2.91 deg over the three corners, against 0.40
+       to 0.80 without it (fault check of the CI run of a116a3e); the
+       model's fitted dc0 moves from -0.23 to +3.11 fF with it (model
+       bench at tt on a patched copy)

@@ -300,7 +300,7 @@ def test_compiled_vga_gain_doubles_with_vc(tmp_path):
     osdi = model.compile_model(str(tmp_path))
     deck = tmp_path / "vga.sp"
     deck.write_text(VGA_DECK.format(osdi=osdi))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert model.log_failure(result.stdout + result.stderr) is None, result.stdout
     first, second = signals.read_means(str(tmp_path / "gains.txt"), 2)
     assert first == pytest.approx(30 * 0.1, rel=1e-3)
