@@ -32,11 +32,6 @@ def check_level(time, emf, level_mv):
     return size
 
 
-def mean(time, signal):
-    """Time average over the whole table."""
-    return float(np.trapezoid(signal, time) / (time[-1] - time[0]))
-
-
 def lpf(folder, say):
     """Vc at each level, the law, the subtraction's residual at 25 mV and the path's supply current."""
     vc, worst_idd = [], None
@@ -44,15 +39,15 @@ def lpf(folder, say):
         table = signals.read_table(os.path.join(folder, f"law_{level}.txt"), ["time", "emf", "vc", "isq", "iref", "iif", "idd"])
         time = table["time"]
         check_level(time, table["emf"], level)
-        value = mean(time, table["vc"])
+        value = signals.time_mean(time, table["vc"])
         vc.append(value)
         say(f"vc_{level}_mv", 1e3 * value)
-        idd = -mean(time, table["idd"])
+        idd = -signals.time_mean(time, table["idd"])
         worst_idd = idd if worst_idd is None else max(worst_idd, idd)
         if level == LEVELS_MV[0]:
             # what reaches IF beyond the filtered difference, against the pedestal
-            pedestal = mean(time, table["iref"])
-            excess = mean(time, table["iif"]) - (mean(time, table["isq"]) - pedestal)
+            pedestal = signals.time_mean(time, table["iref"])
+            excess = signals.time_mean(time, table["iif"]) - (signals.time_mean(time, table["isq"]) - pedestal)
             say("residual_25_pct", 100 * excess / pedestal)
     say("law_db", law_db(LEVELS_MV, vc))
     say("idd_ctl_ma", 1e3 * worst_idd)

@@ -123,40 +123,6 @@ def number_list(values, digits=6):
 
 # measurements
 
-def mean(time, signal):
-    return float(np.trapezoid(signal, time) / (time[-1] - time[0]))
-
-
-def phasors(time, signal, frequency, start, harmonics=(1, 3), points=64):
-    """Complex amplitude of each harmonic, x(t) = Re(sum X_k exp(j k w t)), over whole periods after start."""
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    period = 1.0 / frequency
-    whole = int(math.floor((time[-1] - start) / period + 1e-9))
-    if whole < 4:
-        raise MeasureError(f"{whole} whole periods after {start:g} s; 4 needed")
-    if max(harmonics) * 2 >= points:
-        raise MeasureError(f"harmonic {max(harmonics)} needs more than {points} points a period")
-    begin = time[-1] - whole * period
-    grid = begin + np.arange(whole * points) * (period / points)
-    spectrum = np.fft.rfft(np.interp(grid, time, signal)) * 2 / (whole * points)
-    return {k: complex(spectrum[k * whole] * np.exp(-2j * math.pi * k * frequency * begin)) for k in harmonics}
-
-
-def corner_hz(frequency, gain):
-    """Frequency where the gain has fallen 3 dB below its first value, interpolated in log frequency."""
-    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=float)
-    if frequency.shape != gain.shape or len(gain) < 3 or np.any(gain <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("a corner needs rising frequencies and positive gains")
-    target = gain[0] / math.sqrt(2)
-    below = np.nonzero(gain < target)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise MeasureError("the gain never falls 3 dB in the sweep")
-    high = below[0]
-    low = high - 1
-    fraction = (math.log(gain[low]) - math.log(target)) / (math.log(gain[low]) - math.log(gain[high]))
-    return math.exp(math.log(frequency[low]) + fraction * (math.log(frequency[high]) - math.log(frequency[low])))
-
-
 def ampm_error_deg(model_deg, transistor_deg):
     """Largest difference of the two phase-against-level curves, each taken about its own mean."""
     model_deg, transistor_deg = np.asarray(model_deg, dtype=float), np.asarray(transistor_deg, dtype=float)
@@ -365,9 +331,7 @@ def fit_slicer(vin, vout):
 def level_window(table, level_mv, start):
     """The EMF must be the run's level within 2 % over the measured window."""
     keep = table["time"] >= start
-    size = signals.amplitude(table["time"][keep], table["emf"][keep])
-    if abs(size - 1e-3 * level_mv) > law.LEVEL_TOLERANCE * 1e-3 * level_mv:
-        raise MeasureError(f"the EMF is {1e3 * size:.4g} mV, not the {level_mv} mV of its run")
+    law.check_level(table["time"][keep], table["emf"][keep], level_mv)
 
 
 def control_path(folder):
@@ -385,11 +349,11 @@ def control_path(folder):
         time = table["time"]
         law.check_level(time, table["emf"], level)
         pins.append(signals.amplitude(time, table["vpin"]))
-        squared.append(mean(time, table["isq"]) - mean(time, table["iref"]))
-        filtered.append(mean(time, table["iif"]))
-        vcs.append(mean(time, table["vc"]))
+        squared.append(signals.time_mean(time, table["isq"]) - signals.time_mean(time, table["iref"]))
+        filtered.append(signals.time_mean(time, table["iif"]))
+        vcs.append(signals.time_mean(time, table["vc"]))
     sweep = signals.read_table(os.path.join(folder, "ctl_ac.txt"), ["frequency", "gain"])
-    fc = corner_hz(sweep["frequency"], sweep["gain"])
+    fc = signals.corner_hz(sweep["frequency"], sweep["gain"])
     return {"vc_max": vc_max, "pins": np.array(pins), "squared": np.array(squared),
             "filtered": np.array(filtered), "vcs": np.array(vcs), "fc": fc}
 
@@ -454,7 +418,7 @@ def wander_pct(time, vc, settle_s, window_s=0.5e-6):
     late = time >= time[-1] - window_s
     if early.sum() < 10 or late.sum() < 10:
         raise MeasureError("too few samples to see whether Vc holds still")
-    first, last = mean(time[early], vc[early]), mean(time[late], vc[late])
+    first, last = signals.time_mean(time[early], vc[early]), signals.time_mean(time[late], vc[late])
     return 100 * abs(last - first) / abs(last)
 
 
@@ -520,8 +484,8 @@ def main():
     vc_k3 = K3_VC_SHARE * control["vcs"][LEVELS_MV.index(K3_LEVEL_MV)]
     tables = vga_levelled(folder, control["vcs"], vc_k3)
     table, start = tables["tr_k3"]
-    k3 = fit_k3(phasors(table["time"], table["vpin"], CARRIER_HZ, start),
-                phasors(table["time"], table["vout"], CARRIER_HZ, start), pole_hz)
+    k3 = fit_k3(signals.phasors(table["time"], table["vpin"], CARRIER_HZ, start),
+                signals.phasors(table["time"], table["vout"], CARRIER_HZ, start), pole_hz)
     say("model_k3_per_v2", k3)
     transistor = []
     for level in LEVELS_MV:
@@ -547,7 +511,7 @@ def main():
         if wander > MODEL_WANDER_PCT:
             raise MeasureError(f"model at {level} mV: Vc moves {wander:.3f} % after levelling, over {MODEL_WANDER_PCT} %")
         keep = table["time"] >= start
-        say(f"model_vc_{level}mv_mv", 1e3 * mean(table["time"][keep], table["vc"][keep]))
+        say(f"model_vc_{level}mv_mv", 1e3 * signals.time_mean(table["time"][keep], table["vc"][keep]))
         say(f"model_vout_{level}mv_mv", 1e3 * signals.amplitude(table["time"], table["vout"], start))
         model.append(signals.phase_deg(table["time"], table["vout"], table["emf"], CARRIER_HZ, start))
         say(f"model_phase_{level}mv_deg", model[-1])

@@ -98,7 +98,7 @@ def chain_range(folder):
         say(f"phase_{level}mv_deg", phase)
         say(f"vout_{level}mv_mv", 1e3 * size)
         say("duty_pct", signals.duty_pct(time, table["car"], vdd / 2, start))
-        say("idd_ma", -1e3 * float(np.trapezoid(table["idd"][keep], time[keep]) / (time[keep][-1] - time[keep][0])))
+        say("idd_ma", -1e3 * signals.time_mean(time[keep], table["idd"][keep]))
         if level == LEVEL_MV:
             say("vout_mv", 1e3 * size)
         if level == HD3_MV:
@@ -357,18 +357,17 @@ def cm_loop(folder):
 LIMITER_STEP_S = 25e-12
 
 
-def small_signal(frequency, gain, phase_deg):
+def small_signal(frequency, gain):
     """(gain at the carrier, -3 dB frequency against the sweep's lowest frequency) of an .ac sweep."""
     frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=float)
     if len(frequency) < 2 or not frequency[0] < CARRIER_HZ < frequency[-1]:
         raise MeasureError(f"the .ac sweep does not span the {CARRIER_HZ / 1e6:g} MHz carrier")
-    corner, _ = unity_crossing(frequency, gain * math.sqrt(2) / gain[0], phase_deg)
-    return float(np.interp(math.log(CARRIER_HZ), np.log(frequency), gain)), corner
+    return float(np.interp(math.log(CARRIER_HZ), np.log(frequency), gain)), signals.corner_hz(frequency, gain)
 
 
 def limiter(folder):
     sweep = signals.read_table(os.path.join(folder, "limiter_ac.txt"), ["frequency", "gain", "gain_deg"])
-    gain, corner = small_signal(sweep["frequency"], sweep["gain"], sweep["gain_deg"])
+    gain, corner = small_signal(sweep["frequency"], sweep["gain"])
     say("gain_db", 20 * math.log10(gain))
     say("bw_mhz", corner / 1e6)
 
@@ -387,7 +386,7 @@ def limiter(folder):
         offset = float(np.mean(table["vout"][keep]))
         phases.append(signals.phase_deg(time, table["vout"], table["emf"], CARRIER_HZ, start, level=offset))
         sizes.append(signals.amplitude(time, table["vout"], start))
-        currents.append(-1e3 * float(np.trapezoid(table["idd"][keep], time[keep]) / (time[keep][-1] - time[keep][0])))
+        currents.append(-1e3 * signals.time_mean(time[keep], table["idd"][keep]))
         say(f"phase_{level}mv_deg", phases[-1])
         say(f"amp_{level}mv_mv", 1e3 * sizes[-1])
     say("idd_ma", max(currents))

@@ -166,26 +166,56 @@ def duty_pct(time, signal, level, start=0.0, min_cycles=8):
     return 100.0 * float(np.mean(duties))
 
 
-def harmonic_pct(time, signal, frequency, harmonic=3, start=0.0, periods=None, points=64):
-    """Size of one harmonic against the fundamental, in %: FFT over whole periods after uniform resampling."""
+def time_mean(time, signal):
+    """Time average of a signal over its whole table (trapezoids, so an uneven grid is weighted right)."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    return float(np.trapezoid(signal, time) / (time[-1] - time[0]))
+
+
+def phasors(time, signal, frequency, start=0.0, harmonics=(1, 3), points=64, periods=None, min_periods=4):
+    """Complex amplitude of each harmonic, x(t) = Re(sum X_k exp(j k w t)), over the last whole periods
+    after start: FFT after uniform resampling."""
     time, signal = _check(time, signal)
     period = 1.0 / frequency
     whole = int(math.floor((time[-1] - start) / period + 1e-9))
     if periods is not None:
         whole = min(whole, periods)
-    if whole < 2:
-        raise MeasureError(f"fewer than 2 whole periods after {start:g} s")
-    if harmonic < 2 or 2 * harmonic >= points:
-        raise MeasureError(f"harmonic {harmonic} needs more than {points} points a period")
+    if whole < min_periods:
+        raise MeasureError(f"{whole} whole periods after {start:g} s; {min_periods} needed")
+    if 2 * max(harmonics) >= points:
+        raise MeasureError(f"harmonic {max(harmonics)} needs more than {points} points a period")
     begin = time[-1] - whole * period
     if begin < time[0] - 1e-15 or begin < start - 1e-15:
         raise MeasureError("the window of whole periods does not fit the run")
     grid = begin + np.arange(whole * points) * (period / points)
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal)))
-    fundamental = spectrum[whole]
+    spectrum = np.fft.rfft(np.interp(grid, time, signal)) * 2 / (whole * points)
+    return {k: complex(spectrum[k * whole] * np.exp(-2j * math.pi * k * frequency * begin)) for k in harmonics}
+
+
+def harmonic_pct(time, signal, frequency, harmonic=3, start=0.0, periods=None, points=64):
+    """Size of one harmonic against the fundamental, in %, from the phasors over whole periods."""
+    if harmonic < 2:
+        raise MeasureError(f"harmonic {harmonic}: a harmonic is 2 or more")
+    found = phasors(time, signal, frequency, start, (1, harmonic), points, periods, min_periods=2)
+    fundamental = abs(found[1])
     if fundamental <= 0:
         raise MeasureError("no fundamental")
-    return 100.0 * float(spectrum[harmonic * whole] / fundamental)
+    return 100.0 * abs(found[harmonic]) / fundamental
+
+
+def corner_hz(frequency, gain):
+    """Frequency where the gain has fallen 3 dB below its first value, interpolated in log frequency."""
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=float)
+    if frequency.shape != gain.shape or len(gain) < 3 or np.any(gain <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a corner needs rising frequencies and positive gains")
+    target = gain[0] / math.sqrt(2)
+    below = np.nonzero(gain < target)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("the gain never falls 3 dB in the sweep")
+    high = below[0]
+    low = high - 1
+    fraction = (math.log(gain[low]) - math.log(target)) / (math.log(gain[low]) - math.log(gain[high]))
+    return math.exp(math.log(frequency[low]) + fraction * (math.log(frequency[high]) - math.log(frequency[low])))
 
 
 def settle_us(ends, amplitudes, step_time, until=None, band_db=1.0, final_cycles=20):

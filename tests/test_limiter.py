@@ -112,7 +112,7 @@ def test_limiter_fails_on_a_garbled_or_short_file(tmp_path, capsys):
 def test_small_signal_reads_gain_and_corner():
     frequency = np.logspace(6, 11, 201)
     for corner in (5e8, 2e9):
-        gain, found = post.small_signal(frequency, 10 / np.abs(1 + 1j * frequency / corner), np.zeros_like(frequency))
+        gain, found = post.small_signal(frequency, 10 / np.abs(1 + 1j * frequency / corner))
         assert gain == pytest.approx(10 / math.hypot(1, F / corner), rel=1e-3)
         assert found == pytest.approx(corner, rel=0.01)
 
@@ -120,10 +120,10 @@ def test_small_signal_reads_gain_and_corner():
 def test_small_signal_refuses_a_sweep_without_the_carrier_or_the_corner():
     above = np.logspace(8, 11, 101)
     with pytest.raises(MeasureError, match="does not span"):
-        post.small_signal(above, np.full_like(above, 10.0), np.zeros_like(above))
+        post.small_signal(above, np.full_like(above, 10.0))
     flat = np.logspace(6, 9, 101)
     with pytest.raises(MeasureError, match="never falls"):
-        post.small_signal(flat, np.full_like(flat, 10.0), np.zeros_like(flat))
+        post.small_signal(flat, np.full_like(flat, 10.0))
 
 
 # table

@@ -84,7 +84,7 @@ def test_a_missing_or_garbled_output_fails(tmp_path):
 def test_phasors_give_each_harmonic_with_its_phase():
     time = np.arange(0, 30 / F, 1 / (F * 200))
     wave = 0.2 * np.cos(2 * math.pi * F * time - 0.5) + 0.01 * np.cos(6 * math.pi * F * time + 1.0)
-    found = model.phasors(time, wave, F, 2 / F)
+    found = signals.phasors(time, wave, F, 2 / F)
     assert found[1] == pytest.approx(0.2 * np.exp(-0.5j), abs=1e-4)
     assert found[3] == pytest.approx(0.01 * np.exp(1.0j), abs=1e-4)
 
@@ -92,9 +92,9 @@ def test_phasors_give_each_harmonic_with_its_phase():
 def test_corner_of_a_first_order_response():
     frequency = np.logspace(3, 8, 201)
     gain = 2.0 / np.abs(1 + 1j * frequency / 192e3)
-    assert model.corner_hz(frequency, gain) == pytest.approx(192e3, rel=0.01)
+    assert signals.corner_hz(frequency, gain) == pytest.approx(192e3, rel=0.01)
     with pytest.raises(MeasureError, match="never falls"):
-        model.corner_hz(frequency[:40], gain[:40])
+        signals.corner_hz(frequency[:40], gain[:40])
 
 
 def test_ampm_error_takes_each_curve_about_its_own_mean():
@@ -237,7 +237,7 @@ def test_k3_fit_recovers_the_third_order_term_with_its_sign(k3):
     time = np.arange(0, 20 / F, 1 / (F * 400))
     vpin = np.real(pin * np.exp(2j * math.pi * F * time))
     vout = np.real(out1 * np.exp(2j * math.pi * F * time) + out3 * np.exp(6j * math.pi * F * time))
-    found = model.fit_k3(model.phasors(time, vpin, F, 4 / F), model.phasors(time, vout, F, 4 / F), pole_hz)
+    found = model.fit_k3(signals.phasors(time, vpin, F, 4 / F), signals.phasors(time, vout, F, 4 / F), pole_hz)
     assert found == pytest.approx(k3, rel=0.01)
 
 

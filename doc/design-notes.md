@@ -547,6 +547,10 @@ Failures met on the way:
   bench and the model's control run) and the lone slicer's `benches/slicer_alone.inc` (slicer bench
   and the model's slicer run). The lpf and slicer benches gave the same figures before and after
   (`signoff sim`, tt, 2026-12-23 04:10: fc 191.214 kHz, law 0.848 dB, hysteresis 0.0105 mV).
+- Moving those fixtures broke the model bench twice before it ran whole: its control and slicer decks
+  were not given the path of the shared fixtures (the template filler refused the unfilled token), and
+  the slicer fit's fallback for a step too steep to sample lost its crossing index when the crossing
+  was taken from `meas/signals.py` (a NameError). Both were mended; the fallback has its own test.
 - Benches and post scripts share no results, so the model bench cannot read chain_range's phases: it
   runs the VGA block at the levels' Vc from its own control-path run. At tt those phases are within
   0.02 deg of chain_range's (35.533 against 35.549 deg at 25 mV).
