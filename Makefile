@@ -6,7 +6,7 @@ CELLS := bias vga_in vga vga_ctl squarer lpf invsqrt slicer_ac slicer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist main test pytest signoff clean crossings mismatch50 temperature schematic datasheet limiter
+.PHONY: all netlist main test pytest signoff clean crossings mismatch50 temperature schematic datasheet limiter shares
 
 all: netlist
 
@@ -143,3 +143,10 @@ limiter: netlist layout pex
 	@{ head -1 build/limiter.log; echo; $(PYTHON) sweeps/limiter_table.py build/limiter/spec/limiter \
 	  --corners tt ss_cold ff_hot; } > build/limiter.md; \
 	status=$$?; cat build/limiter.md; exit $$status
+
+# Each matched device's share of the pedestal sigma at typical, for the schematics' notes.
+shares: netlist
+	rm -rf build/shares
+	signoff sim sweeps/shares.toml pedestal_shares --corner tt --samples 0 --out build/shares > build/shares.log 2>&1; \
+	status=$$?; [ $$status -eq 0 ] || { cat build/shares.log; exit $$status; }
+	$(PYTHON) sweeps/shares.py build/shares/spec/pedestal_shares/tt build/netlist | tee build/shares.md

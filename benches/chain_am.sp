@@ -1,14 +1,14 @@
 * chain_am: 80 mV carrier with 1 MHz AM at 30 %, slicer output phase
 .include ../spice/agc.spice
 
-.param en0=1 ic_fsq=0 ic_fref=0
+.param en0=1 ic_f=0
 
 * envelope: 80 mV peak differential, 30 % at 1 MHz
 Vamp amp 0 SIN(0.08 0.024 1e6)
 .include chain.inc
 
-* levelled state of the filter capacitors
-.ic v(xdut.xlpf.fsq)={ic_fsq} v(xdut.xlpf.fref)={ic_fref}
+* levelled state of the filter capacitor
+.ic v(xdut.xlpf.f)={ic_f}
 
 .control
 set wr_singlescale
@@ -16,22 +16,18 @@ set wr_vecnames
 
 * the first coarse run starts from the filter's operating point, not from 0 V
 op
-let fsq_op = v(xdut.xlpf.fsq)
-let fref_op = v(xdut.xlpf.fref)
-alterparam ic_fsq = $&fsq_op
-alterparam ic_fref = $&fref_op
+let f_op = v(xdut.xlpf.f)
+alterparam ic_f = $&f_op
 reset
 
 
 * coarse run with the modulation on: 7.5 us
-save xdut.xlpf.fsq xdut.xlpf.fref
+save xdut.xlpf.f
 tran 1n 7.5u
-meas tran fsq_end avg v(xdut.xlpf.fsq) from=6.5u to=7.5u
-meas tran fref_end avg v(xdut.xlpf.fref) from=6.5u to=7.5u
+meas tran f_end avg v(xdut.xlpf.f) from=6.5u to=7.5u
 
 * fine run from the levelled state: 0.3 us, then two AM periods
-alterparam ic_fsq = $&fsq_end
-alterparam ic_fref = $&fref_end
+alterparam ic_f = $&f_end
 reset
 save emfp emfn xdut.outp xdut.outn car
 tran 25p 2.35u

@@ -2,7 +2,7 @@
 .include ../spice/agc.spice
 
 .param amp_mv=79 en0=1
-.param ic_fsq=0 ic_fref=0
+.param ic_f=0
 * coarse run length; longer only for runs outside the sign-off (make temperature)
 .param coarse_us=7.5
 .csparam tcoarse={coarse_us*1e-6}
@@ -12,8 +12,8 @@ Vamp amp 0 {amp_mv*1e-3}
 .include probe_core.inc
 xprobe vdd xdut.gp1 xdut.gn1 xdut.gp2 xdut.gn2 xdut.outp xdut.outn xdut.sp xdut.sn xdut.ibp xdut.pc core_probe
 
-* levelled state of the filter capacitors
-.ic v(xdut.xlpf.fsq)={ic_fsq} v(xdut.xlpf.fref)={ic_fref}
+* levelled state of the filter capacitor
+.ic v(xdut.xlpf.f)={ic_f}
 
 .control
 set wr_singlescale
@@ -21,10 +21,8 @@ set wr_vecnames
 
 * the first coarse run starts from the filter's operating point, not from 0 V
 op
-let fsq_op = v(xdut.xlpf.fsq)
-let fref_op = v(xdut.xlpf.fref)
-alterparam ic_fsq = $&fsq_op
-alterparam ic_fref = $&fref_op
+let f_op = v(xdut.xlpf.f)
+alterparam ic_f = $&f_op
 reset
 
 * coarse run's end, the end of its last 0.2 us, and the four 0.5 us windows of its last 2 us
@@ -46,10 +44,9 @@ foreach level 25 44 79 141 250
   * coarse run: 7.5 us by default, over 7 filter time constants at the slowest corner
   alterparam amp_mv = $level
   reset
-  save xdut.xlpf.fsq xdut.xlpf.fref xdut.vcp xdut.vcn
+  save xdut.xlpf.f xdut.vcp xdut.vcn
   tran 1n $t_end
-  meas tran fsq_end avg v(xdut.xlpf.fsq) from=$t_avg to=$t_end
-  meas tran fref_end avg v(xdut.xlpf.fref) from=$t_avg to=$t_end
+  meas tran f_end avg v(xdut.xlpf.f) from=$t_avg to=$t_end
 
   * Vc over the last 2 us in four 0.5 us means: a levelled state holds still
   let vc_coarse = v(xdut.vcp) - v(xdut.vcn)
@@ -61,8 +58,7 @@ foreach level 25 44 79 141 250
   echo $&vc_a $&vc_b $&vc_c $&vc_d > $fname
 
   * fine run from the levelled state
-  alterparam ic_fsq = $&fsq_end
-  alterparam ic_fref = $&fref_end
+  alterparam ic_f = $&f_end
   reset
   save emfp emfn xdut.outp xdut.outn car vdd#branch
   save @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]

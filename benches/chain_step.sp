@@ -1,15 +1,15 @@
 * chain_step: settling after 10 dB input steps, up and down
 .include ../spice/agc.spice
 
-.param en0=1 ic_fsq=0 ic_fref=0
+.param en0=1 ic_f=0
 .param first=0.079 second=0.25 step1=100u step2=106u
 
 * envelope: first level, a 20 ns step to the second at step1, back at step2
 Vamp amp 0 PWL(0 {first} {step1} {first} {step1+20n} {second} {step2} {second} {step2+20n} {first})
 .include chain.inc
 
-* levelled state of the filter capacitors
-.ic v(xdut.xlpf.fsq)={ic_fsq} v(xdut.xlpf.fref)={ic_fref}
+* levelled state of the filter capacitor
+.ic v(xdut.xlpf.f)={ic_f}
 
 .control
 set wr_singlescale
@@ -17,10 +17,8 @@ set wr_vecnames
 
 * the first coarse run starts from the filter's operating point, not from 0 V
 op
-let fsq_op = v(xdut.xlpf.fsq)
-let fref_op = v(xdut.xlpf.fref)
-alterparam ic_fsq = $&fsq_op
-alterparam ic_fref = $&fref_op
+let f_op = v(xdut.xlpf.f)
+alterparam ic_f = $&f_op
 reset
 
 foreach run 1 2
@@ -38,14 +36,12 @@ foreach run 1 2
   alterparam step1 = 100u
   alterparam step2 = 106u
   reset
-  save xdut.xlpf.fsq xdut.xlpf.fref
+  save xdut.xlpf.f
   tran 1n 7.5u
-  meas tran fsq_end avg v(xdut.xlpf.fsq) from=7.3u to=7.5u
-  meas tran fref_end avg v(xdut.xlpf.fref) from=7.3u to=7.5u
+  meas tran f_end avg v(xdut.xlpf.f) from=7.3u to=7.5u
 
   * from the levelled state: step at 0.5 us, back at 6.5 us, 8.5 us to settle after it
-  alterparam ic_fsq = $&fsq_end
-  alterparam ic_fref = $&fref_end
+  alterparam ic_f = $&f_end
   alterparam step1 = 0.5u
   alterparam step2 = 6.5u
   reset

@@ -33,7 +33,7 @@ def check_level(time, emf, level_mv):
 
 
 def lpf(folder, say):
-    """Vc at each level, the law, the subtraction's residual at 25 mV and the path's supply current."""
+    """Vc at each level, the law, the filter path's gain at 25 mV and the path's supply current."""
     vc, worst_idd = [], None
     for level in LEVELS_MV:
         table = signals.read_table(os.path.join(folder, f"law_{level}.txt"), ["time", "emf", "vc", "isq", "iref", "iif", "idd"])
@@ -45,9 +45,10 @@ def lpf(folder, say):
         idd = -signals.time_mean(time, table["idd"])
         worst_idd = idd if worst_idd is None else max(worst_idd, idd)
         if level == LEVELS_MV[0]:
-            # what reaches IF beyond the filtered difference, against the pedestal
-            pedestal = signals.time_mean(time, table["iref"])
-            excess = signals.time_mean(time, table["iif"]) - (signals.time_mean(time, table["isq"]) - pedestal)
-            say("residual_25_pct", 100 * excess / pedestal)
+            # the filter path's gain from the squared part to IF at the smallest level
+            squared = signals.time_mean(time, table["isq"]) - signals.time_mean(time, table["iref"])
+            if squared <= 0:
+                raise MeasureError(f"{level} mV: no squared current ({1e9 * squared:.3g} nA) reaches the filter")
+            say("if_gain_25", signals.time_mean(time, table["iif"]) / squared)
     say("law_db", law_db(LEVELS_MV, vc))
     say("idd_ctl_ma", 1e3 * worst_idd)

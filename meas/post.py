@@ -394,8 +394,44 @@ def limiter(folder):
     say("spread_db", signals.spread_db(sizes))
 
 
+PEDESTAL_GAIN = (0.5, 2.0)
+
+
+def pedestal_error(points):
+    """(IF current at zero injection, path gain) from (injected, IF current) operating points.
+
+    The gain is the change of IF current over the change of injected current between the zero
+    point and the largest injection; a path that passes a known squared current at under half or
+    over twice its size has no pedestal to speak of, and fails.
+    """
+    points = sorted((float(injected), float(current)) for injected, current in points)
+    if len(points) < 2:
+        raise MeasureError("the pedestal needs the zero-signal point and one injected point")
+    if len({injected for injected, _ in points}) != len(points):
+        raise MeasureError("two operating points at the same injected current")
+    if points[0][0] != 0.0:
+        raise MeasureError(f"no operating point at zero injection (the smallest is {points[0][0]:.3g} A)")
+    zero, (top, top_current) = points[0][1], points[-1]
+    gain = (top_current - zero) / top
+    if not PEDESTAL_GAIN[0] <= gain <= PEDESTAL_GAIN[1]:
+        raise MeasureError(f"the filter passes {gain:.3g} of an injected squared current: the path does not work")
+    return zero, gain
+
+
+def pedestal(folder):
+    names = sorted(name for name in os.listdir(folder) if name.startswith("pedestal_") and name.endswith(".txt"))
+    points = []
+    for name in names:
+        table = signals.read_table(os.path.join(folder, name), ["injected", "iif"])
+        points.extend(zip(table["injected"], table["iif"]))
+    zero, gain = pedestal_error(points)
+    say("gain", gain)
+    say("pedestal_na", 1e9 * zero)
+
+
 BENCHES = {"chain_range": chain_range, "vga": vga, "cm_loop": cm_loop, "chain_am": chain_am, "chain_step": chain_step, "slicer": slicer,
-           "chain_start": chain_start, "lpf": lambda folder: law.lpf(folder, say), "limiter": limiter}
+           "chain_start": chain_start, "lpf": lambda folder: law.lpf(folder, say), "limiter": limiter,
+           "pedestal": pedestal}
 
 
 def main(argv):

@@ -11,6 +11,7 @@ from meas.signals import MeasureError
 
 F = 40e6
 PEDESTAL = 6.66e-6
+SQUARED_25 = 0.008 * PEDESTAL
 
 
 def run_folder(folder, vc_of, emf_scale=1.0, excess=0.0, idd=60e-6, skip=None):
@@ -19,7 +20,7 @@ def run_folder(folder, vc_of, emf_scale=1.0, excess=0.0, idd=60e-6, skip=None):
     for level in law.LEVELS_MV:
         if level == skip:
             continue
-        squared = 0.008 * PEDESTAL * (level / 25) ** 2
+        squared = SQUARED_25 * (level / 25) ** 2
         ripple = 1 + 0.01 * np.sin(4 * math.pi * F * time)
         write(folder / f"law_{level}.txt", {
             "time": time,
@@ -55,7 +56,7 @@ def test_law_db_refuses_a_vc_that_is_not_positive():
         law.law_db([25], [0.4])
 
 
-def test_folder_gives_vc_law_residual_and_current(tmp_path):
+def test_folder_gives_vc_law_gain_and_current(tmp_path):
     run_folder(tmp_path, lambda level: 0.01 / (1e-3 * level) * (1.1 if level == 79 else 1.0),
                excess=0.0002 * PEDESTAL, idd=58e-6)
     found = figures(tmp_path)
@@ -63,13 +64,24 @@ def test_folder_gives_vc_law_residual_and_current(tmp_path):
     assert found["vc_250_mv"] == pytest.approx(40, rel=1e-3)
     assert found["vc_79_mv"] == pytest.approx(1.1 * 10 / 0.079, rel=1e-3)
     assert found["law_db"] == pytest.approx(20 * math.log10(1.1), abs=0.01)
-    assert found["residual_25_pct"] == pytest.approx(0.02, abs=0.002)
+    assert found["if_gain_25"] == pytest.approx((SQUARED_25 + 0.0002 * PEDESTAL) / SQUARED_25, rel=1e-3)
     assert found["idd_ctl_ma"] == pytest.approx(0.058, rel=1e-3)
 
 
-def test_a_negative_residual_keeps_its_sign(tmp_path):
-    run_folder(tmp_path, lambda level: 0.01 / (1e-3 * level), excess=-0.0005 * PEDESTAL)
-    assert figures(tmp_path)["residual_25_pct"] == pytest.approx(-0.05, abs=0.002)
+def test_a_path_that_loses_current_reads_under_one(tmp_path):
+    run_folder(tmp_path, lambda level: 0.01 / (1e-3 * level), excess=-0.4 * SQUARED_25)
+    assert figures(tmp_path)["if_gain_25"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_no_squared_current_at_25_mv_fails(tmp_path):
+    time = 7e-6 + np.arange(0, 20 / F, 1 / (F * 100))
+    run_folder(tmp_path, lambda level: 0.01 / (1e-3 * level))
+    write(tmp_path / "law_25.txt", {
+        "time": time, "emf": 25e-3 * np.sin(2 * math.pi * F * time), "vc": np.full_like(time, 0.4),
+        "isq": np.full_like(time, PEDESTAL), "iref": np.full_like(time, PEDESTAL),
+        "iif": np.zeros_like(time), "idd": np.full_like(time, -60e-6)})
+    with pytest.raises(MeasureError, match="no squared current"):
+        figures(tmp_path)
 
 
 def test_an_emf_off_its_level_fails(tmp_path):

@@ -51,12 +51,12 @@ C {devices/lab_pin.sym} 2000 200 0 0 {name=l22 lab=NB}
 C {devices/lab_pin.sym} 2040 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 2040 200 0 1 {name=l24 lab=VSS}
 T {40 uA from the vga PMOS reference} 1960 250 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 460 0 0 {name=MIBSQ mult=1 nf=4 model=nfet_01v8 spiceprefix=X W=16 L=1}
+C {sky130_fd_pr/nfet_01v8.sym} 120 460 0 0 {name=MIBSQ mult=1 nf=2 model=nfet_01v8 spiceprefix=X W=10 L=1}
 C {devices/lab_pin.sym} 140 430 0 1 {name=l25 lab=IBSQ}
 C {devices/lab_pin.sym} 100 460 0 0 {name=l26 lab=NB}
 C {devices/lab_pin.sym} 140 490 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 140 460 0 1 {name=l28 lab=VSS}
-T {sinks squarer reference} 60 510 0 0 0.20 0.20 {}
+T {6.25 uA into the squarer bias diode} 60 510 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 460 0 0 {name=MNP mult=1 nf=4 model=nfet_01v8 spiceprefix=X W=16 L=1}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l29 lab=PG}
 C {devices/lab_pin.sym} 480 460 0 0 {name=l30 lab=NB}
