@@ -16,7 +16,7 @@ xsl VDD VSS SLP SLN IBSL EN VCMS CAR slicer
 
 * gain control, feed-forward
 xsq VDD VSS INP INN IBSQ ISQ IREF squarer
-xlpf VDD VSS ISQ IREF IF ISQ lpf
+xlpf VDD VSS ISQ IREF IF ISQ IREF lpf
 xinv VDD VSS IF IR VCM_C VCP VCN invsqrt
 
 .ends agc

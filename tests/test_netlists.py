@@ -13,7 +13,7 @@ PORTS = {
     "vga": "VDD VSS GP1 GN1 GP2 GN2 OUTP OUTN SP SN MID IBP PC",
     "vga_ctl": "VDD VSS SP SN MID PC VCP VCN IBT IBP VG1 VG2 CMO CMI",
     "squarer": "VDD VSS INP INN IB ISQ IREF",
-    "lpf": "VDD VSS ISQ IREF IF",
+    "lpf": "VDD VSS ISQ IREF IF ISQF IREFG",
     "invsqrt": "VDD VSS IF IR VCM_C VCP VCN",
     "slicer_ac": "VSS INP INN OUTP OUTN VCMS",
     "slicer": "VDD VSS INP INN IB EN VCMS OUT",

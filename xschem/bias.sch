@@ -135,19 +135,19 @@ C {devices/lab_pin.sym} 880 950 0 1 {name=l76 lab=NR}
 C {devices/lab_pin.sym} 880 1010 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 860 980 0 0 {name=l78 lab=VSS}
 T {IR proportional to 1/R} 820 1030 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 980 0 0 {name=MRP mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=2 L=2}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 980 0 0 {name=MRP mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=8 L=8}
 C {devices/lab_pin.sym} 1280 950 0 1 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 1240 980 0 0 {name=l80 lab=PR}
 C {devices/lab_pin.sym} 1280 1010 0 1 {name=l81 lab=PR}
 C {devices/lab_pin.sym} 1280 980 0 1 {name=l82 lab=VDD}
-T {IR reference} 1200 1030 0 0 0.20 0.20 {}
+T {IR reference; W L 64 (0.7 mV sigma Vt): Vc goes as IR^1.5} 1200 1030 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 980 0 0 {name=MRPOFF mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=1 L=0.15}
 C {devices/lab_pin.sym} 1660 950 0 1 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 1620 980 0 0 {name=l84 lab=EN}
 C {devices/lab_pin.sym} 1660 1010 0 1 {name=l85 lab=PR}
 C {devices/lab_pin.sym} 1660 980 0 1 {name=l86 lab=VDD}
 T {IR off when EN low} 1580 1030 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 980 0 0 {name=MIR mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=2 L=2}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 980 0 0 {name=MIR mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=8 L=8}
 C {devices/lab_pin.sym} 2040 950 0 1 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 2000 980 0 0 {name=l88 lab=PR}
 C {devices/lab_pin.sym} 2040 1010 0 1 {name=l89 lab=IR}

@@ -13,8 +13,8 @@ C {ipin.sym} 480 -100 0 0 {name=p4 lab=VCM_C}
 C {opin.sym} 600 -100 0 0 {name=p5 lab=VCP}
 C {opin.sym} 720 -100 0 0 {name=p6 lab=VCN}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MR
-W=2
-L=4
+W=8
+L=16
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -28,10 +28,10 @@ C {lab_pin.sym} 20 70 0 0 {name=l0D lab=IR}
 C {lab_pin.sym} -20 100 0 0 {name=l0G lab=IR}
 C {lab_pin.sym} 20 130 0 0 {name=l0S lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l0B lab=VSS}
-T {input diode for IR} 60 40 0 0 0.25 0.25 {}
+T {input diode for IR; W L 128: Vc goes as IR^1.5, so its match counts 1.5 times} 60 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MS
-W=2
-L=4
+W=8
+L=16
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,10 +45,10 @@ C {lab_pin.sym} 420 70 0 0 {name=l1D lab=q}
 C {lab_pin.sym} 380 100 0 0 {name=l1G lab=IR}
 C {lab_pin.sym} 420 130 0 0 {name=l1S lab=VSS}
 C {lab_pin.sym} 420 100 0 0 {name=l1B lab=VSS}
-T {mirror 1:1} 460 40 0 0 0.25 0.25 {}
+T {mirror 1:1, as MR} 460 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 100 0 0 {name=MQ1
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,10 +62,10 @@ C {lab_pin.sym} 820 70 0 0 {name=l2S lab=VDD}
 C {lab_pin.sym} 780 100 0 0 {name=l2G lab=q}
 C {lab_pin.sym} 820 130 0 0 {name=l2D lab=q}
 C {lab_pin.sym} 820 100 0 0 {name=l2B lab=VDD}
-T {diode: 7 units, L 4 for the Vds spread} 860 40 0 0 0.25 0.25 {}
+T {diode: 7 units of W L 64 (Ir enters Vc as Ir^1.5), L 8 for the Vds spread} 860 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=MQ2
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,8 +81,8 @@ C {lab_pin.sym} 1220 130 0 0 {name=l3D lab=q}
 C {lab_pin.sym} 1220 100 0 0 {name=l3B lab=VDD}
 T {unit} 1260 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=MQ3
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -98,8 +98,8 @@ C {lab_pin.sym} 1620 130 0 0 {name=l4D lab=q}
 C {lab_pin.sym} 1620 100 0 0 {name=l4B lab=VDD}
 T {unit} 1660 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MQ4
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -115,8 +115,8 @@ C {lab_pin.sym} 20 430 0 0 {name=l5D lab=q}
 C {lab_pin.sym} 20 400 0 0 {name=l5B lab=VDD}
 T {unit} 60 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MQ5
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -132,8 +132,8 @@ C {lab_pin.sym} 420 430 0 0 {name=l6D lab=q}
 C {lab_pin.sym} 420 400 0 0 {name=l6B lab=VDD}
 T {unit} 460 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=MQ6
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -149,8 +149,8 @@ C {lab_pin.sym} 820 430 0 0 {name=l7D lab=q}
 C {lab_pin.sym} 820 400 0 0 {name=l7B lab=VDD}
 T {unit} 860 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MQ7
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -166,8 +166,8 @@ C {lab_pin.sym} 1220 430 0 0 {name=l8D lab=q}
 C {lab_pin.sym} 1220 400 0 0 {name=l8B lab=VDD}
 T {unit} 1260 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=MQ8
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,8 +183,8 @@ C {lab_pin.sym} 1620 430 0 0 {name=l9D lab=g}
 C {lab_pin.sym} 1620 400 0 0 {name=l9B lab=VDD}
 T {Ir = 3/7 IR into the stack: 3 units} 1660 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MQ9
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -200,8 +200,8 @@ C {lab_pin.sym} 20 730 0 0 {name=l10D lab=g}
 C {lab_pin.sym} 20 700 0 0 {name=l10B lab=VDD}
 T {unit} 60 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=MQ10
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -370,8 +370,8 @@ C {lab_pin.sym} 20 1330 0 0 {name=l20S lab=VSS}
 C {lab_pin.sym} 20 1300 0 0 {name=l20B lab=VSS}
 T {loop: Iout, W/L 200} 60 1240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1300 0 0 {name=MLIM
-W=8
-L=1
+W=16
+L=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -385,10 +385,10 @@ C {lab_pin.sym} 420 1270 0 0 {name=l21S lab=VDD}
 C {lab_pin.sym} 380 1300 0 0 {name=l21G lab=gl}
 C {lab_pin.sym} 420 1330 0 0 {name=l21D lab=m1}
 C {lab_pin.sym} 420 1300 0 0 {name=l21B lab=VDD}
-T {ceiling: saturates at the MK current} 460 1240 0 0 0.25 0.25 {}
+T {ceiling: saturates at the MK current; W L 32 for the match of Vc} 460 1240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1300 0 0 {name=MO
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -402,10 +402,10 @@ C {lab_pin.sym} 820 1270 0 0 {name=l22S lab=m1}
 C {lab_pin.sym} 780 1300 0 0 {name=l22G lab=m}
 C {lab_pin.sym} 820 1330 0 0 {name=l22D lab=m}
 C {lab_pin.sym} 820 1300 0 0 {name=l22B lab=VDD}
-T {senses Iout; L 4: ratio flat to 4 % over 10:1} 860 1240 0 0 0.25 0.25 {}
+T {senses Iout; L 8: ratio flat over 10:1, W L 64 for the match of Vc} 860 1240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MK
-W=3
-L=4
+W=12
+L=16
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -421,8 +421,8 @@ C {lab_pin.sym} 1220 1330 0 0 {name=l23S lab=VSS}
 C {lab_pin.sym} 1220 1300 0 0 {name=l23B lab=VSS}
 T {ceiling current, 1.5 IR: 1.3 x Vc at 25 mV} 1260 1240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1300 0 0 {name=MKD
-W=8
-L=1
+W=16
+L=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -438,8 +438,8 @@ C {lab_pin.sym} 1620 1330 0 0 {name=l24D lab=gl}
 C {lab_pin.sym} 1620 1300 0 0 {name=l24B lab=VDD}
 T {ceiling reference diode} 1660 1240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=MLIM2
-W=8
-L=1
+W=16
+L=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -455,8 +455,8 @@ C {lab_pin.sym} 20 1630 0 0 {name=l25D lab=m2}
 C {lab_pin.sym} 20 1600 0 0 {name=l25B lab=VDD}
 T {as MLIM} 60 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=MOP
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -472,8 +472,8 @@ C {lab_pin.sym} 420 1630 0 0 {name=l26D lab=VCP}
 C {lab_pin.sym} 420 1600 0 0 {name=l26B lab=VDD}
 T {Iout into VCP} 460 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1600 0 0 {name=MLIM3
-W=8
-L=1
+W=16
+L=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -489,8 +489,8 @@ C {lab_pin.sym} 820 1630 0 0 {name=l27D lab=m3}
 C {lab_pin.sym} 820 1600 0 0 {name=l27B lab=VDD}
 T {as MLIM} 860 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1600 0 0 {name=MON
-W=4
-L=4
+W=8
+L=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -506,8 +506,8 @@ C {lab_pin.sym} 1220 1630 0 0 {name=l28D lab=nd}
 C {lab_pin.sym} 1220 1600 0 0 {name=l28B lab=VDD}
 T {Iout to the VCN sink} 1260 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MND
-W=1
-L=8
+W=2
+L=16
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -523,8 +523,8 @@ C {lab_pin.sym} 1620 1630 0 0 {name=l29S lab=VSS}
 C {lab_pin.sym} 1620 1600 0 0 {name=l29B lab=VSS}
 T {diode, long for Vds match} 1660 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=MNS
-W=1
-L=8
+W=2
+L=16
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

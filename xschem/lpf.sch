@@ -11,6 +11,7 @@ C {ipin.sym} 240 -100 0 0 {name=p2 lab=ISQ}
 C {ipin.sym} 360 -100 0 0 {name=p3 lab=IREF}
 C {opin.sym} 480 -100 0 0 {name=p4 lab=IF}
 C {ipin.sym} 600 -100 0 0 {name=p5 lab=ISQF}
+C {ipin.sym} 720 -100 0 0 {name=p6 lab=IREFG}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MRC1
 W=12
 L=1
@@ -27,7 +28,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l0D lab=IREF}
 C {lab_pin.sym} -20 100 0 0 {name=l0G lab=vcg}
 C {lab_pin.sym} 20 130 0 0 {name=l0S lab=sr1}
 C {lab_pin.sym} 20 100 0 0 {name=l0B lab=VSS}
-T {cascode of the replica diode; share 0.2 nA} 60 40 0 0 0.25 0.25 {}
+T {cascode of the replica diode; share 0.1 nA} 60 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MR1
 W=12
 L=20
@@ -41,10 +42,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 420 70 0 0 {name=l1D lab=sr1}
-C {lab_pin.sym} 380 100 0 0 {name=l1G lab=IREF}
+C {lab_pin.sym} 380 100 0 0 {name=l1G lab=IREFG}
 C {lab_pin.sym} 420 130 0 0 {name=l1S lab=VSS}
 C {lab_pin.sym} 420 100 0 0 {name=l1B lab=VSS}
-T {pedestal diode, 12.5 uA at Vov 0.39 V; L 20 (the longest): 0.21 mV sigma Vt; share 7.5 nA} 460 40 0 0 0.25 0.25 {}
+T {pedestal diode, 12.5 uA at Vov 0.39 V; L 20 (the longest): 0.21 mV sigma Vt; share 7.5 nA; gate on IREFG, tied to IREF outside, so a bench can break the diode loop} 460 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MRC2
 W=12
 L=1
@@ -61,7 +62,7 @@ C {lab_pin.sym} 820 70 0 0 {name=l2D lab=ISQ}
 C {lab_pin.sym} 780 100 0 0 {name=l2G lab=vcg}
 C {lab_pin.sym} 820 130 0 0 {name=l2S lab=sr2}
 C {lab_pin.sym} 820 100 0 0 {name=l2B lab=VSS}
-T {as MRC1: MR2 at MR1's Vds; share 0.2 nA} 860 40 0 0 0.25 0.25 {}
+T {as MRC1: MR2 at MR1's Vds; share 0.1 nA} 860 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MR2
 W=12
 L=20
@@ -114,7 +115,7 @@ C {lab_pin.sym} 20 430 0 0 {name=l5D lab=pb}
 C {lab_pin.sym} 20 400 0 0 {name=l5B lab=VDD}
 T {bias diode} 60 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MPC
-W=2
+W=6
 L=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,9 +130,9 @@ C {lab_pin.sym} 420 370 0 0 {name=l6S lab=VDD}
 C {lab_pin.sym} 380 400 0 0 {name=l6G lab=pb}
 C {lab_pin.sym} 420 430 0 0 {name=l6D lab=vcg}
 C {lab_pin.sym} 420 400 0 0 {name=l6B lab=VDD}
-T {1.6 uA into MNC} 460 340 0 0 0.25 0.25 {}
+T {4.8 uA into MNC} 460 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MNC
-W=0.42
+W=1
 L=20
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,7 +147,7 @@ C {lab_pin.sym} 820 370 0 0 {name=l7D lab=vcg}
 C {lab_pin.sym} 780 400 0 0 {name=l7G lab=vcg}
 C {lab_pin.sym} 820 430 0 0 {name=l7S lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l7B lab=VSS}
-T {cascode gate at Vt + 2 Vov of MR1: MR1 and MR2 just in saturation} 860 340 0 0 0.25 0.25 {}
+T {cascode gate near Vt + 2 Vov of MR1: MR1 and MR2 in saturation} 860 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MPD
 W=2
 L=4
@@ -166,7 +167,7 @@ C {lab_pin.sym} 1220 400 0 0 {name=l8B lab=VDD}
 T {1.6 uA into MNB2} 1260 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MNB2
 W=1
-L=4
+L=6
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -180,7 +181,7 @@ C {lab_pin.sym} 1620 370 0 0 {name=l9D lab=vb2}
 C {lab_pin.sym} 1580 400 0 0 {name=l9G lab=vb2}
 C {lab_pin.sym} 1620 430 0 0 {name=l9S lab=VSS}
 C {lab_pin.sym} 1620 400 0 0 {name=l9B lab=VSS}
-T {gate of the filter cascodes, 0.75 V} 1660 340 0 0 0.25 0.25 {}
+T {gate of the filter cascodes, 0.8 V: MD1 and MM1 at the same Vds, saturated at 250 mV} 1660 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=MF1
 W=40
 L=0.5
@@ -214,7 +215,7 @@ C {lab_pin.sym} 420 670 0 0 {name=l11D lab=g1}
 C {lab_pin.sym} 380 700 0 0 {name=l11G lab=IREF}
 C {lab_pin.sym} 420 730 0 0 {name=l11S lab=VSS}
 C {lab_pin.sym} 420 700 0 0 {name=l11B lab=VSS}
-T {3 uA for the follower: g1's pole above 100 MHz} 460 640 0 0 0.25 0.25 {}
+T {3 uA for the follower: g1's pole at 50 to 60 MHz against MD1's gate} 460 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=MD1
 W=12
 L=4
@@ -231,7 +232,7 @@ C {lab_pin.sym} 820 670 0 0 {name=l12D lab=nd}
 C {lab_pin.sym} 780 700 0 0 {name=l12G lab=g1}
 C {lab_pin.sym} 820 730 0 0 {name=l12S lab=VSS}
 C {lab_pin.sym} 820 700 0 0 {name=l12B lab=VSS}
-T {filter input device, 5 units of 2.4 um: the squared part plus I_alpha; share 2.2 nA} 860 640 0 0 0.25 0.25 {}
+T {filter input device, 5 units of 2.4 um: the squared part plus I_alpha; share 3.7 nA} 860 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 700 0 0 {name=MDC
 W=16
 L=0.5
@@ -248,13 +249,13 @@ C {lab_pin.sym} 1220 670 0 0 {name=l13D lab=ISQ}
 C {lab_pin.sym} 1180 700 0 0 {name=l13G lab=vb2}
 C {lab_pin.sym} 1220 730 0 0 {name=l13S lab=nd}
 C {lab_pin.sym} 1220 700 0 0 {name=l13B lab=VSS}
-T {cascode: MD1's drain at MM1's; share 0.0 nA} 1260 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 700 0 0 {name=CX model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+T {cascode: MD1's drain at MM1's; share 0.1 nA} 1260 640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 700 0 0 {name=CX model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 670 0 0 {name=l14c0 lab=ISQ}
 C {lab_pin.sym} 1600 730 0 0 {name=l14c1 lab=VSS}
-T {0.5 pF: the hold loop's dominant pole, 1.4 to 27 MHz over the range; 80 MHz ripple at g1 within 20 mV} 1660 640 0 0 0.25 0.25 {}
+T {1 pF: the hold loop's dominant pole, 0.6 to 16 MHz over the range, 65 deg of margin at the largest current; 80 MHz ripple at g1 within 10 mV} 1660 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MR3
-W=0.42
+W=1
 L=20
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -269,11 +270,11 @@ C {lab_pin.sym} 20 970 0 0 {name=l15D lab=pa}
 C {lab_pin.sym} -20 1000 0 0 {name=l15G lab=IREF}
 C {lab_pin.sym} 20 1030 0 0 {name=l15S lab=VSS}
 C {lab_pin.sym} 20 1000 0 0 {name=l15B lab=VSS}
-T {I_alpha, 0.33 uA from the replica current} 60 940 0 0 0.25 0.25 {}
+T {0.8 uA from the replica current, 5/7 of it to I_alpha; narrower devices have no usable model at 0 C} 60 940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MPA
-W=20
+W=28
 L=16
-nf=5
+nf=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -286,7 +287,7 @@ C {lab_pin.sym} 420 970 0 0 {name=l16S lab=VDD}
 C {lab_pin.sym} 380 1000 0 0 {name=l16G lab=pa}
 C {lab_pin.sym} 420 1030 0 0 {name=l16D lab=pa}
 C {lab_pin.sym} 420 1000 0 0 {name=l16B lab=VDD}
-T {I_alpha diode, 5 units; share 0.0 nA} 460 940 0 0 0.25 0.25 {}
+T {I_alpha diode, 7 units; share 0.0 nA} 460 940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MPB1
 W=20
 L=16
@@ -303,7 +304,7 @@ C {lab_pin.sym} 820 970 0 0 {name=l17S lab=VDD}
 C {lab_pin.sym} 780 1000 0 0 {name=l17G lab=pa}
 C {lab_pin.sym} 820 1030 0 0 {name=l17D lab=ISQ}
 C {lab_pin.sym} 820 1000 0 0 {name=l17B lab=VDD}
-T {I_alpha into ISQ, so MD1 never starves at zero signal; share 1.4 nA} 860 940 0 0 0.25 0.25 {}
+T {5 units: I_alpha, 0.55 uA, into ISQ, so MD1 never starves at zero signal; share 2.0 nA} 860 940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MPB2
 W=12
 L=16
@@ -320,17 +321,17 @@ C {lab_pin.sym} 1220 970 0 0 {name=l18S lab=VDD}
 C {lab_pin.sym} 1180 1000 0 0 {name=l18G lab=pa}
 C {lab_pin.sym} 1220 1030 0 0 {name=l18D lab=IF}
 C {lab_pin.sym} 1220 1000 0 0 {name=l18B lab=VDD}
-T {3 units: takes MM1's copy of I_alpha out of IF; share 1.8 nA} 1260 940 0 0 0.25 0.25 {}
+T {3 units: takes MM1's copy of I_alpha out of IF; share 2.6 nA} 1260 940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R1
 W=0.35
-L=145
+L=148
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1600 970 0 0 {name=l19P lab=g1}
 C {lab_pin.sym} 1600 1030 0 0 {name=l19M lab=f}
 C {lab_pin.sym} 1580 1000 0 0 {name=l19B lab=VSS}
-T {with C1 the corner, 194 kHz at tt; the follower adds 6 % to it} 1660 940 0 0 0.25 0.25 {}
+T {with C1 the corner, 191 kHz at tt; the follower adds 6 % to it, and the hold loop at 25 mV 1 %} 1660 940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C1 model=cap_mim_m3_1 W=52 L=52 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l20c0 lab=f}
 C {lab_pin.sym} 0 1330 0 0 {name=l20c1 lab=VSS}
@@ -351,7 +352,7 @@ C {lab_pin.sym} 420 1270 0 0 {name=l21D lab=nm}
 C {lab_pin.sym} 380 1300 0 0 {name=l21G lab=f}
 C {lab_pin.sym} 420 1330 0 0 {name=l21S lab=VSS}
 C {lab_pin.sym} 420 1300 0 0 {name=l21B lab=VSS}
-T {3 units of MD1's 5: 55 nA into IF at 25 mV; gate under 3 % of C1; share 2.9 nA} 460 1240 0 0 0.25 0.25 {}
+T {3 units of MD1's 5: 55 nA into IF at 25 mV; gate under 3 % of C1; share 4.7 nA} 460 1240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1300 0 0 {name=MMC
 W=16
 L=0.5
@@ -368,7 +369,7 @@ C {lab_pin.sym} 820 1270 0 0 {name=l22D lab=IF}
 C {lab_pin.sym} 780 1300 0 0 {name=l22G lab=vb2}
 C {lab_pin.sym} 820 1330 0 0 {name=l22S lab=nm}
 C {lab_pin.sym} 820 1300 0 0 {name=l22B lab=VSS}
-T {cascode: MM1's drain at MD1's whatever IF does; share 0.0 nA} 860 1240 0 0 0.25 0.25 {}
+T {cascode: MM1's drain at MD1's whatever IF does; share 0.1 nA} 860 1240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MCL1
 W=1
 L=1

@@ -170,7 +170,7 @@ C {lab_pin.sym} 20 970 0 0 {name=l15S lab=cs2}
 C {lab_pin.sym} -20 1000 0 0 {name=l15G lab=gr}
 C {lab_pin.sym} 20 1030 0 0 {name=l15D lab=s2}
 C {lab_pin.sym} 20 1000 0 0 {name=l15B lab=VDD}
-T {replica of M2; share 17.0 nA} 60 940 0 0 0.25 0.25 {}
+T {replica of M2; share 17.1 nA} 60 940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=RS1
 W=10
 L=8
