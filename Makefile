@@ -19,9 +19,19 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt line for $*"; rm -f $@; exit 1; }
 	@! grep -nE '(^| )net[0-9]+( |$$)' $@ || { echo "$@: unconnected pins (netN)"; rm -f $@; exit 1; }
 
-# The main job: the chain levelled at typical, with its figures (the VGA core extracted).
+# The main job: the chain levelled at typical alone, with its figures (the VGA core extracted).
+# signoff runs in the background while the deck's progress lines are followed from its log; the
+# job's exit status is signoff's.
+MAIN_RUN := build/signoff/agc.sim.chain_range
+MAIN_LOG := $(MAIN_RUN)/spec/chain_range/tt/run.log
+
 main: netlist layout pex
-	signoff sim signoff/agc.toml chain_range --corner tt
+	@rm -rf $(MAIN_RUN)
+	@echo "chain_range at tt: 5 levels, each a coarse and a fine run (about 3 minutes on one core)"
+	@signoff sim signoff/agc.toml chain_range --corner tt --samples 0 -j 1 & sim=$$!; \
+	while [ ! -f $(MAIN_LOG) ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	if [ -f $(MAIN_LOG) ]; then tail -n +1 -F --pid=$$sim $(MAIN_LOG) 2>/dev/null | grep --line-buffered '^chain_range: ' & fi; \
+	wait $$sim; status=$$?; wait; exit $$status
 
 pytest: netlist
 	$(PYTHON) -m pytest -q tests

@@ -38,12 +38,20 @@ let t_x = tcoarse - 1u
 set t_c = "$&t_x"
 let t_x = tcoarse - 0.5u
 set t_d = "$&t_x"
-echo "coarse run of each level: $t_end s"
+echo "chain_range: coarse run of each level: $t_end s"
 
-foreach level 25 44 79 141 250
-  * coarse run: 7.5 us by default, over 7 filter time constants at the slowest corner
+* Levels run from the top down: the first starts from the filter's operating point (Vc at its
+* ceiling), where 250 mV's large squared current levels it in well under a microsecond, and each
+* level after it starts from the levelled state of the one above. Rising from the ceiling at
+* 25 mV is slow: the held diode is nearly off and 55 nA charges its node (3.4 % wander at tt).
+foreach level 250 141 79 44 25
+  * coarse run: 7.5 us by default, over 7 filter time constants at the slowest corner. It
+  * only sets the filter's state, at reltol 1e-3 in half the time of 1e-4: at tt that moved the
+  * levelled Vc by 0.1 %, the output by 0.09 % and no phase by over 0.001 deg (design notes).
+  echo "chain_range: $level mV: coarse run"
   alterparam amp_mv = $level
   reset
+  option reltol=1e-3
   save xdut.xlpf.f xdut.vcp xdut.vcn
   tran 1n $t_end
   meas tran f_end avg v(xdut.xlpf.f) from=$t_avg to=$t_end
@@ -56,48 +64,61 @@ foreach level 25 44 79 141 250
   meas tran vc_d avg vc_coarse from=$t_d to=$t_end
   set fname = wander_{$level}.txt
   echo $&vc_a $&vc_b $&vc_c $&vc_d > $fname
+  echo "chain_range: $level mV: Vc $&vc_d V at the end of the coarse run"
 
-  * fine run from the levelled state
+  * fine run from the levelled state, at 50 ps: 500 points a carrier cycle; 25 ps moved no
+  * phase by over 0.001 deg nor the duty by 0.01 % at tt (design notes). Headroom is read at 25 and 250 mV only, so only those runs save
+  * the probe devices' Vds and Vdsat.
+  echo "chain_range: $level mV: fine run"
   alterparam ic_f = $&f_end
   reset
+  * reset keeps an option set here: back to the sign-off's reltol ([spice] of signoff/agc.toml)
+  option reltol=1e-4
   save emfp emfn xdut.outp xdut.outn car vdd#branch
-  save @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vdsat]
-  tran 25p 0.6u
+  if $level = 25 | $level = 250
+    save @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vdsat]
+  end
+  tran 50p 0.6u
   let emf = v(emfp) - v(emfn)
   let vout = v(xdut.outp) - v(xdut.outn)
   let idd = vdd#branch
-  let vds_mq1 = @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq1 = @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mq2 = @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq2 = @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mq3 = @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq3 = @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mq4 = @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq4 = @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mc1 = @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mc1 = @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mc2 = @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mc2 = @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-  * absorbers: source-drain against the saturation voltage
-  let vds_ma1 = abs(@m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_ma1 = abs(@m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vdsat])
-  let vds_ma2 = abs(@m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_ma2 = abs(@m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vdsat])
-  let vds_mb1 = abs(@m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_mb1 = abs(@m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
-  let vds_mb2 = abs(@m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_mb2 = abs(@m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
   set fname = range_{$level}.txt
-  wrdata $fname emf vout car idd vds_mq1 vdsat_mq1 vds_mq2 vdsat_mq2 vds_mq3 vdsat_mq3 vds_mq4 vdsat_mq4 vds_mc1 vdsat_mc1 vds_mc2 vdsat_mc2 vds_ma1 vdsat_ma1 vds_ma2 vdsat_ma2 vds_mb1 vdsat_mb1 vds_mb2 vdsat_mb2
+  if $level = 25 | $level = 250
+    let vds_mq1 = @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds]
+    let vdsat_mq1 = @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let vds_mq2 = @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds]
+    let vdsat_mq2 = @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let vds_mq3 = @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds]
+    let vdsat_mq3 = @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let vds_mq4 = @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds]
+    let vdsat_mq4 = @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let vds_mc1 = @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat_mc1 = @m.xdut.xctl.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+    let vds_mc2 = @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat_mc2 = @m.xdut.xctl.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+    * absorbers: source-drain against the saturation voltage
+    let vds_ma1 = abs(@m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vds])
+    let vdsat_ma1 = abs(@m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vdsat])
+    let vds_ma2 = abs(@m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vds])
+    let vdsat_ma2 = abs(@m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vdsat])
+    let vds_mb1 = abs(@m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vds])
+    let vdsat_mb1 = abs(@m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
+    let vds_mb2 = abs(@m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vds])
+    let vdsat_mb2 = abs(@m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
+    wrdata $fname emf vout car idd vds_mq1 vdsat_mq1 vds_mq2 vdsat_mq2 vds_mq3 vdsat_mq3 vds_mq4 vdsat_mq4 vds_mc1 vdsat_mc1 vds_mc2 vdsat_mc2 vds_ma1 vdsat_ma1 vds_ma2 vdsat_ma2 vds_mb1 vdsat_mb1 vds_mb2 vdsat_mb2
+  else
+    wrdata $fname emf vout car idd
+  end
+  echo "chain_range: $level mV: done"
 end
 .endc
 .end

@@ -14,8 +14,9 @@ foreach level 25 250
   alterparam amp_mv = $level
   reset
   save en xdut.outp xdut.outn
-  * EN rises at 20 ns; 14 us shows the final level past the row's 10 us
-  tran 1n 14u
+  * EN rises at 20 ns; 20 us shows the final level past the row's 10 us: at 25 mV Vc first leaves its
+  * ceiling after 12 us (design notes, start-up), so 14 us showed no final level
+  tran 1n 20u
   let enable = v(en)
   let vout = v(xdut.outp) - v(xdut.outn)
   set fname = start_{$level}.txt

@@ -32,10 +32,13 @@ foreach run 1 2
     set fname = step_low.txt
   end
 
-  * coarse run at the first level, steps held off
+  * coarse run at the first level, steps held off; it only sets the filter's state, so it
+  * runs at reltol 1e-3, and the stepped run goes back to the sign-off's reltol
+  echo "chain_step: $fname: coarse run, 7.5 us"
   alterparam step1 = 100u
   alterparam step2 = 106u
   reset
+  option reltol=1e-3
   save xdut.xlpf.f
   tran 1n 7.5u
   meas tran f_end avg v(xdut.xlpf.f) from=7.3u to=7.5u
@@ -44,7 +47,10 @@ foreach run 1 2
   alterparam ic_f = $&f_end
   alterparam step1 = 0.5u
   alterparam step2 = 6.5u
+  echo "chain_step: $fname: stepped run, 15 us"
   reset
+  * reset keeps an option set here: back to the sign-off's reltol ([spice] of signoff/agc.toml)
+  option reltol=1e-4
   save xdut.outp xdut.outn amp
   tran 0.5n 15u
   let vout = v(xdut.outp) - v(xdut.outn)

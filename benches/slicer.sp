@@ -46,10 +46,12 @@ foreach level 100 200
       end
     end
   end
+  * the fine run at 50 ps: 500 points a carrier cycle; 25 ps moved the AM-PM by 0.005 deg and the duty by 0.01 % at tt (design notes)
+  echo "slicer: $level mV: fine run at an EMF of $emf_mv mV"
   alterparam amp_mv = $emf_mv
   reset
   save emfp emfn outp outn car
-  tran 25p 0.9u
+  tran 50p 0.9u
   let emf = v(emfp) - v(emfn)
   let vout = v(outp) - v(outn)
   set fname = slicer_{$level}.txt
@@ -60,6 +62,7 @@ foreach level 100 200
 end
 
 * hysteresis: 10 us down to -20 mV, 20 us up to +20 mV, 20 us down to -20 mV
+echo "slicer: hysteresis sweep"
 alterparam amp_mv = 0
 alterparam sweep_on = 1
 reset

@@ -70,63 +70,71 @@ foreach k 1 2 3 4 5
   alterparam vc = $vcrun
   reset
   save emfp emfn outp outn
-  save @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xctl.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xctl.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xctl.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xctl.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xctl.xmrt.msky130_fd_pr__nfet_01v8[vds] @m.xctl.xmrt.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xctl.xmr1.msky130_fd_pr__nfet_01v8[vds] @m.xctl.xmr1.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xctl.xmr2.msky130_fd_pr__nfet_01v8[vds] @m.xctl.xmr2.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xctl.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xctl.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xctl.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xctl.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xctl.xmps1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xctl.xmps1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xctl.xmps2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xctl.xmps2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  tran 25p 0.9u
+  * headroom is read in the levelled runs at 25 and 250 mV only (k = 1, 3): only they save the devices
+  if $k = 1 | $k = 3
+    save @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xctl.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xctl.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xctl.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xctl.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vds] @m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xctl.xmrt.msky130_fd_pr__nfet_01v8[vds] @m.xctl.xmrt.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xctl.xmr1.msky130_fd_pr__nfet_01v8[vds] @m.xctl.xmr1.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xctl.xmr2.msky130_fd_pr__nfet_01v8[vds] @m.xctl.xmr2.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xctl.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xctl.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xctl.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xctl.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xctl.xmps1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xctl.xmps1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xctl.xmps2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xctl.xmps2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  end
+  * 50 ps: 500 points a carrier cycle; 25 ps moved no phase by over 0.001 deg nor HD3 by 0.1 % of itself at tt (design notes)
+  tran 50p 0.9u
   let emf = v(emfp) - v(emfn)
   let vout = v(outp) - v(outn)
-  let vds_mq1 = @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq1 = @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mq2 = @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq2 = @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mq3 = @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq3 = @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mq4 = @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat_mq4 = @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let vds_mc1 = @m.xctl.xmc1.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mc1 = @m.xctl.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mc2 = @m.xctl.xmc2.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mc2 = @m.xctl.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mrt = @m.xctl.xmrt.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mrt = @m.xctl.xmrt.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mr1 = @m.xctl.xmr1.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mr1 = @m.xctl.xmr1.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_mr2 = @m.xctl.xmr2.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat_mr2 = @m.xctl.xmr2.msky130_fd_pr__nfet_01v8[vdsat]
-  * PMOS: source-drain against its saturation voltage
-  let vds_ma1 = abs(@m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_ma1 = abs(@m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vdsat])
-  let vds_ma2 = abs(@m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_ma2 = abs(@m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vdsat])
-  let vds_mb1 = abs(@m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_mb1 = abs(@m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
-  let vds_mb2 = abs(@m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat_mb2 = abs(@m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
-  let vds_mpg1 = abs(@m.xctl.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vds])
-  let vdsat_mpg1 = abs(@m.xctl.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let vds_mpg2 = abs(@m.xctl.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vds])
-  let vdsat_mpg2 = abs(@m.xctl.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let vds_mps1 = abs(@m.xctl.xmps1.msky130_fd_pr__pfet_01v8_lvt[vds])
-  let vdsat_mps1 = abs(@m.xctl.xmps1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let vds_mps2 = abs(@m.xctl.xmps2.msky130_fd_pr__pfet_01v8_lvt[vds])
-  let vdsat_mps2 = abs(@m.xctl.xmps2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   set fname = vga_{$run}.txt
-  wrdata $fname emf vout vds_mq1 vdsat_mq1 vds_mq2 vdsat_mq2 vds_mq3 vdsat_mq3 vds_mq4 vdsat_mq4 vds_mc1 vdsat_mc1 vds_mc2 vdsat_mc2 vds_mrt vdsat_mrt vds_mr1 vdsat_mr1 vds_mr2 vdsat_mr2 vds_ma1 vdsat_ma1 vds_ma2 vdsat_ma2 vds_mb1 vdsat_mb1 vds_mb2 vdsat_mb2 vds_mpg1 vdsat_mpg1 vds_mpg2 vdsat_mpg2 vds_mps1 vdsat_mps1 vds_mps2 vdsat_mps2
+  if $k = 1 | $k = 3
+    let vds_mq1 = @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds]
+    let vdsat_mq1 = @m.xprobe.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let vds_mq2 = @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds]
+    let vdsat_mq2 = @m.xprobe.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let vds_mq3 = @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds]
+    let vdsat_mq3 = @m.xprobe.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let vds_mq4 = @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds]
+    let vdsat_mq4 = @m.xprobe.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let vds_mc1 = @m.xctl.xmc1.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat_mc1 = @m.xctl.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+    let vds_mc2 = @m.xctl.xmc2.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat_mc2 = @m.xctl.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+    let vds_mrt = @m.xctl.xmrt.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat_mrt = @m.xctl.xmrt.msky130_fd_pr__nfet_01v8[vdsat]
+    let vds_mr1 = @m.xctl.xmr1.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat_mr1 = @m.xctl.xmr1.msky130_fd_pr__nfet_01v8[vdsat]
+    let vds_mr2 = @m.xctl.xmr2.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat_mr2 = @m.xctl.xmr2.msky130_fd_pr__nfet_01v8[vdsat]
+    * PMOS: source-drain against its saturation voltage
+    let vds_ma1 = abs(@m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vds])
+    let vdsat_ma1 = abs(@m.xprobe.xma1.msky130_fd_pr__pfet_01v8[vdsat])
+    let vds_ma2 = abs(@m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vds])
+    let vdsat_ma2 = abs(@m.xprobe.xma2.msky130_fd_pr__pfet_01v8[vdsat])
+    let vds_mb1 = abs(@m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vds])
+    let vdsat_mb1 = abs(@m.xprobe.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
+    let vds_mb2 = abs(@m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vds])
+    let vdsat_mb2 = abs(@m.xprobe.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
+    let vds_mpg1 = abs(@m.xctl.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat_mpg1 = abs(@m.xctl.xmpg1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let vds_mpg2 = abs(@m.xctl.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat_mpg2 = abs(@m.xctl.xmpg2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let vds_mps1 = abs(@m.xctl.xmps1.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat_mps1 = abs(@m.xctl.xmps1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let vds_mps2 = abs(@m.xctl.xmps2.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat_mps2 = abs(@m.xctl.xmps2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    wrdata $fname emf vout vds_mq1 vdsat_mq1 vds_mq2 vdsat_mq2 vds_mq3 vdsat_mq3 vds_mq4 vdsat_mq4 vds_mc1 vdsat_mc1 vds_mc2 vdsat_mc2 vds_mrt vdsat_mrt vds_mr1 vdsat_mr1 vds_mr2 vdsat_mr2 vds_ma1 vdsat_ma1 vds_ma2 vdsat_ma2 vds_mb1 vdsat_mb1 vds_mb2 vdsat_mb2 vds_mpg1 vdsat_mpg1 vds_mpg2 vdsat_mpg2 vds_mps1 vdsat_mps1 vds_mps2 vdsat_mps2
+  else
+    wrdata $fname emf vout
+  end
   echo "vga run $run: $level mV at Vc $vcrun V"
 end
 .endc

@@ -193,7 +193,7 @@ def slicer(folder):
 
 
 START_MV = (25, 250)
-# final level: the last 2 us, steady against the 2 us before it (past the row's 10 us in a 14 us run)
+# final level: the last 2 us, steady against the 2 us before it (past the row's 10 us in a 20 us run)
 START_FINAL_CYCLES = 80
 START_LEAST_MV = 20
 

@@ -51,12 +51,12 @@ C {devices/lab_pin.sym} 2000 200 0 0 {name=l22 lab=NB}
 C {devices/lab_pin.sym} 2040 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 2040 200 0 1 {name=l24 lab=VSS}
 T {40 uA from the vga PMOS reference} 1960 250 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 460 0 0 {name=MIBSQ mult=1 nf=2 model=nfet_01v8 spiceprefix=X W=10 L=1}
+C {sky130_fd_pr/nfet_01v8.sym} 120 460 0 0 {name=MIBSQ mult=1 nf=8 model=nfet_01v8 spiceprefix=X W=40 L=1}
 C {devices/lab_pin.sym} 140 430 0 1 {name=l25 lab=IBSQ}
 C {devices/lab_pin.sym} 100 460 0 0 {name=l26 lab=NB}
 C {devices/lab_pin.sym} 140 490 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 140 460 0 1 {name=l28 lab=VSS}
-T {6.25 uA into the squarer bias diode} 60 510 0 0 0.20 0.20 {}
+T {25 uA into the squarer bias diode} 60 510 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 460 0 0 {name=MNP mult=1 nf=4 model=nfet_01v8 spiceprefix=X W=16 L=1}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l29 lab=PG}
 C {devices/lab_pin.sym} 480 460 0 0 {name=l30 lab=NB}
@@ -108,18 +108,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 720 0 0 {name=CVC MF=1 model=cap_mim_m3_1
 C {devices/lab_pin.sym} 1260 690 0 1 {name=l60 lab=VCM_C}
 C {devices/lab_pin.sym} 1260 750 0 1 {name=l61 lab=VSS}
 T {bypass} 1200 770 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 720 0 0 {name=MPI mult=1 nf=4 model=pfet_01v8 spiceprefix=X W=16 L=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 720 0 0 {name=MPI mult=1 nf=16 model=pfet_01v8 spiceprefix=X W=64 L=1}
 C {devices/lab_pin.sym} 1660 690 0 1 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 1620 720 0 0 {name=l63 lab=PG}
 C {devices/lab_pin.sym} 1660 750 0 1 {name=l64 lab=VCM_IN}
 C {devices/lab_pin.sym} 1660 720 0 1 {name=l65 lab=VDD}
-T {10 uA} 1580 770 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 720 0 0 {name=MNI mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=1 L=4}
+T {40 uA: charges the pins' common mode (40 pF of squarer couplings) in 1 us at enable} 1580 770 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 720 0 0 {name=MNI mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=4}
 C {devices/lab_pin.sym} 2040 690 0 1 {name=l66 lab=VCM_IN}
 C {devices/lab_pin.sym} 2000 720 0 0 {name=l67 lab=VCM_IN}
 C {devices/lab_pin.sym} 2040 750 0 1 {name=l68 lab=VSS}
 C {devices/lab_pin.sym} 2040 720 0 1 {name=l69 lab=VSS}
-T {long diode} 1960 770 0 0 0.20 0.20 {}
+T {long diode, 4x at 4x current: same VCM_IN} 1960 770 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 980 0 0 {name=CVI MF=1 model=cap_mim_m3_1 spiceprefix=X W=30 L=30}
 C {devices/lab_pin.sym} 120 950 0 1 {name=l70 lab=VCM_IN}
 C {devices/lab_pin.sym} 120 1010 0 1 {name=l71 lab=VSS}

@@ -13,9 +13,9 @@ C {iopin.sym} 480 -100 0 0 {name=p4 lab=IB}
 C {opin.sym} 600 -100 0 0 {name=p5 lab=ISQ}
 C {opin.sym} 720 -100 0 0 {name=p6 lab=IREF}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MB
-W=400
+W=1600
 L=1
-nf=20
+nf=80
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -28,9 +28,9 @@ C {lab_pin.sym} 20 70 0 0 {name=l0S lab=csb}
 C {lab_pin.sym} -20 100 0 0 {name=l0G lab=ib1}
 C {lab_pin.sym} 20 130 0 0 {name=l0D lab=ib1}
 C {lab_pin.sym} 20 100 0 0 {name=l0B lab=VDD}
-T {bias diode at I0 = IB (6.25 uA): each device's size and degeneration} 60 40 0 0 0.25 0.25 {}
+T {bias diode: four devices' worth at 4 I0 = IB (25 uA), so ib1 slews the 40 pF of couplings in 2 us at enable, not 8} 60 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 100 0 0 {name=RSB
-W=5
+W=20
 L=8
 model=res_high_po
 spiceprefix=X
@@ -38,9 +38,9 @@ mult=1}
 C {lab_pin.sym} 400 70 0 0 {name=l1P lab=VDD}
 C {lab_pin.sym} 400 130 0 0 {name=l1M lab=csb}
 C {lab_pin.sym} 380 100 0 0 {name=l1B lab=VSS}
-T {twice RS1 at half the current: the same drop} 460 40 0 0 0.25 0.25 {}
+T {half RS1 at twice the pair's current: the same drop} 460 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=RC
-W=0.35
+W=1.4
 L=35
 model=res_high_po
 spiceprefix=X
@@ -48,7 +48,7 @@ mult=1}
 C {lab_pin.sym} 800 70 0 0 {name=l2P lab=ib1}
 C {lab_pin.sym} 800 130 0 0 {name=l2M lab=IB}
 C {lab_pin.sym} 780 100 0 0 {name=l2B lab=VSS}
-T {0.2 V: cascode gates below ib1, 0.14 V across each device} 860 40 0 0 0.25 0.25 {}
+T {0.2 V at 25 uA: cascode gates below ib1, 0.14 V across each device} 860 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CB model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 0 {name=l3c0 lab=ib1}
 C {lab_pin.sym} 1200 130 0 0 {name=l3c1 lab=VDD}
