@@ -238,7 +238,10 @@ Status is that of the CI run that the README's results table names.
        for 10 us after EN.
      - Slew aids that conduct only when MID is about 0.4 V from VREF.
      - row ``startup`` (chain_start)
-     - met (7.35 us)
+     - met for this case (7.35 us in the CI run of a116a3e); the row is
+       missed since the control path over mismatch, for another cause
+       (13.2 us at 25 mV, tt, see the design notes' section on start-up;
+       pending)
    * - D4
      - The plan's model fault, "one quad drain given a few tens of fF more
        than its partner, such as a wire-load estimate placed on one drain
@@ -256,3 +259,69 @@ Status is that of the CI run that the README's results table names.
        to 0.80 without it (fault check of the CI run of a116a3e); the
        model's fitted dc0 moves from -0.23 to +3.11 fF with it (model
        bench at tt on a patched copy)
+
+Review of the control path over mismatch
+----------------------------------------
+
+The plan for holding the level over mismatch was reviewed in the same way
+(cases T1 and T2), with two cases on the control path's stability and on CI
+time (K4 and K5). Figures are from the runs named in the design notes'
+section on the control path over mismatch and in its fifty-sample record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 18 12
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - The pedestal budget was set against IF = 0, not against Vc's ceiling,
+       which Vc leaves only above IF = 32.5 nA: with a sigma of 80 nA a
+       -2 sigma part puts out 458 mV at 44 mV, where the phase moves.
+     - Budget the ceiling exit: a sigma of at most 42 nA, so that the worst
+       of 50 parts leaves the ceiling below 38.5 mV.
+     - row ``pedestal_sigma`` (pedestal bench, 50 samples, tt);
+       ``make mismatch50``
+     - met: 34.0 nA (50 samples, tt); every one of the 50 chain samples
+       puts out at most 293 mV at 44 mV. ``ampm_mismatch`` is still missed
+       (1.31 deg, sample 2), by the VGA's phase at the top of its range
+       (pending)
+   * - T2
+     - Subtracting the pedestal ahead of the filter moves the mirror error
+       into the subtraction mirror, and the filter's diode, left with only
+       the squared part, rises to 120 kohm at ss_cold and 25 mV, pulling
+       the corner to 134 kHz.
+     - One wide-swing cascode mirror (L 20 um) takes the pedestal out of
+       ISQ; the squarer's devices are W L 400 um2 in weak inversion; the
+       diode MD1 carries a standing 0.55 uA and its gate is driven by a
+       follower from ISQ, so R and C set the corner at every level.
+     - rows ``pedestal_sigma``, ``lpf_corner``, ``lpf_corner_crossing``,
+       ``law``, ``ctl_stability``
+     - met at the four corners (signoff run of the sources of 049a6d7):
+       law 0.37 to 0.70 dB, lpf_corner 151.1 to 239.3 kHz, crossing 151.1
+       to 247.8 kHz, ctl_stability 65.8 to 69.1 deg; shares written beside
+       each device in the squarer and lpf schematics
+   * - K4
+     - The control path's feedback amplifier (the hold of the filter's
+       node) has no stability shown, and at 25 mV it runs at the smallest
+       squared current.
+     - The ``ctl_loop`` bench breaks the hold loop and the replica diode
+       loop, each with its loading kept, at the smallest and largest squared
+       current; CX went from 0.5 to 1 pF for margin.
+     - row ``ctl_stability`` (at least 60 deg, every corner)
+     - met: 65.8 deg (ff_hot) to 69.1 deg (ss_hot)
+   * - K5
+     - CI ran about 40 minutes against the 30 it aims at; the quad's
+       drain-to-gate fault reruns chain_range at every corner.
+     - The chain benches' coarse runs at reltol 1e-3 and fine runs at 50 ps
+       (each checked against the sign-off's setting at tt, design notes),
+       probe devices saved only where headroom is read, the levels run from
+       the top down. The fault stays on ``ampm``: the vga bench, the only
+       shorter bench with a phase row, refuses the faulted VGA for missing
+       its 25 mV level, which gives no figure to catch.
+     - the clean-clone CI time, read in the closing note
+     - see the README's results
+

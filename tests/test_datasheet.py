@@ -75,19 +75,20 @@ def test_margin_sign():
 def test_table_holds_each_value_at_its_corner(case):
     assert run(case) == 0
     ampm = table_line(case, "ampm")
-    assert ampm[3:8] == ["0.4000", "0.7800", "**1.250**", "n/a", "missed"]
-    assert ampm[8:] == ["not run"] * 5
-    assert table_line(case, "level")[3:8] == ["197.0", "169.6", "214.8", "n/a", "met"]
-    assert table_line(case, "headroom")[3:6] == ["211.6", "230.2", "180.5"]
-    assert table_line(case, "idd")[3:8] == ["1.900", "n/a", "n/a", "n/a", "met"]
-    assert table_line(case, "law")[3:8] == ["0.8500", "no value", "no value", "n/a", "met"]
-    assert table_line(case, "vga_ampm")[3:8] == ["0.2300", "0.5100", "0.5300", "n/a", "met"]
+    # columns: tt, ss_cold, ss_hot, ff_hot, samples, status; the typed-in runs hold no ss_hot
+    assert ampm[3:9] == ["0.4000", "0.7800", "no value", "**1.250**", "n/a", "missed"]
+    assert ampm[9:] == ["not run"] * 6
+    assert table_line(case, "level")[3:9] == ["197.0", "169.6", "no value", "214.8", "n/a", "met"]
+    assert table_line(case, "headroom")[3:7] == ["211.6", "230.2", "no value", "180.5"]
+    assert table_line(case, "idd")[3:9] == ["1.900", "n/a", "n/a", "n/a", "n/a", "met"]
+    assert table_line(case, "law")[3:9] == ["0.8500", "no value", "no value", "no value", "n/a", "met"]
+    assert table_line(case, "vga_ampm")[3:9] == ["0.2300", "0.5100", "no value", "0.5300", "n/a", "met"]
 
 
 def test_table_picks_worst_sample(case):
     assert run(case) == 0
-    assert table_line(case, "duty_mismatch")[3:8] == ["n/a", "n/a", "n/a", "46.00 (sample 2)", "met"]
-    assert table_line(case, "spread_mismatch")[6:8] == ["**11.10** (sample 2)", "missed (stretch)"]
+    assert table_line(case, "duty_mismatch")[3:9] == ["n/a", "n/a", "n/a", "n/a", "46.00 (sample 2)", "met"]
+    assert table_line(case, "spread_mismatch")[7:9] == ["**11.10** (sample 2)", "missed (stretch)"]
 
 
 def test_table_picks_worst_sample_in_the_other_order(case):
@@ -97,13 +98,13 @@ def test_table_picks_worst_sample_in_the_other_order(case):
     rest = [line for line in lines if not line.startswith("duty_mismatch")]
     path.write_text("\n".join(rest[:1] + duty[::-1] + rest[1:]) + "\n")
     assert run(case) == 0
-    assert table_line(case, "duty_mismatch")[6] == "46.00 (sample 2)"
+    assert table_line(case, "duty_mismatch")[7] == "46.00 (sample 2)"
 
 
 def test_schematic_run_side_by_side(case):
     assert run(case, schematic=case / "agc") == 0
     ampm = table_line(case, "ampm")
-    assert ampm[8:13] == ["0.4000", "0.7800", "**1.250**", "n/a", "missed"]
+    assert ampm[9:15] == ["0.4000", "0.7800", "no value", "**1.250**", "n/a", "missed"]
     text = (case / "doc.md").read_text()
     assert "test run S (all schematic)" in text
     assert "test run A (VGA core extracted, other leaves schematic)" in text
@@ -114,7 +115,7 @@ def test_row_missing_from_a_run_reads_no_value(case):
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
                             if not line.startswith("level,")))
     assert run(case) == 0
-    assert table_line(case, "level")[3:8] == ["no value", "no value", "no value", "n/a", "no value"]
+    assert table_line(case, "level")[3:9] == ["no value"] * 4 + ["n/a", "no value"]
 
 
 def test_lpf_rows_named_all_schematic(case):
@@ -125,7 +126,7 @@ def test_lpf_rows_named_all_schematic(case):
 def test_model_rows_named_and_unbuilt_row_reads_no_value(case):
     assert run(case) == 0
     assert "Rows `am1k_suppression` are figures of the model bench" in (case / "doc.md").read_text()
-    assert table_line(case, "am1k_suppression")[3:8] == ["no value"] * 3 + ["n/a", "no value (stretch)"]
+    assert table_line(case, "am1k_suppression")[3:9] == ["no value"] * 4 + ["n/a", "no value (stretch)"]
 
 
 def test_pending_floor_and_temperature(case):
@@ -249,3 +250,18 @@ def test_run_without_label_fails(case, capsys):
 def test_unknown_run_name_fails(case, capsys):
     assert run(case, "--not-run", "chain") == 1
     assert "--not-run 'chain'" in capsys.readouterr().err
+
+
+def test_statistic_over_samples_reads_in_the_samples_column(case):
+    path = case / "agc" / "spec" / "values.csv"
+    path.write_text(path.read_text() + 'law,"tt, sigma of 50 samples",1.5,dB,schematic\n')
+    assert run(case) == 0
+    law = table_line(case, "law")
+    assert law[3] == "0.8500"
+    assert law[7:9] == ["**1.500** (sigma of 50 samples)", "missed"]
+
+
+def test_garbled_statistic_is_refused(case):
+    path = case / "agc" / "spec" / "values.csv"
+    path.write_text(path.read_text() + 'law,"tt, sigma of samples",0.5,dB,schematic\n')
+    assert run(case) == 1

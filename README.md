@@ -35,46 +35,53 @@ extraction (capacitance only); the rest of the VGA (`vga_ctl`) and the other blo
 
 ## Results
 
-These figures are from the clean-clone CI run of commit a116a3e (`.ci/run`, 8 cores, 2026-12-23
-04:33 to 05:13 UTC): `signoff run signoff/vga.toml` ended SIGNOFF PASS in 156 s and
-`signoff run signoff/agc.toml` ended SIGNOFF OPEN in 1837 s. Each is the worst of the corners (tt,
-ss_cold, ff_hot), or of the 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row) where
-the row names them. "Extracted core" means that the bench simulated the VGA core's merged extraction
-(capacitance only) with every other block as a schematic; the lpf bench holds no VGA and is all
-schematic; the model rows are the Verilog-A model's, fitted to those netlists. `doc/datasheet.md` holds
-every row at every corner, for this run and for an all-schematic run.
+These figures are from `signoff run` of both configurations on the sources of commit 049a6d7 (8 cores,
+2026-12-23: `signoff/vga.toml` 21:13 to 21:15 UTC, 131 s; `signoff/agc.toml` 21:31 to 21:53 UTC,
+1304 s), before `signoff/pending` was brought up to date; with it, the clean-clone CI run of the
+commit that carries this text gives the verdicts (SIGNOFF OPEN for both, every failing item on the
+pending list). Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot), or of the
+10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50 samples for the pedestal row)
+where the row names them. "Extracted core" means that the bench simulated the VGA core's merged
+extraction (capacitance only) with every other block as a schematic (the sign-off prints "on the
+schematic" for such a mix); the lpf, ctl_loop and pedestal benches hold no VGA and are all
+schematic; the model rows are the Verilog-A model's, fitted to those netlists. `doc/datasheet.md`
+holds every row at every corner.
 
 | figure | limit | result | where | netlist | configuration | status |
 |---|---|---|---|---|---|---|
-| level at 79 mV, tt | 178 to 224 mV | 195.8 mV | tt | extracted core | agc | met |
-| level at 79 mV, every corner | 141 to 283 mV | 168.6 to 213.5 mV | ss_cold, ff_hot | extracted core | agc | met |
-| AM-PM at the VGA output, 25 to 250 mV | at most 1 deg | 0.80 deg | ff_hot | extracted core | agc | met |
-| AM-PM of the VGA alone, top to bottom of its range | at most 1 deg | 0.533 deg | ff_hot | extracted core | vga | met |
-| stretch: AM-PM, extracted, worst corner | at most 0.5 deg | 0.80 deg | ff_hot | extracted core | agc | missed |
-| AM-PM over 10 mismatch samples, tt | at most 1 deg | 1.36 deg | tt sample 8 | extracted core | agc | missed |
-| spread, 25 to 250 mV | at most 2 dB | 1.01 dB | ff_hot | extracted core | agc | met |
-| HD3 at 250 mV | at most 1 % | 0.487 % | ss_cold | extracted core | agc | met |
-| slicer AM-PM, 100 to 200 mV | at most 2 deg | 1.70 deg | ss_cold | extracted core | agc | met |
-| phase under 1 MHz AM | at most 2 deg | 1.79 deg | ss_cold | extracted core | agc | met |
-| duty over mismatch | 45 to 55 % | 45.29 to 52.40 % | tt samples 9 and 1 | extracted core | agc | met |
-| settling after a 10 dB step | at most 4 us | 3.65 us | ss_cold | extracted core | agc | met |
-| supply current, tt | at most 2.5 mA | 1.86 mA | tt | extracted core | agc | met |
+| level at 79 mV, tt | 178 to 224 mV | 197.1 mV | tt | extracted core | agc | met |
+| level at 79 mV, every corner | 141 to 283 mV | 170.1 to 205.2 mV | ss_hot, ff_hot | extracted core | agc | met |
+| AM-PM at the VGA output, 25 to 250 mV | at most 1 deg | 2.31 deg (tt 0.33, ss_cold 0.83, ff_hot 0.69) | ss_hot | extracted core | agc | missed at ss_hot |
+| AM-PM of the VGA alone, top to bottom of its range | at most 1 deg | no value at ss_hot (bench refuses its 25 mV level, 189.9 mV) | ss_hot | extracted core | vga | missed at ss_hot |
+| stretch: AM-PM, extracted, worst corner | at most 0.5 deg | 2.31 deg | ss_hot | extracted core | agc | missed |
+| AM-PM over 10 mismatch samples, tt | at most 1 deg | 1.31 deg | tt sample 2 | extracted core | agc | missed |
+| spread, 25 to 250 mV | at most 2 dB | 0.94 dB | ss_cold | extracted core | agc | met |
+| HD3 at 250 mV | at most 1 % | 0.413 % | ss_cold | extracted core | agc | met |
+| slicer AM-PM, 100 to 200 mV | at most 2 deg | 1.90 deg | ss_hot | extracted core | agc | met |
+| phase under 1 MHz AM | at most 2 deg | 2.04 deg (ss_cold 1.92) | ss_hot | extracted core | agc | missed at ss_hot |
+| duty over mismatch | 45 to 55 % | 48.50 to 51.75 % | tt samples 9 and 10 | extracted core | agc | met |
+| settling after a 10 dB step | at most 4 us | 3.55 us | ss_hot | extracted core | agc | met |
+| supply current, tt | at most 2.5 mA | 1.92 mA | tt | extracted core | agc | met |
 | slicer hysteresis | at most 1 mV | 0.024 mV | ss_cold | extracted core | agc | met |
-| common-mode loop phase margin | at least 60 deg | 63.3 deg | ff_hot | extracted core | agc | met |
-| start-up from EN | at most 10 us | 7.35 us | ss_cold | extracted core | agc | met |
-| filter corner | 150 to 250 kHz | 157.6 to 240.3 kHz | ss_cold, ff_hot | schematic | agc | met |
-| headroom, quad, sinks and absorbers | at least 100 mV | 180.5 mV | ff_hot | extracted core | agc | met |
-| headroom over 10 samples, ss_cold | at least 100 mV | 145.8 mV | ss_cold sample 6 | extracted core | agc | met |
-| model against transistors on AM-PM | at most 0.3 deg | 0.163 deg | ss_cold | model, extracted core | agc | met |
-| stretch: 1 kHz AM suppression | at least 20 dB | 35.0 dB | ff_hot | model | agc | met |
-| control law | at most 1 dB | 1.46 dB | ff_hot | schematic | agc | missed |
-| filter corner at 0 and 70 C, every R and C | 150 to 250 kHz | 150.7 to 251.5 kHz | ss_cold 70 C, ff_hot 0 C | schematic | agc | missed |
-| stretch: spread over 10 samples | at most 2 dB | 11.1 dB | tt sample 1 | extracted core | agc | missed |
+| common-mode loop phase margin | at least 60 deg | 63.6 deg | ff_hot | extracted core | agc | met |
+| control path's feedback amplifiers, phase margin | at least 60 deg | 65.8 deg | ff_hot | schematic | agc | met |
+| start-up from EN | at most 10 us | 15.35 us (tt 13.2 us), at 25 mV | ss_cold | extracted core | agc | missed |
+| filter corner | 150 to 250 kHz | 151.1 to 239.3 kHz | ss_hot, ff_hot | schematic | agc | met |
+| headroom, quad, sinks and absorbers | at least 100 mV | 180.4 mV | ff_hot | extracted core | agc | met |
+| headroom over 10 samples, ss_cold | at least 100 mV | 152.6 mV | ss_cold sample 3 | extracted core | agc | met |
+| model against transistors on AM-PM | at most 0.3 deg | 0.201 deg | ss_cold | model, extracted core | agc | met |
+| stretch: 1 kHz AM suppression | at least 20 dB | 30.4 dB | ss_hot | model | agc | met |
+| control law | at most 1 dB | 0.70 dB | ff_hot | schematic | agc | met |
+| filter corner at 0 and 70 C, every R and C | 150 to 250 kHz | 151.1 to 247.8 kHz | ss_cold 70 C, ff_hot 0 C | schematic | agc | met |
+| pedestal error, sigma over 50 samples, tt | at most 42 nA | 34.0 nA | tt | schematic | agc | met |
+| stretch: spread over 10 samples | at most 2 dB | 5.70 dB | tt sample 7 | extracted core | agc | missed |
 
 The drawn core is DRC clean (the kit's KLayout deck and Magic's rules), matches its schematic in LVS
-(area 4078 um2), and its planted fault (a drain strap to the wrong output) is caught. The chain's two
-planted faults are caught too: the slicer's swapped loads by the hysteresis row, and a 25 fF estimate
-from one quad drain to its own gate route (`quad_drain_cap`) by the ampm row (1.71 to 2.91 deg).
+(area 4078 um2), and its planted fault (a drain strap to the wrong output) is caught. The slicer's swapped
+loads, one of the chain's two planted faults, are caught by the hysteresis row. The other, a 25 fF
+estimate from one quad drain to its own gate route (`quad_drain_cap`), is aimed at the ampm row, which
+misses at ss_hot without the fault, so the fault check cannot judge it until ss_hot is met (pending;
+it was caught at 1.71 to 2.91 deg over three corners in the CI run of a116a3e).
 Every missed binding row stands in `signoff/pending` with its reason, and `doc/design-notes.md`
 records the attempts made on each, the crossing runs, the 50-sample mismatch run and what changed
 from schematic to extracted. A sign-off run leaves the full table of every row at every corner in
@@ -89,13 +96,14 @@ run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 in `signoff/pending` with its reason.
 
 Run the main job (netlists the leaf cells, draws and extracts the VGA core, then runs the whole chain
-at the typical corner, printing its figures):
+at the typical corner, printing each level's progress and then its figures; about 3 minutes on one
+core: the chain took 2 min 33 s in a `signoff sim` run of the sources of 049a6d7):
 
     make main
 
 Run the tests (the measurement code's and the model's pytest cases, the netlist and layout rules,
 then the whole sign-off of the drawn core, `signoff/vga.toml`, and of the chain, `signoff/agc.toml`, at
-every corner and mismatch sample; about 40 minutes on 8 cores):
+every corner and mismatch sample; about 25 minutes on 8 cores):
 
     make test
 

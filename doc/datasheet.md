@@ -70,11 +70,11 @@ extraction (capacitance only) with every other leaf as a schematic. The schemati
 
 | Run | Made by | Netlist |
 |---|---|---|
-| agc | clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC | VGA core extracted, other leaves schematic |
-| schematic | schematic runs of 2026-12-23 03:09 to 04:40 UTC (make schematic's commands on the tree of commit a116a3e; the model bench run apart and merged into the folder) | all schematic |
-| vga | clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC | VGA core extracted, its bench fixture schematic |
-| schematic_vga | schematic runs of 2026-12-23 03:09 to 04:40 UTC (make schematic's commands on the tree of commit a116a3e; the model bench run apart and merged into the folder) | all schematic |
-| temperature | make temperature, 2026-12-23 03:25 UTC, tree of commit a116a3e | VGA core extracted, other leaves schematic |
+| agc | signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC | VGA core extracted, other leaves schematic |
+| schematic | not run | all schematic |
+| vga | signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC | VGA core extracted, its bench fixture schematic |
+| schematic_vga | not run | all schematic |
+| temperature | not run | VGA core extracted, other leaves schematic |
 
 Each figure below names its run by its column or its caption. A value in bold misses its limit. A row with no figure in a run reads "no value", a run not made reads "not run", and "n/a" marks a corner where the row is not judged. Each cell is the worst of its corner (of every temperature or repeated figure there) or of the mismatch samples, which it names.
 
@@ -97,6 +97,7 @@ Each figure below names its run by its column or its caption. A value in bold mi
 | `level` | specification | `chain_range.vout_mv` | 141 to 283 | mV | Levelled VGA output amplitude, peak differential, at 79 mV input, within 3 dB of 200 mV untrimmed |
 | `slicer_hysteresis` | specification | `slicer.hyst_mv` | at most 1 | mV | Slicer threshold difference, rising against falling input: the cross-coupled load stays short of hysteresis |
 | `cm_stability` | specification | `cm_loop.phase_margin_deg` | at least 60 | deg | Phase margin of the VGA's common-mode loop, loop broken at one point with its loading kept |
+| `ctl_stability` | specification | `ctl_loop.phase_margin_deg` | at least 60 | deg | Smallest phase margin of the control path's feedback amplifiers (the IF hold amplifier, and any other in the squarer, filter or inverse square root), each loop broken at one point with its loading kept, at the smallest and largest squared current |
 | `startup` | specification | `chain_start.start_us` | at most 10 | us | Start-up: from EN rising with the carrier on at 25 and 250 mV, time until the VGA output stays within 1 dB of its final level |
 | `ampm_stretch` | specification, stretch | `chain_range.ampm_deg` | at most 0.5 | deg | Stretch: AM-PM at most 0.5 degree, extracted core, at the worst corner |
 | `am1k_suppression` | specification, stretch | `model.am1k_db` | at least 20 | dB | Stretch: 1 kHz AM reduced by at least 20 dB (model) |
@@ -105,38 +106,41 @@ Each figure below names its run by its column or its caption. A value in bold mi
 | `lpf_corner_crossing` | project | `lpf.fc_khz` | 150 to 250 | kHz | Filter corner with passives and temperature crossed: every corner's R and C at 0 and at 70 C (temp 0/70) |
 | `law` | project | `lpf.law_db` | at most 1 | dB | Control law: spread of Vc times the input amplitude over 25 to 250 mV, control path alone |
 | `headroom_mismatch_ss_cold` | project | `vga.margin_mv` | at least 100 | mV | Smallest Vds - Vdsat of the quad, sinks, replica pair, absorbers and gate-bias feed at the top and bottom of the gain range, over 10 mismatch samples at ss_cold (ss_cold only; 10 mismatch samples) |
+| `pedestal_sigma` | project | `pedestal.pedestal_na` | at most 42 | nA | Sigma of the zero-signal IF error (squarer and filter with no carrier, IF held at its 25 mV voltage) over 50 fixed-seed samples: Vc must leave its ceiling below 38.5 mV in the worst of 50 parts (tt only; 50 mismatch samples) |
 
 ### The chain: results
 
-Extracted columns: clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, other leaves schematic). Schematic columns: schematic runs of 2026-12-23 03:09 to 04:40 UTC (make schematic's commands on the tree of commit a116a3e; the model bench run apart and merged into the folder) (all schematic).
+Extracted columns: signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
 
-| Row | Limit | Unit | extracted: tt | ss_cold | ff_hot | samples | status | schematic: tt | ss_cold | ff_hot | samples | status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ampm` | at most 1 | deg | 0.3957 | 0.7808 | 0.8043 | n/a | met | 0.4227 | 0.8778 | 0.4055 | n/a | met |
-| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | **1.362** (sample 8) | missed | n/a | n/a | n/a | no value | no value |
-| `slicer_ampm` | at most 2 | deg | 1.453 | 1.703 | 1.330 | n/a | met | 1.418 | 1.668 | 1.294 | n/a | met |
-| `am_phase` | at most 2 | deg | 1.612 | 1.788 | 1.401 | n/a | met | 1.710 | 1.940 | 1.450 | n/a | met |
-| `spread` | at most 2 | dB | 0.4267 | 0.3043 | 1.012 | n/a | met | 0.4855 | 0.3652 | 1.058 | n/a | met |
-| `hd3` | at most 1 | % | 0.4378 | 0.4866 | 0.3465 | n/a | met | 0.5199 | 0.5629 | 0.4165 | n/a | met |
-| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | 45.29 (sample 9) | met | n/a | n/a | n/a | no value | no value |
-| `settle` | at most 4 | us | 3.003 | 3.653 | 2.427 | n/a | met | 3.027 | 3.602 | 2.427 | n/a | met |
-| `idd` | at most 2.5 | mA | 1.862 | n/a | n/a | n/a | met | 1.863 | n/a | n/a | n/a | met |
-| `model_agreement` | at most 0.3 | deg | 0.1590 | 0.1626 | 0.1344 | n/a | met | 0.1497 | 0.1469 | 0.1258 | n/a | met |
-| `lpf_corner` | 150 to 250 | kHz | 191.2 | 157.6 | 240.3 | n/a | met | 191.2 | 157.6 | 240.3 | n/a | met |
-| `level_tt` | 178 to 224 | mV | 195.8 | n/a | n/a | n/a | met | **225.9** | n/a | n/a | n/a | missed |
-| `level` | 141 to 283 | mV | 195.8 | 168.6 | 213.5 | n/a | met | 225.9 | 194.5 | 245.3 | n/a | met |
-| `slicer_hysteresis` | at most 1 | mV | 0.01055 | 0.02391 | 0.007083 | n/a | met | 0.01055 | 0.02391 | 0.007083 | n/a | met |
-| `cm_stability` | at least 60 | deg | 67.80 | 72.59 | 63.27 | n/a | met | 72.82 | 76.45 | 69.03 | n/a | met |
-| `startup` | at most 10 | us | 6.450 | 7.350 | 5.525 | n/a | met | 6.450 | 7.475 | 5.500 | n/a | met |
-| `ampm_stretch` | at most 0.5 | deg | 0.3957 | **0.7808** | **0.8043** | n/a | missed (stretch) | 0.4227 | **0.8778** | 0.4055 | n/a | missed (stretch) |
-| `am1k_suppression` | at least 20 | dB | 35.19 | 36.27 | 34.98 | n/a | met (stretch) | 34.53 | 35.72 | 34.29 | n/a | met (stretch) |
-| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | **11.07** (sample 1) | missed (stretch) | n/a | n/a | n/a | no value | no value (stretch) |
-| `headroom` | at least 100 | mV | 211.7 | 230.2 | 180.5 | n/a | met | 209.7 | 228.4 | 178.5 | n/a | met |
-| `lpf_corner_crossing` | 150 to 250 | kHz | 185.7 (temp=70) | 150.7 (temp=70) | **251.5** (temp=0) | n/a | missed | 185.7 (temp=70) | 150.7 (temp=70) | **251.5** (temp=0) | n/a | missed |
-| `law` | at most 1 | dB | 0.8484 | 0.6074 | **1.457** | n/a | missed | 0.8484 | 0.6074 | **1.457** | n/a | missed |
-| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | 145.8 (ss_cold sample 6) | met | n/a | n/a | n/a | 140.2 (ss_cold sample 6) | met |
+| Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `ampm` | at most 1 | deg | 0.3309 | 0.8292 | **2.306** | 0.6861 | n/a | missed | not run | not run | not run | not run | not run | not run |
+| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | n/a | **1.311** (sample 2) | missed | not run | not run | not run | not run | not run | not run |
+| `slicer_ampm` | at most 2 | deg | 1.459 | 1.695 | 1.897 | 1.329 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `am_phase` | at most 2 | deg | 1.649 | 1.923 | **2.041** | 1.381 | n/a | missed | not run | not run | not run | not run | not run | not run |
+| `spread` | at most 2 | dB | 0.6780 | 0.9407 | 0.5009 | 0.6459 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `hd3` | at most 1 | % | 0.3577 | 0.4132 | 0.3662 | 0.2685 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | n/a | 51.75 (sample 10) | met | not run | not run | not run | not run | not run | not run |
+| `settle` | at most 4 | us | 2.928 | 3.529 | 3.554 | 2.453 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `idd` | at most 2.5 | mA | 1.917 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `model_agreement` | at most 0.3 | deg | 0.1755 | 0.2010 | 0.1754 | 0.1469 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `lpf_corner` | 150 to 250 | kHz | 190.4 | 157.2 | 151.1 | 239.3 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level_tt` | 178 to 224 | mV | 197.1 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level` | 141 to 283 | mV | 197.1 | 176.1 | 170.1 | 205.2 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `slicer_hysteresis` | at most 1 | mV | 0.01055 | 0.02391 | 0.01695 | 0.007083 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `cm_stability` | at least 60 | deg | 68.14 | 72.83 | 76.29 | 63.64 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ctl_stability` | at least 60 | deg | 66.94 | 68.33 | 69.13 | 65.83 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `startup` | at most 10 | us | **13.20** | **15.35** | 7.275 | 4.075 | n/a | missed | not run | not run | not run | not run | not run | not run |
+| `ampm_stretch` | at most 0.5 | deg | 0.3309 | **0.8292** | **2.306** | **0.6861** | n/a | missed (stretch) | not run | not run | not run | not run | not run | not run |
+| `am1k_suppression` | at least 20 | dB | 35.44 | 38.80 | 30.44 | 37.51 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
+| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | n/a | **5.699** (sample 7) | missed (stretch) | not run | not run | not run | not run | not run | not run |
+| `headroom` | at least 100 | mV | 210.3 | 227.6 | 201.3 | 180.4 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `lpf_corner_crossing` | 150 to 250 | kHz | 185.5 (temp=70) | 151.1 (temp=70) | 151.1 (temp=70) | 247.8 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `law` | at most 1 | dB | 0.3748 | 0.5243 | 0.4336 | 0.7005 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | n/a | 152.6 (ss_cold sample 3) | met | not run | not run | not run | not run | not run | not run |
+| `pedestal_sigma` | at most 42 | nA | n/a | n/a | n/a | n/a | 34.01 (sigma of 50 samples) | met | not run | not run | not run | not run | not run | not run |
 
-The benches of rows `lpf_corner`, `lpf_corner_crossing`, `law` hold no VGA core, so their extracted columns are all schematic too.
+The benches of rows `lpf_corner`, `ctl_stability`, `lpf_corner_crossing`, `law`, `pedestal_sigma` hold no VGA core, so their extracted columns are all schematic too.
 
 Rows `model_agreement`, `am1k_suppression` are figures of the model bench: the Verilog-A model and its fit to transistor runs of the column's netlist.
 
@@ -148,11 +152,11 @@ Rows `model_agreement`, `am1k_suppression` are figures of the model bench: the V
 
 ### The VGA core alone: results
 
-Extracted columns: clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: schematic runs of 2026-12-23 03:09 to 04:40 UTC (make schematic's commands on the tree of commit a116a3e; the model bench run apart and merged into the folder) (all schematic).
+Extracted columns: signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
 
-| Row | Limit | Unit | extracted: tt | ss_cold | ff_hot | samples | status | schematic: tt | ss_cold | ff_hot | samples | status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `vga_ampm` | at most 1 | deg | 0.2315 | 0.5121 | 0.5331 | n/a | met | 0.1845 | 0.8355 | 0.1153 | n/a | met |
+| Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `vga_ampm` | at most 1 | deg | no value | no value | no value | no value | n/a | no value | not run | not run | not run | not run | not run | not run |
 
 ### Pending rows
 
@@ -160,43 +164,36 @@ Rows and parts that do not yet pass, with their reasons as the project records t
 
 | Item | Reason |
 |---|---|
-| `agc:spec:law` | not yet met: 1.46 dB at ff_hot (0.85 dB at tt, 0.61 dB at ss_cold), control path alone, schematic; squarer compression and the inverse-square-root loop add in the same sense there; three attempts recorded in the design notes |
-| `agc:spec:ampm_mismatch` | not yet met: 1.36 deg at tt sample 8 and 1.01 deg at sample 5 on the extracted core (CI run of a116a3e), the other 8 samples 0.27 to 0.96 deg (sample 6, 3.64 deg in the run of 7a6ef48 where its operating point fell back to ngspice's transient, now 0.60 deg); the squarer and filter pedestal error (sigma 278 nA against a squared part of 55, 169 and 544 nA at 25, 44 and 79 mV) puts Vc at its ceiling in some samples, where a 300 to 600 mV output moves the phase; three attempts recorded in the design notes; the rest needs the filter mirrors at about 16 times their area |
-| `agc:spec:lpf_corner_crossing` | not yet met: 251.5 kHz at ff_hot and 0 C (150.7 kHz at ss_cold and 70 C), 1.669:1 against the 1.667:1 window and already centred; res_high_po and cap_mim_m3_1 alone spread 1.655:1 (process 1.596, resistor tempco 1.037); three attempts recorded in the design notes (gate-oxide capacitor met it at 177.5 to 230.2 kHz but leaves the specification's MIM; R:C swept 0.5 to 2x, no gain; 4x mirror diodes met it by 0.5 % with a 10x pedestal residual), all taken back |
+| `agc:spec:ampm_mismatch` | not yet met: 1.311 deg at tt sample 2 (signoff run of the sources of 049a6d7, and make mismatch50 of the same sources), the other 9 samples 0.27 to 0.91 deg; the pedestal is no longer the cause (sigma 34.0 nA, every part leaves Vc's ceiling below 44 mV): sample 2's Vc sits 9 to 24 % above typical, near the top of the VGA's gain range, where the steered-off pair leaves strong inversion and the phase moves with gain (design review T3, K1); four attempts recorded in the design notes; the VGA's phase over gain is the next issue's work |
+| `agc:spec:ampm` | not yet met at ss_hot only: 2.31 deg (tt 0.33, ss_cold 0.83, ff_hot 0.69), same run; the VGA's phase moves at the top of its gain range at slow, hot and low supply (design review K1); the next issue's work |
+| `agc:spec:am_phase` | not yet met at ss_hot only: 2.04 deg against 2 (tt 1.65, ss_cold 1.92, ff_hot 1.38), same run; the slicer reads the AM that the VGA passes, and its AM-PM is highest at ss_hot (1.90 deg); the next issue's slicer work |
+| `agc:spec:startup` | not yet met: 15.35 us at ss_cold and 13.2 us at tt, both at 25 mV (ff_hot 4.08 us, ss_hot 7.28 us; 250 mV 5.68 us at tt), same run; after the squarer starts, the filter's node travels four R1 C1 time constants from its disabled state and the I_alpha copy at IF lifts that node to its clamp, from where 55 nA brings it back; four attempts recorded in the design notes (start-up after the new squarer), 8.25 us at tt the best (a scratch run with a new bias pin for I_alpha), not kept |
+| `agc:faults:quad_drain_cap` | the fault check needs spec:ampm met at every corner without the fault, and ampm misses at ss_hot (2.31 deg): it can catch nothing until ss_hot is met; the vga bench, the only shorter bench with a phase row, refuses the faulted VGA for its 25 mV level (185.9 mV, scratch run at tt), so there is no shorter row to aim it at |
+| `vga:spec:vga_ampm` | not yet met at ss_hot only: the vga bench refuses its 25 mV run there (189.9 mV, more than 5 % under 200 mV, gain_max 7.03), so the row has no value; 2.27 deg in design review K1; tt, ss_cold and ff_hot met (signoff run of the sources of 049a6d7); the next issue's work |
 
 ### Untrimmed floor over mismatch
 
-Over the 10 mismatch samples of clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 11.07 dB (sample 1), against at most 2 dB, and the level at 79 mV input lies between 120.3 mV (sample 9) and 276.4 mV (sample 5), that is -4.4 to +2.8 dB from 200 mV.
+Over the 10 mismatch samples of signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 5.699 dB (sample 7), against at most 2 dB, and the level at 79 mV input lies between 178.8 mV (sample 9) and 226.5 mV (sample 2), that is -1.0 to +1.1 dB from 200 mV.
 
 ### Level against temperature
 
-chain_range at tt, make temperature, 2026-12-23 03:25 UTC, tree of commit a116a3e (VGA core extracted, other leaves schematic). Output amplitude in mV peak differential at each input, their mean, and the control voltage at 79 mV:
-
-| Temperature | 25 mV in | 44 mV in | 79 mV in | 141 mV in | 250 mV in | mean | Vc at 79 mV |
-|---|---|---|---|---|---|---|---|
-| 0 C | 186.9 | 188.0 | 190.0 | 191.5 | 193.4 | 190.0 | 82.1 mV |
-| 27 C | 190.9 | 193.4 | 195.8 | 198.0 | 200.7 | 195.8 | 97.6 mV |
-| 70 C | 188.5 | 196.8 | 199.7 | 203.3 | 208.5 | 199.4 | 125.3 mV |
-
-From 0 to 70 C the mean level moves +0.42 dB (+0.07 to +0.65 dB over the five inputs), and Vc at 79 mV moves +3.66 dB.
+The temperature runs: not run.
 
 ### Plots
 
 ![Output level against input amplitude at the three corners (chain_range)](level_vs_input.png)
 
-Output level against input amplitude at the three corners (chain_range). Run: clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, other leaves schematic).
+Output level against input amplitude at the three corners (chain_range). Run: signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, other leaves schematic).
 
 ![Output phase against input amplitude, about each corner's mid-range, with the ampm row's band (chain_range)](phase_vs_input.png)
 
-Output phase against input amplitude, about each corner's mid-range, with the ampm row's band (chain_range). Run: clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, other leaves schematic).
+Output phase against input amplitude, about each corner's mid-range, with the ampm row's band (chain_range). Run: signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, other leaves schematic).
 
 ![Gain at 40 MHz from the source EMF against Vc at the three corners (vga bench)](gain_vs_vc.png)
 
-Gain at 40 MHz from the source EMF against Vc at the three corners (vga bench). Run: clean-clone CI run of commit a116a3e, 2026-12-23 04:33 to 05:13 UTC (VGA core extracted, its bench fixture schematic).
+Gain at 40 MHz from the source EMF against Vc at the three corners (vga bench). Run: signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, its bench fixture schematic).
 
-![Output level against temperature at tt (chain_range)](level_vs_temperature.png)
-
-Output level against temperature at tt (chain_range). Run: make temperature, 2026-12-23 03:25 UTC, tree of commit a116a3e (VGA core extracted, other leaves schematic).
+Output level against temperature at tt (chain_range): not run.
 
 <!-- generated by doc/datasheet.py: end -->
 
@@ -208,26 +205,25 @@ trim, so the pedestal's mismatch moves Vc and with it the output level of each p
 `spread_mismatch` above gives the figure of the 10 samples of the sign-off run, and the line "Untrimmed
 floor over mismatch" gives the level at 79 mV over the same samples.
 
-A longer run gives the floor over 50 samples. `make mismatch50` on commit 7a6ef48 (chain_range at tt,
-VGA core extracted, 50 fixed-seed samples) refused 4 samples, whose control voltage did not settle at
-44 mV. Over the other 46 samples:
+A longer run gives the floor over 50 samples. `make mismatch50 MISMATCH_JOBS=7` on the sources of
+commit 049a6d7 (2026-12-23, 22:14 to 22:37 UTC; chain_range at tt, VGA core extracted, other leaves
+schematic, 50 fixed-seed samples) levelled every sample at every level; none was refused:
 
 | Figure | Limit | Worst | Median | Samples outside |
 |---|---|---|---|---|
-| AM-PM, 25 to 250 mV | at most 1 deg | 3.64 deg (sample 6) | 0.47 deg | 10 of 46 |
-| Spread, 25 to 250 mV | at most 2 dB | 11.1 dB (sample 6) | 5.9 dB | 44 of 46 |
-| Duty | 45 to 55 % | 45.3 to 54.0 % | | none |
-| Level at 79 mV | | 121 to 652 mV | | |
+| AM-PM, 25 to 250 mV | at most 1 deg | 1.311 deg (sample 2) | 0.467 deg | 2 of 50 |
+| Spread, 25 to 250 mV | at most 2 dB (stretch) | 8.52 dB (sample 19) | 2.30 dB | 28 of 50 |
+| Duty | 45 to 55 % | 48.50 to 52.29 % | | none |
+| Level at 79 mV | 141 to 283 mV | 160.4 to 236.6 mV | 194.6 mV | none (15 outside the tt row's 178 to 224 mV) |
 
-In that run sample 6 read 3.64 deg because its 79 mV run took its operating point by ngspice's
-transient fallback; the same sample reads 0.60 deg in the CI run of commit a116a3e, whose worst of
-the 10 samples is 1.36 deg (sample 8). In the schematic run, samples 7 and 9 gave no figures: at 44 and
-79 mV their control voltage was still leaving its ceiling at the end of the 7.5 us coarse run (7.8 and
-13.8 % over its last 2 us), so the rows over mismatch read "no value" in the schematic columns.
-
-You should therefore expect an untrimmed part to hold its level within the specification's 2 dB only
-at typical matching. Where a part's pedestal error pushes Vc to its ceiling, the output grows to 300 to
-600 mV and the AM-PM exceeds 1 degree (the pending row `ampm_mismatch`).
+The squarer and filter's pedestal error, the untrimmed floor, has a sigma of 34.0 nA at tt over 50
+samples (row `pedestal_sigma`, at most 42 nA): every part leaves Vc's ceiling below 44 mV, where its
+output is at most 293 mV. The two samples over 1 deg are not held at the ceiling. Sample 2's Vc sits 9 to
+24 % above the typical part's, near the top of the VGA's gain range, where its phase moves with gain;
+sample 15's Vc is within 7 % of typical and its phase moves steadily by 1.23 deg from 25 to 250 mV,
+which is the quad's own mismatch (the pending row `ampm_mismatch`). You should expect an untrimmed part to hold its level within the
+specification's 2 dB in about half of the parts (the stretch row `spread_mismatch`), and within 141 to
+283 mV at 79 mV in all 50.
 
 ## Cost of the MOS loop over temperature
 
@@ -378,8 +374,10 @@ paper's Fig. 2(a)), 1.85 mA at tt, 200 mV peak differential out. Its run of 2026
 | limiter AM-PM, 25 to 250 mV | 0.109 deg | 0.263 deg | 0.015 deg |
 | limiter supply current | 1.853 mA | 1.772 mA | 1.928 mA |
 | limiter small-signal gain, -3 dB bandwidth | 28.3 dB, 1.10 GHz | 32.1 dB, 0.89 GHz | 22.0 dB, 1.44 GHz |
-| this IP's AM-PM (row `ampm`, clean-clone CI run of commit a116a3e) | 0.396 deg | 0.781 deg | 0.804 deg |
+| this IP's AM-PM (row `ampm`, signoff run of the sources of commit 049a6d7) | 0.331 deg | 0.829 deg | 0.686 deg |
 
+The limiter was sized for the IP's supply current of that time (1.86 mA at tt); the IP now draws
+1.92 mA at tt, the squarer's bias and the pins' common-mode source having grown by 49 uA for start-up.
 At this current in this kit the limiter's AM-PM is lower than this IP's. Its bandwidth is 22 to 36 times the
 carrier, where equation (2) bounds the sine-to-square change at 0.64 deg at tt; the measured shift is
 a sixth of that. The 3 to 5 deg that the paper quotes for bipolar limiters near 1 mA (Section V) came

@@ -362,6 +362,10 @@ at ss_cold). The squarer and lpf lose 16 % of IF/A^2 from 25 to 250 mV at ff_hot
 the inverse-square-root cell adds about 0.7 dB of its own.
 1. First round: 1.058 dB. 2. Cascoded loop, equal-unit Ir mirror, L = 4 um output mirror: 1.44 dB.
 3. MX and MY, MZ halved (settle attempt 2): 1.18 dB, taken back because of its 25 mV level.
+4. The control path over mismatch (pedestal subtracted ahead of the filter, degenerated squarer, held
+   filter diode; section below): 0.37 dB at tt, 0.52 at ss_cold, 0.43 at ss_hot, 0.70 at ff_hot
+   (`signoff run signoff/agc.toml` on the sources of 049a6d7). Met; the row is no longer pending. The
+   330 ohm common-source degeneration of the squarer now offsets the inverse square root's rise.
 
 lpf_corner_crossing (150 to 250 kHz at 0 and 70 C at every corner): 251.5 kHz at ff_hot and 0 C
 (150.7 kHz at ss_cold and 70 C), a spread of 1.669:1 against the 1.667:1 window, already centred
@@ -390,8 +394,47 @@ the series resistance) 1.014:1 between 25 and 250 mV. res_generic_po has the lar
 The row is out of reach with res_high_po and cap_mim_m3_1: their process and temperature floor
 (1.596 x 1.037 = 1.655:1 with the diode's share removed) leaves under 0.4 % at each end even when
 centred, before mismatch. Attempt 1 is the design that meets it, and it needs the filter off MIM.
+4. The new filter (section "The control path over mismatch"), whose diode's gate is driven by a
+   follower, so that its 1/gm no longer adds to R: 151.1 to 247.8 kHz over every corner's R and C at
+   0 and 70 C (ss_cold at 70 C and ff_hot at 0 C), met by 0.7 % and 0.9 %; lpf_corner 151.1 to
+   239.3 kHz (`signoff run signoff/agc.toml` on the sources of 049a6d7). Met; the row is no longer
+   pending. What remains of the spread is the resistor and MIM's process and the resistor's tempco.
 
 ## Fifty mismatch samples
+
+### On the control path over mismatch
+
+`make mismatch50 MISMATCH_JOBS=7` on the sources of commit 049a6d7, 22:14 to 22:37 UTC on
+2026-12-23 (chain_range at tt, VGA core extracted, the other leaves schematics, 50 fixed-seed
+samples; 22.5 minutes, 141 minutes of CPU). No sample was refused: all 50 levelled at every level,
+the largest wander 0.46 % over the last 2 us of a coarse run (limit 1 %). The target ended with
+status 1 because the first 10 samples, which are the sign-off's, include sample 2 at 1.31 deg
+(row `ampm_mismatch`). From `build/mismatch50.md` and the samples' post logs:
+
+| figure | limit | worst | median | samples outside |
+|---|---|---|---|---|
+| AM-PM, 25 to 250 mV | at most 1 deg | 1.311 deg (sample 2) | 0.467 deg | 2 of 50 (samples 2 and 15, 1.228 deg) |
+| spread, 25 to 250 mV | at most 2 dB (stretch) | 8.52 dB (sample 19) | 2.30 dB | 28 of 50 |
+| duty | 45 to 55 % | 48.50 to 52.29 % | | none |
+| level at 79 mV | 141 to 283 mV (every corner); 178 to 224 mV (tt) | 160.4 to 236.6 mV | 194.6 mV | none; 15 of 50 outside the tt row's band |
+| output at 44 mV | | at most 292.6 mV | 200.8 mV | |
+
+Against the run on the old path (below): no sample is refused (4 were), AM-PM exceeds 1 deg in 2
+samples instead of 10 of 46, the median spread fell from 5.9 to 2.3 dB, and the level at 79 mV spans
+160 to 237 mV instead of 121 to 652 mV. Every part leaves Vc's ceiling below 44 mV (its output at
+44 mV is at most 293 mV, against 458 mV at the ceiling), as design review T1 asks.
+
+Sample 2, the binding row's miss, is not a part held at its ceiling: its Vc is 16 % above the
+typical part's at 25 mV and 24 % at 44 mV (9 to 12 % at 79 to 250 mV, the Vc scale's own error, plus
+a negative pedestal error at the low levels), and its phase moves 1.31 deg between 25 and 141 mV at
+outputs of 228 to 198 mV. At the top of the gain range the pair being steered off leaves strong
+inversion (design review T3 and K1), and a part whose Vc sits higher there moves more; the same
+cause gives ss_hot its 2 deg. That is the VGA's phase over gain, the work of the issue after this one.
+Sample 15 (1.23 deg, outside the sign-off's 10) is different: its Vc is within 7 % of the typical
+part's at every level, and its phase rises steadily from 48.91 deg at 25 mV to 50.14 deg at 250 mV,
+so the quad's own mismatch moves its phase with gain.
+
+### On the old control path
 
 `make mismatch50 MISMATCH_JOBS=8` on commit 7a6ef48, 01:36 to 02:22 (chain_range at tt, extracted
 core, 50 fixed-seed samples). The target ended with status 1, as it should: 4 of the 50 samples
@@ -560,3 +603,153 @@ Failures met on the way:
 - With xschem 3.4 here, two `--tcl` options keep only the last, so `set top_is_subckt 1` was lost and
   the `.subckt` line came out commented. The Makefile passes both settings in one `--tcl` string.
 - ngspice control `if $name eq word` does not compare strings. The benches loop over numbers instead.
+
+## The control path over mismatch
+
+The squarer and filter were rebuilt so that the level holds over mismatch. Figures are `signoff
+sim signoff/agc.toml BENCH --corner C` runs of 2026-12-23 (schematic control path) unless a scratch
+run is named; the matched devices' shares of the pedestal sigma come from `make shares`.
+
+The old path filtered the squarer's current (pedestal and squared part) and the replica's current
+(pedestal) in two current-mode RC mirrors and subtracted them at IF, so six filter devices and the
+four squarer devices carried the 6.7 uA pedestal into the error. The new pedestal bench read a sigma
+of 308 nA over 20 samples on that path (278 nA by the sensitivities of the design notes above),
+against 55 nA of squared current at 25 mV.
+
+What was built:
+- The pedestal is subtracted ahead of the filter. The replica's current enters a wide-swing
+  cascode mirror (MR1, MRC1), whose copy MR2 takes it out of the squarer's node ISQ. One matched
+  pair (L = 20 um, Vov 0.39 V) carries the pedestal instead of six devices: 7.5 nA each.
+- The filter's input device MD1 carries the squared part and a standing current I_alpha of
+  0.55 uA (MPB1 in, MPB2's 3/5 copy out of IF), so it never starves at zero signal. Its gate g1 is
+  driven by the follower MF1 from ISQ, which holds ISQ at low impedance (the hold loop, CX its
+  dominant pole) and drives R1 from about 10 kohm, so R and C set the corner at every level. MD1
+  and the output device MM1 (3 units against MD1's 5, which scales the 94 nA squared part at
+  25 mV to 55 nA at IF) sit under matched cascodes.
+- The squarer's four devices went from W L 20 to 400 um2 in weak inversion at 6.25 uA, with
+  10 pF coupling capacitors (89 % of the pin swing), cascodes, and a common-source degeneration of
+  330 ohm per pair. Each device now gives 17.1 nA.
+- The sigma of the zero-signal IF error is 34.1 nA over 50 fixed-seed samples at tt (pedestal
+  bench), 36.5 nA as the sum in quadrature of the kit's sigmas (`make shares`), against 42 nA.
+
+Failures met on the way:
+- A first cut with a ripple pre-filter (20 kohm and 6 pF between the squarer and ISQ) put the
+  filter corner at 80 kHz at 25 mV: at that current ISQ's own impedance is 250 kohm, and the
+  pre-filter's capacitor hung on it. The pre-filter went; CX and the hold loop carry the 80 MHz
+  ripple, which reaches g1 at about 10 mV at 250 mV.
+- The squarer's devices first had 48 mV across them in weak inversion, where the current still
+  depends on Vds: ISQ and IREF sit 0.13 V apart, the cascodes pass 0.7 mV of it, and the pair and
+  replica differed by 19 nA with no mismatch at all. RC now drops 0.2 V, 0.14 V across each device.
+- MD1 at ISQ (about 1.0 V) and MM1 at IF (about 0.7 V) differed by 3.5 to 5 % through drain-induced
+  barrier lowering, a systematic error of -4 to -13 nA at 25 mV on I_alpha. Both now sit under
+  matched cascodes at vb2: -1.3 to +0.8 nA over the corners.
+- With gate-bias resistors of 186 kohm, the squarer's gates crept 0.3 to 0.5 mV from their bias
+  over 1 to 7 us of carrier, which added up to 43 nA to the squared part and made it fall from 44 to
+  79 mV. At 18.6 kohm they move 0.05 mV.
+- Without degeneration the squarer is expansive (squared part per A^2 up 17 % at 250 mV at
+  ss_cold) and the law read 1.27 dB there. RS at 1.1 kohm overcompensated (law 1.23 dB at ff_hot,
+  where the inverse square root adds +8 % of its own from 50 nA to 1.5 uA of IF); 330 ohm gives
+  0.39 to 0.72 dB over the four corners.
+- The degeneration resistors first measured W 1 um by L 2.3 um. Their mismatch (2 % over the root
+  of W L in the kit) added about 40 nA: the 20-sample sigma read 52 nA against 36 nA from the
+  transistors alone. They are now W 10 um, L 8 um (1.1 nA each).
+- I_alpha first came from two stacked W = 0.42 um, L = 20 um devices, and the cascode bias from a
+  W = 0.42 um diode. At ss_cold the operating point failed (NaN), and later a single such device
+  carried 23 uA at a 0.94 V gate: the kit's nfet_01v8 at that width and length has no usable model
+  at 0 C. Every device of the path is now at least 1 um wide.
+- The lpf transient stopped at ss_cold on "timestep too small" at the squarer's cascode gate node,
+  which had only gate capacitance and a resistor; 1 pF to VDD (CBC) holds it.
+- At 25 mV the chain first wandered by 7.7 % at tt (chain_range refused it). When Vc left its
+  ceiling, the pins' common mode moved about 0.8 mV; the replica's gate node, with two couplings
+  and two gates on one resistor, had twice the pair's high-pass time constant, so the step reached
+  pair and replica unequally. RBR is now half of RBP: 0.8 % at tt.
+- The loop-gain bench found the hold loop at 50 to 55 deg of margin at the largest squared current
+  (the follower's pole at g1 sits at 50 to 60 MHz against MD1's gate, not above 100 MHz as first
+  assumed). CX went from 0.5 to 1 pF: 66.0 to 69.1 deg over the corners. The slower loop pulled the
+  filter corner at 25 mV down by 2.5 %; I_alpha from 0.27 to 0.55 uA brought that to 1 %.
+- The chain's level over ten samples spread from 164 to 259 mV at 79 mV, and Vc in one sample was
+  30 % high at every level: the bias block's IR mirror (W 2 um, L 2 um) and the inverse square
+  root's input mirror and Ir units, each a few percent, enter Vc as IR^1.5. Those devices are now
+  W L 64 to 128 um2: the sigma of Vc at 79 mV from the kit's sigmas fell from 10.2 % to 6.5 %
+  (scratch sensitivity run of the control fixture).
+- The lpf bench's residual at 25 mV compared IF with the filtered difference at a path gain of
+  one; the new path has a gain of 0.6 by design. The bench now prints that gain (`if_gain_25`),
+  and the pedestal bench measures the zero-signal error.
+- chain_range refused 25 mV at tt for wander (3.37 % over the last 2 us of the coarse run; 7.88 % in
+  mismatch sample 1): the coarse runs went from 25 mV up, and the first started from the operating
+  point with no carrier, where IF is about zero and Vc at its ceiling. Rising from there at 25 mV is
+  slow: the inverse square root's input node and the held diode move at the 55 nA of squared current.
+  The levels now run from 250 mV down; each starts from the levelled state of the one above, and
+  250 mV's squared current levels the first in well under a microsecond. Wander at tt: 0.16 % at
+  25 mV, at most 0.22 % at any level (250 mV, which starts from the ceiling) (`signoff sim
+  signoff/agc.toml chain_range --corner tt`, with the squarer bias below).
+
+## Start-up after the new squarer
+
+`signoff sim signoff/agc.toml chain_start --corner tt` runs and scratch copies of its deck with
+more nodes saved (the same start-up file), 2026-12-23.
+
+- chain_start refused 250 mV at tt: the output sat at 950 mV (Vc at its ceiling) for 9 us after
+  EN. With EN low the squarer's bias node ib1 floats to 1.47 V and the pins' common mode to
+  0.15 V; at enable the pins rise to 1.14 V through 40 pF of squarer couplings, which lifts all four
+  gates to 1.78 V, and the bias diode can only source: the 6.25 uA sink slewed ib1 and the gates
+  down at about 0.1 V/us, with the squarer off until they arrived. Two fixes, each needed (scratch
+  runs at 250 mV: with the bias branch alone the output drifted from 287 to 184 mV between 4 and
+  14 us while the pins' common mode crept up; with VCM_IN alone it sat at 950 mV until 10 us): the bias branch is four devices'
+  worth (MB W 1600 um at 25 uA, RSB and RC a quarter), so ib1 slews in about 2 us; and the pins'
+  common-mode source VCM_IN runs at 40 uA (MPI 4x, MNI 4x at the same density, same voltage),
+  which charges the 40 pF in about 1 us. Supply at tt 1.87 to 1.92 mA. 250 mV now starts in
+  5.68 us (row `startup`, tt).
+- At 25 mV the row is still missed: 13.2 us at tt (chain_start at 20 us, so that the final level is
+  there to read; at 14 us the post refused it as still drifting). Start times of the scratch runs
+  below are read as the row reads them (the time after which every carrier period stays within 1 dB
+  of the mean of the last 2 us of a 20 us run). Traced in a scratch run: the
+  squarer conducts from about 3 us; the filter's f node then travels from 0.12 V (disabled) to
+  0.55 V, about four R1 C1 time constants in the log domain, and is there by 7 us; meanwhile the
+  I_alpha copy MPB2, which reaches IF at once while MM1's matching copy waits for the filter, puts
+  about (3/5) I_alpha R1 C1 = 0.28 pC onto the IF node. That lifts it from 0.72 V to its clamp near
+  1.0 V, and only the 55 nA of net current brings it back, by 12.5 us. Attempts, each a scratch run
+  at tt, 25 mV:
+  1. Bias branch and VCM_IN at four times their current (above): 13.2 us (kept: it fixes 250 mV).
+  2. I_alpha's reference at four times its current with a short diode (MR3 W 4 um, MPA L 4 um), so
+     that its gate line settles in under 1 us instead of 6 us: 11.8 us. Not kept.
+  3. MPB2 moved below MM1's cascode, so that its start-up excess charges the small node between MM1
+     and MMC instead of IF: 9.4 us. Not kept: below the cascode a negative zero-signal error clips
+     at zero, so the pedestal row would read a sigma smaller than the parts have, and 9.4 us at tt
+     leaves nothing for ss_cold (2.2 us slower than tt in the sign-off run).
+  4. I_alpha from the bias block's reference (a new 3.75 uA sink from NB, MPA W 34 um L 4 um), so
+     that it is there within 1 us of EN, before the squarer conducts, and f waits at I_alpha's level
+     instead of travelling from 0.12 V: the squarer's own start (pair and replica unequal while ib1
+     slews, by more than the 94 nA squared part) now throws f to 0.72 V at 3 us and back under its
+     level by 5 us, and the undershoot sends IF to its clamp again: 10.7 us. With MPB2 behind an RC
+     of 1.3 R1 C1 as well (R2 W 0.35 um L 296 um, C2 2 pF), 8.25 us; with MPB2 below the cascode as
+     in 3, 8.5 us; with both, 8.6 us. Not kept: each needs a new pin between bias and filter and a
+     new check of the filter's rows, for at best 8.25 us at tt, which the 2.2 us that ss_cold adds
+     would take over 10 us.
+  Shorter MPB1 and MPB2 (L 8 or 4 um, for a faster gate line) were also tried and dropped: their
+  different drain voltages (ISQ against IF) moved the levelled Vc by 13 % at L 8 um and kept Vc at
+  its ceiling at L 4 um. At 25 mV every node of the control path runs on tens of nanoamps, and
+  any transient that takes IF below zero (MPB2's copy of I_alpha ahead of MM1's, or the filter's
+  undershoot after the squarer's own start) parks the IF node at its clamp, from where 55 nA brings
+  it back in microseconds. What would cure it: an IF input that sinks as well as sources near its
+  operating point, so that a negative IF cannot move the node, and a squarer whose pair and replica
+  start together. The row stands in `signoff/pending` with the figures of the sign-off run: 13.2 us
+  at tt and 15.35 us at ss_cold, both at 25 mV (ff_hot 4.08 us, ss_hot 7.28 us).
+
+## Run time of the chain benches
+
+Each setting was checked against the sign-off's at tt, the official `signoff sim` run against a
+scratch copy of its deck that differs only in that setting (same start-up file), 2026-12-23:
+
+| bench | setting | CPU time | largest change of a figure |
+|---|---|---|---|
+| chain_range | fine run 50 ps against 25 ps | 165 s against 237 s | phase 0.0004 deg, ampm 0.000001 deg, duty 0.004 % |
+| chain_range | coarse run at reltol 1e-3 against 1e-4 | 237 s against 462 s | levelled Vc 0.10 % (25 mV), output 0.09 %, ampm 0.0002 deg |
+| vga | fine runs 50 ps against 25 ps | 79 s against 145 s | phase 0.0004 deg, HD3 0.00007 % of 0.394 % |
+| slicer | fine runs 50 ps against 25 ps | 89 s against 122 s | AM-PM 0.005 deg of 1.458, duty 0.007 % |
+| chain_am | fine run 50 ps against 25 ps | 71 s against 104 s | phase peak to peak 0.006 deg of 1.647 |
+
+A `reset` keeps an option set in the control section (checked in a small deck: reltol stays at
+1e-3 after `alterparam` and `reset`), so each bench sets the sign-off's reltol 1e-4 again before
+its measured run. The probe devices' Vds and Vdsat are saved only in the runs whose headroom is
+read (25 and 250 mV).
