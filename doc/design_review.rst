@@ -323,5 +323,7 @@ section on the control path over mismatch and in its fifty-sample record.
        shorter bench with a phase row, refuses the faulted VGA for missing
        its 25 mV level, which gives no figure to catch.
      - the clean-clone CI time, read in the closing note
-     - see the README's results
+     - met: 1400 s for the whole ``.ci/run`` of commit accf929 on 8 cores
+       (2494 s before), with the fourth corner and every sample, row and
+       fault; the fault itself is pending while ``ampm`` misses at ss_hot
 

@@ -35,11 +35,11 @@ extraction (capacitance only); the rest of the VGA (`vga_ctl`) and the other blo
 
 ## Results
 
-These figures are from `signoff run` of both configurations on the sources of commit 049a6d7 (8 cores,
-2026-12-23: `signoff/vga.toml` 21:13 to 21:15 UTC, 131 s; `signoff/agc.toml` 21:31 to 21:53 UTC,
-1304 s), before `signoff/pending` was brought up to date; with it, the clean-clone CI run of the
-commit that carries this text gives the verdicts (SIGNOFF OPEN for both, every failing item on the
-pending list). Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot), or of the
+These figures are from the clean-clone CI run of commit accf929 (`.ci/run`, 8 cores, 2026-12-23
+22:12 to 22:35 UTC, 1400 s in all): `signoff run signoff/vga.toml` ended SIGNOFF OPEN in 72 s and
+`signoff run signoff/agc.toml` SIGNOFF OPEN in 1294 s, every failing item on the pending list. They
+are the same figures as the `signoff run` of the same sources (commit 049a6d7, 21:13 to 21:53 UTC)
+that the datasheet's tables name. Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot), or of the
 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50 samples for the pedestal row)
 where the row names them. "Extracted core" means that the bench simulated the VGA core's merged
 extraction (capacitance only) with every other block as a schematic (the sign-off prints "on the

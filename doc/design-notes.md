@@ -749,6 +749,16 @@ scratch copy of its deck that differs only in that setting (same start-up file),
 | slicer | fine runs 50 ps against 25 ps | 89 s against 122 s | AM-PM 0.005 deg of 1.458, duty 0.007 % |
 | chain_am | fine run 50 ps against 25 ps | 71 s against 104 s | phase peak to peak 0.006 deg of 1.647 |
 
+The whole `.ci/run` on a clean clone took 1400 s on 8 cores (commit accf929, 2026-12-23 22:12 to
+22:35 UTC: make test 1397 s, of which signoff/vga.toml 72 s and signoff/agc.toml 1294 s, its spec
+check 1112 s and faults 181 s), against 2494 s for the run of 1a4cc23 (vga 160 s, agc spec 1893 s,
+faults 403 s), with ss_hot added, chain_start 20 us long instead of 14, and every corner, sample, row
+and fault kept. Summed run time of each bench in the sign-off run of 049a6d7 (from its run folders):
+chain_range 2563 s over 14 runs (5140 s over 13 runs before), lpf 1674 s, model 1153 s, chain_step
+1090 s, chain_start 1052 s, vga 761 s, slicer 378 s, chain_am 307 s; pedestal, ctl_loop and cm_loop
+under 40 s together. `make main` on a fresh clone with an empty HOME printed each level's progress
+and the chain's figures at tt and exited 0 in 2 min 47 s.
+
 A `reset` keeps an option set in the control section (checked in a small deck: reltol stays at
 1e-3 after `alterparam` and `reset`), so each bench sets the sign-off's reltol 1e-4 again before
 its measured run. The probe devices' Vds and Vdsat are saved only in the runs whose headroom is
