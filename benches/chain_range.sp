@@ -43,7 +43,7 @@ echo "chain_range: coarse run of each level: $t_end s"
 * Levels run from the top down: the first starts from the filter's operating point (Vc at its
 * ceiling), where 250 mV's large squared current levels it in well under a microsecond, and each
 * level after it starts from the levelled state of the one above. Rising from the ceiling at
-* 25 mV is slow: the held diode is nearly off and 55 nA charges its node (3.4 % wander at tt).
+* 25 mV is slow: the IF node and the held diode move on 55 nA (3.4 % wander at tt).
 foreach level 250 141 79 44 25
   * coarse run: 7.5 us by default, over 7 filter time constants at the slowest corner. It
   * only sets the filter's state, at reltol 1e-3 in half the time of 1e-4: at tt that moved the
@@ -67,8 +67,8 @@ foreach level 250 141 79 44 25
   echo "chain_range: $level mV: Vc $&vc_d V at the end of the coarse run"
 
   * fine run from the levelled state, at 50 ps: 500 points a carrier cycle; 25 ps moved no
-  * phase by over 0.001 deg nor the duty by 0.01 % at tt (design notes). Headroom is read at 25 and 250 mV only, so only those runs save
-  * the probe devices' Vds and Vdsat.
+  * phase by over 0.001 deg nor the duty by 0.01 % at tt (design notes). Headroom is read at
+  * 25 and 250 mV only, so only those runs save the probe devices' Vds and Vdsat.
   echo "chain_range: $level mV: fine run"
   alterparam ic_f = $&f_end
   reset

@@ -46,7 +46,8 @@ foreach level 100 200
       end
     end
   end
-  * the fine run at 50 ps: 500 points a carrier cycle; 25 ps moved the AM-PM by 0.005 deg and the duty by 0.01 % at tt (design notes)
+  * the fine run at 50 ps: 500 points a carrier cycle; 25 ps moved the AM-PM by 0.005 deg
+  * and the duty by 0.01 % at tt (design notes)
   echo "slicer: $level mV: fine run at an EMF of $emf_mv mV"
   alterparam amp_mv = $emf_mv
   reset

@@ -90,7 +90,8 @@ foreach k 1 2 3 4 5
     save @m.xctl.xmps1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xctl.xmps1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
     save @m.xctl.xmps2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xctl.xmps2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   end
-  * 50 ps: 500 points a carrier cycle; 25 ps moved no phase by over 0.001 deg nor HD3 by 0.1 % of itself at tt (design notes)
+  * 50 ps: 500 points a carrier cycle; 25 ps moved no phase by over 0.001 deg nor HD3 by
+  * 0.1 % of itself at tt (design notes)
   tran 50p 0.9u
   let emf = v(emfp) - v(emfn)
   let vout = v(outp) - v(outn)

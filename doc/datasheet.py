@@ -234,7 +234,8 @@ def cells(row, run):
             text = f"**{text}**"
         notes = []
         if column == "samples" and chosen["statistic"]:
-            notes.append(chosen["statistic"] if chosen["corner"] == "tt" else f"{chosen['corner']}, {chosen['statistic']}")
+            statistic = chosen["statistic"]
+            notes.append(statistic if chosen["corner"] == "tt" else f"{chosen['corner']}, {statistic}")
         elif column == "samples":
             place = f"sample {chosen['sample']}"
             notes.append(place if chosen["corner"] == "tt" else f"{chosen['corner']} {place}")

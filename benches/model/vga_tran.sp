@@ -21,7 +21,8 @@ foreach k @RUN_INDEXES@
   alterparam vc = $vcs[$k]
   reset
   save emfp emfn inp inn outp outn
-  * 50 ps: 500 points a carrier cycle, as the chain's and the vga bench's measured runs
+  * 50 ps: 500 points a carrier cycle, as the chain's and the vga bench's measured runs; the
+  * step was compared with 25 ps on the vga bench (design notes), not on this one
   tran 50p 0.6u
   let emf = v(emfp) - v(emfn)
   let vout = v(outp) - v(outn)

@@ -761,5 +761,8 @@ and the chain's figures at tt and exited 0 in 2 min 47 s.
 
 A `reset` keeps an option set in the control section (checked in a small deck: reltol stays at
 1e-3 after `alterparam` and `reset`), so each bench sets the sign-off's reltol 1e-4 again before
-its measured run. The probe devices' Vds and Vdsat are saved only in the runs whose headroom is
-read (25 and 250 mV).
+its measured run; `tests/test_bench_options.py` holds that value to `[spice]` options of
+`signoff/agc.toml`. The probe devices' Vds and Vdsat are saved only in the runs whose headroom is
+read (25 and 250 mV). The model bench's transistor runs (`benches/model/vga_tran.sp`) also went to
+50 ps; that step was compared on the vga bench (same VGA and fixture), not on the model bench itself,
+whose `model_agreement` read 0.201 deg at ss_cold in the sign-off run of 049a6d7 (limit 0.3).
