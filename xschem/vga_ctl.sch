@@ -19,48 +19,48 @@ C {devices/opin.sym} 0 0 0 0 {name=p11 lab=VG1}
 C {devices/opin.sym} 0 20 0 0 {name=p12 lab=VG2}
 C {devices/opin.sym} 0 40 0 0 {name=p13 lab=CMO}
 C {devices/ipin.sym} 0 60 0 0 {name=p14 lab=CMI}
-C {sky130_fd_pr/nfet_01v8.sym} 120 300 0 0 {name=MTD mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=4 L=1}
+C {sky130_fd_pr/nfet_01v8.sym} 120 300 0 0 {name=MTD mult=1 nf=4 model=nfet_01v8 spiceprefix=X W=16 L=4}
 C {devices/lab_pin.sym} 140 270 0 1 {name=l1 lab=IBT}
 C {devices/lab_pin.sym} 100 300 0 0 {name=l2 lab=IBT}
 C {devices/lab_pin.sym} 140 330 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 140 300 0 1 {name=l4 lab=VSS}
-T {10 uA NMOS reference, low density for MRT} 60 350 0 0 0.20 0.20 {}
+T {10 uA NMOS reference; L 4: 0.4 mV sigma, the tail's share of the phase at the top} 60 350 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MPD mult=1 nf=4 model=pfet_01v8 spiceprefix=X W=12.2 L=1}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l6 lab=IBP}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l7 lab=IBP}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l8 lab=VDD}
 T {40 uA, 4 fingers: mismatch x1/2 into MA} 440 350 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 560 0 0 {name=MC1 mult=1 nf=16 model=nfet_01v8 spiceprefix=X W=160 L=0.5}
+C {sky130_fd_pr/nfet_01v8.sym} 120 560 0 0 {name=MC1 mult=1 nf=48 model=nfet_01v8 spiceprefix=X W=480 L=0.5}
 C {devices/lab_pin.sym} 140 530 0 1 {name=l25 lab=SP}
 C {devices/lab_pin.sym} 100 560 0 0 {name=l26 lab=ND1}
 C {devices/lab_pin.sym} 140 590 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 140 560 0 1 {name=l28 lab=VSS}
-T {sink I1 = 29 x MD1, up to 1.3 mA} 60 610 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 560 0 0 {name=MC2 mult=1 nf=16 model=nfet_01v8 spiceprefix=X W=160 L=0.5}
+T {sink I1 = 29 x MD1, up to 1.3 mA; 48 fingers to MD1's 6} 60 610 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 560 0 0 {name=MC2 mult=1 nf=48 model=nfet_01v8 spiceprefix=X W=480 L=0.5}
 C {devices/lab_pin.sym} 520 530 0 1 {name=l29 lab=SN}
 C {devices/lab_pin.sym} 480 560 0 0 {name=l30 lab=ND2}
 C {devices/lab_pin.sym} 520 590 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 520 560 0 1 {name=l32 lab=VSS}
-T {Vdsat 0.15 V at full steering, Vds = ZQ} 440 610 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 560 0 0 {name=MD1 mult=1 nf=2 model=nfet_01v8 spiceprefix=X W=5.6 L=0.5}
+T {Vdsat 0.15 V at full steering, Vds = ZQ; matched to MC1} 440 610 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 560 0 0 {name=MD1 mult=1 nf=6 model=nfet_01v8 spiceprefix=X W=16.8 L=0.5}
 C {devices/lab_pin.sym} 900 530 0 1 {name=l33 lab=ND1}
 C {devices/lab_pin.sym} 860 560 0 0 {name=l34 lab=ND1}
 C {devices/lab_pin.sym} 900 590 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 900 560 0 1 {name=l36 lab=VSS}
-T {sink diode, 1/29 of MC1; area for matching} 820 610 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 560 0 0 {name=MD2 mult=1 nf=2 model=nfet_01v8 spiceprefix=X W=5.6 L=0.5}
+T {sink diode, 1/29 of MC1; W L 8.4: 1.2 mV sigma, the off tail's error at the top} 820 610 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 560 0 0 {name=MD2 mult=1 nf=6 model=nfet_01v8 spiceprefix=X W=16.8 L=0.5}
 C {devices/lab_pin.sym} 1280 530 0 1 {name=l37 lab=ND2}
 C {devices/lab_pin.sym} 1240 560 0 0 {name=l38 lab=ND2}
 C {devices/lab_pin.sym} 1280 590 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1280 560 0 1 {name=l40 lab=VSS}
 T {matched to MD1} 1200 610 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 560 0 0 {name=MRT mult=1 nf=4 model=nfet_01v8 spiceprefix=X W=16 L=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 560 0 0 {name=MRT mult=1 nf=16 model=nfet_01v8 spiceprefix=X W=64 L=4}
 C {devices/lab_pin.sym} 1660 530 0 1 {name=l41 lab=RT}
 C {devices/lab_pin.sym} 1620 560 0 0 {name=l42 lab=IBT}
 C {devices/lab_pin.sym} 1660 590 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1660 560 0 1 {name=l44 lab=VSS}
-T {40 uA replica tail, Vdsat 0.13 V} 1580 610 0 0 0.20 0.20 {}
+T {40 uA replica tail, Vdsat 0.13 V; L 4 with MTD} 1580 610 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 560 0 0 {name=MR1 mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=5 L=2}
 C {devices/lab_pin.sym} 2040 530 0 1 {name=l45 lab=P1}
 C {devices/lab_pin.sym} 2000 560 0 0 {name=l46 lab=VCP}
@@ -91,41 +91,41 @@ C {devices/lab_pin.sym} 1240 820 0 0 {name=l62 lab=P1}
 C {devices/lab_pin.sym} 1280 850 0 1 {name=l63 lab=ND1}
 C {devices/lab_pin.sym} 1280 820 0 1 {name=l64 lab=VDD}
 T {pair current into MD1} 1200 870 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 820 0 0 {name=MPG1 mult=1 nf=4 model=pfet_01v8_lvt spiceprefix=X W=64 L=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 820 0 0 {name=MPG1 mult=1 nf=16 model=pfet_01v8_lvt spiceprefix=X W=256 L=2}
 C {devices/lab_pin.sym} 1660 790 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1620 820 0 0 {name=l66 lab=P1}
 C {devices/lab_pin.sym} 1660 850 0 1 {name=l67 lab=VG1}
 C {devices/lab_pin.sym} 1660 820 0 1 {name=l68 lab=VDD}
-T {half into MQR1; W 64 for Vdsat at ss_cold} 1580 870 0 0 0.20 0.20 {}
+T {twice P1 into MQR1; W 256 for Vdsat at ss_cold} 1580 870 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 820 0 0 {name=MPS2 mult=1 nf=8 model=pfet_01v8_lvt spiceprefix=X W=128 L=2}
 C {devices/lab_pin.sym} 2040 790 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 2000 820 0 0 {name=l70 lab=P2}
 C {devices/lab_pin.sym} 2040 850 0 1 {name=l71 lab=ND2}
 C {devices/lab_pin.sym} 2040 820 0 1 {name=l72 lab=VDD}
 T {matched to MPS1} 1960 870 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1080 0 0 {name=MPG2 mult=1 nf=4 model=pfet_01v8_lvt spiceprefix=X W=64 L=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1080 0 0 {name=MPG2 mult=1 nf=16 model=pfet_01v8_lvt spiceprefix=X W=256 L=2}
 C {devices/lab_pin.sym} 140 1050 0 1 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 100 1080 0 0 {name=l74 lab=P2}
 C {devices/lab_pin.sym} 140 1110 0 1 {name=l75 lab=VG2}
 C {devices/lab_pin.sym} 140 1080 0 1 {name=l76 lab=VDD}
 T {matched to MPG1} 60 1130 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1080 0 0 {name=MQR1 mult=1 nf=1 model=nfet_01v8_lvt spiceprefix=X W=0.88 L=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1080 0 0 {name=MQR1 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=3.52 L=1}
 C {devices/lab_pin.sym} 520 1050 0 1 {name=l77 lab=VG1}
 C {devices/lab_pin.sym} 480 1080 0 0 {name=l78 lab=VG1}
 C {devices/lab_pin.sym} 520 1110 0 1 {name=l79 lab=ZQ}
 C {devices/lab_pin.sym} 520 1080 0 1 {name=l80 lab=ZQ}
-T {2 W/N of a quad device: density of pair 1} 440 1130 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1080 0 0 {name=MQR2 mult=1 nf=1 model=nfet_01v8_lvt spiceprefix=X W=0.88 L=1}
+T {8 W/N of a quad device: density of pair 1; W L 3.5: 2.9 mV sigma on VG1} 440 1130 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1080 0 0 {name=MQR2 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=3.52 L=1}
 C {devices/lab_pin.sym} 900 1050 0 1 {name=l81 lab=VG2}
 C {devices/lab_pin.sym} 860 1080 0 0 {name=l82 lab=VG2}
 C {devices/lab_pin.sym} 900 1110 0 1 {name=l83 lab=ZQ}
 C {devices/lab_pin.sym} 900 1080 0 1 {name=l84 lab=ZQ}
 T {quad device at the density of pair 2} 820 1130 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1080 0 0 {name=RZ mult=1 model=res_high_po spiceprefix=X W=0.35 L=12.5}
+C {sky130_fd_pr/res_high_po.sym} 1260 1080 0 0 {name=RZ mult=1 model=res_high_po spiceprefix=X W=0.35 L=3.3}
 C {devices/lab_pin.sym} 1260 1050 0 1 {name=l85 lab=ZQ}
 C {devices/lab_pin.sym} 1260 1110 0 1 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 1240 1080 0 0 {name=l87 lab=VSS}
-T {11.6 kohm: quad sources 0.39 V at every Vc} 1200 1130 0 0 0.20 0.20 {}
+T {3.1 kohm: quad sources 0.36 V at every Vc with MQR1, MQR2 and RREF} 1200 1130 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 1600 0 0 {name=MBD mult=1 nf=1 model=pfet_01v8 spiceprefix=X W=15 L=1}
 C {devices/lab_pin.sym} 900 1570 0 1 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 860 1600 0 0 {name=l119 lab=PC}
