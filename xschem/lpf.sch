@@ -318,10 +318,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 970 0 0 {name=l18S lab=VDD}
-C {lab_pin.sym} 1180 1000 0 0 {name=l18G lab=pa}
+C {lab_pin.sym} 1180 1000 0 0 {name=l18G lab=pa2}
 C {lab_pin.sym} 1220 1030 0 0 {name=l18D lab=IF}
 C {lab_pin.sym} 1220 1000 0 0 {name=l18B lab=VDD}
-T {3 units: takes MM1's copy of I_alpha out of IF; share 2.6 nA} 1260 940 0 0 0.25 0.25 {}
+T {3 units: takes MM1's copy of I_alpha out of IF; gate on pa2, behind R2 C2; share 2.6 nA} 1260 940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R1
 W=0.35
 L=148
@@ -424,3 +424,21 @@ C {capa.sym} 1600 1600 0 0 {name=CW5 m=1 value=3f footprint=1206 device="wire lo
 C {lab_pin.sym} 1600 1570 0 0 {name=l29p lab=IREF}
 C {lab_pin.sym} 1600 1630 0 0 {name=l29m lab=VSS}
 T {wire load estimate} 1660 1540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1900 0 0 {name=R2
+W=0.35
+L=280
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 1870 0 0 {name=l30P lab=pa}
+C {lab_pin.sym} 0 1930 0 0 {name=l30M lab=pa2}
+C {lab_pin.sym} -20 1900 0 0 {name=l30B lab=VSS}
+T {with C2 and MPB2's gate 1.26 R1 C1: MPB2's copy of I_alpha ramps with MM1's, which waits for the filter (a faster copy takes IF negative at start-up and parks the IF node at its clamp; a slower one leaves IF high and Vc low); no DC current: the levelled state is unchanged} 60 1840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1900 0 0 {name=C2 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1870 0 0 {name=l31c0 lab=pa2}
+C {lab_pin.sym} 400 1930 0 0 {name=l31c1 lab=VDD}
+T {2 pF to VDD, as MPB2's source; 1.6 pF more is MPB2's gate} 460 1840 0 0 0.25 0.25 {}
+C {capa.sym} 800 1900 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 800 1870 0 0 {name=l32p lab=pa2}
+C {lab_pin.sym} 800 1930 0 0 {name=l32m lab=VDD}
+T {wire load estimate} 860 1840 0 0 0.25 0.25 {}

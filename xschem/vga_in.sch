@@ -15,12 +15,12 @@ C {devices/opin.sym} 0 -80 0 0 {name=p7 lab=GN2}
 C {devices/ipin.sym} 0 -60 0 0 {name=p8 lab=VCM_IN}
 C {devices/ipin.sym} 0 -40 0 0 {name=p9 lab=VG1}
 C {devices/ipin.sym} 0 -20 0 0 {name=p10 lab=VG2}
-C {sky130_fd_pr/res_high_po.sym} 120 180 0 0 {name=RIP mult=1 model=res_high_po spiceprefix=X W=1 L=60}
+C {sky130_fd_pr/res_high_po.sym} 120 180 0 0 {name=RIP mult=1 model=res_high_po spiceprefix=X W=1 L=15}
 C {devices/lab_pin.sym} 120 150 0 1 {name=l1 lab=INP}
 C {devices/lab_pin.sym} 120 210 0 1 {name=l2 lab=VCM_IN}
 C {devices/lab_pin.sym} 100 180 0 0 {name=l3 lab=VSS}
-T {20 kohm: 1 % load on 200 ohm} 60 230 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 500 180 0 0 {name=RIN mult=1 model=res_high_po spiceprefix=X W=1 L=60}
+T {5 kohm: 4 % load on 200 ohm; the pins' common mode, and the squarer's replica with it, settles within 1 us of the squarer's bias at start-up (at 20 kohm, 2 us)} 60 230 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 500 180 0 0 {name=RIN mult=1 model=res_high_po spiceprefix=X W=1 L=15}
 C {devices/lab_pin.sym} 500 150 0 1 {name=l4 lab=INN}
 C {devices/lab_pin.sym} 500 210 0 1 {name=l5 lab=VCM_IN}
 C {devices/lab_pin.sym} 480 180 0 0 {name=l6 lab=VSS}
