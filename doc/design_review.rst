@@ -238,10 +238,11 @@ Status is that of the CI run that the README's results table names.
        for 10 us after EN.
      - Slew aids that conduct only when MID is about 0.4 V from VREF.
      - row ``startup`` (chain_start)
-     - met for this case (7.35 us in the CI run of a116a3e); the row is
-       missed since the control path over mismatch, for another cause
-       (13.2 us at 25 mV, tt, see the design notes' section on start-up;
-       pending)
+     - met for this case (7.35 us in the CI run of a116a3e); the row was
+       missed after the control path over mismatch, for another cause
+       (13.2 us at 25 mV, tt), and is met again at 9.55 us (ss_cold, 25 mV;
+       signoff run of the sources of 283eade) with MPB2's gate behind an RC
+       (design notes' section on start-up)
    * - D4
      - The plan's model fault, "one quad drain given a few tens of fF more
        than its partner, such as a wire-load estimate placed on one drain
@@ -286,9 +287,10 @@ section on the control path over mismatch and in its fifty-sample record.
      - row ``pedestal_sigma`` (pedestal bench, 50 samples, tt);
        ``make mismatch50``
      - met: 34.0 nA (50 samples, tt); every one of the 50 chain samples
-       puts out at most 293 mV at 44 mV. ``ampm_mismatch`` is still missed
-       (1.31 deg, sample 2), by the VGA's phase at the top of its range
-       (pending)
+       puts out at most 280 mV at 44 mV. ``ampm_mismatch`` is met at
+       0.914 deg (sample 10, signoff run of the sources of 283eade) once
+       the VGA's steering sinks and gate-bias replicas were sized for
+       matching (0.913 deg worst of 50 in ``make mismatch50`` of b5c09e8)
    * - T2
      - Subtracting the pedestal ahead of the filter moves the mirror error
        into the subtraction mirror, and the filter's diode, left with only

@@ -35,11 +35,11 @@ extraction (capacitance only); the rest of the VGA (`vga_ctl`) and the other blo
 
 ## Results
 
-These figures are from the clean-clone CI run of commit accf929 (`.ci/run`, 8 cores, 2026-12-23
-22:12 to 22:35 UTC, 1400 s in all): `signoff run signoff/vga.toml` ended SIGNOFF OPEN in 72 s and
-`signoff run signoff/agc.toml` SIGNOFF OPEN in 1294 s, every failing item on the pending list. They
-are the same figures as the `signoff run` of the same sources (commit 049a6d7, 21:13 to 21:53 UTC)
-that the datasheet's tables name. Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot), or of the
+These figures are from `signoff run signoff/agc.toml` (2026-12-24 02:20 to 02:46 UTC, 1586 s with
+other simulations sharing the machine) and `signoff run signoff/vga.toml` (02:51 to 02:52 UTC) of
+the sources of commit 283eade, the sources that the datasheet's tables name; both ended SIGNOFF
+OPEN once `signoff/pending` lost its two met rows (the agc run itself ended FAIL only on those two
+stale rows, `ampm_mismatch` and `startup`). Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot), or of the
 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50 samples for the pedestal row)
 where the row names them. "Extracted core" means that the bench simulated the VGA core's merged
 extraction (capacitance only) with every other block as a schematic (the sign-off prints "on the
@@ -49,32 +49,32 @@ holds every row at every corner.
 
 | figure | limit | result | where | netlist | configuration | status |
 |---|---|---|---|---|---|---|
-| level at 79 mV, tt | 178 to 224 mV | 197.1 mV | tt | extracted core | agc | met |
-| level at 79 mV, every corner | 141 to 283 mV | 170.1 to 205.2 mV | ss_hot, ff_hot | extracted core | agc | met |
-| AM-PM at the VGA output, 25 to 250 mV | at most 1 deg | 2.31 deg (tt 0.33, ss_cold 0.83, ff_hot 0.69) | ss_hot | extracted core | agc | missed at ss_hot |
-| AM-PM of the VGA alone, top to bottom of its range | at most 1 deg | no value at ss_hot (bench refuses its 25 mV level, 189.9 mV) | ss_hot | extracted core | vga | missed at ss_hot |
-| stretch: AM-PM, extracted, worst corner | at most 0.5 deg | 2.31 deg | ss_hot | extracted core | agc | missed |
-| AM-PM over 10 mismatch samples, tt | at most 1 deg | 1.31 deg | tt sample 2 | extracted core | agc | missed |
+| level at 79 mV, tt | 178 to 224 mV | 194.2 mV | tt | extracted core | agc | met |
+| level at 79 mV, every corner | 141 to 283 mV | 167.8 to 200.0 mV | ss_hot, ff_hot | extracted core | agc | met |
+| AM-PM at the VGA output, 25 to 250 mV | at most 1 deg | 2.16 deg (tt 0.30, ss_cold 0.87, ff_hot 0.66) | ss_hot | extracted core | agc | missed at ss_hot |
+| AM-PM of the VGA alone, top to bottom of its range | at most 1 deg | no value at ss_hot (bench refuses its 25 mV level, 187.7 mV) | ss_hot | extracted core | vga | missed at ss_hot |
+| stretch: AM-PM, extracted, worst corner | at most 0.5 deg | 2.16 deg | ss_hot | extracted core | agc | missed |
+| AM-PM over 10 mismatch samples, tt | at most 1 deg | 0.914 deg | tt sample 10 | extracted core | agc | met |
 | spread, 25 to 250 mV | at most 2 dB | 0.94 dB | ss_cold | extracted core | agc | met |
-| HD3 at 250 mV | at most 1 % | 0.413 % | ss_cold | extracted core | agc | met |
+| HD3 at 250 mV | at most 1 % | 0.406 % | ss_hot | extracted core | agc | met |
 | slicer AM-PM, 100 to 200 mV | at most 2 deg | 1.90 deg | ss_hot | extracted core | agc | met |
-| phase under 1 MHz AM | at most 2 deg | 2.04 deg (ss_cold 1.92) | ss_hot | extracted core | agc | missed at ss_hot |
-| duty over mismatch | 45 to 55 % | 48.50 to 51.75 % | tt samples 9 and 10 | extracted core | agc | met |
-| settling after a 10 dB step | at most 4 us | 3.55 us | ss_hot | extracted core | agc | met |
-| supply current, tt | at most 2.5 mA | 1.92 mA | tt | extracted core | agc | met |
+| phase under 1 MHz AM | at most 2 deg | 2.04 deg (ss_cold 1.93) | ss_hot | extracted core | agc | missed at ss_hot |
+| duty over mismatch | 45 to 55 % | 48.39 to 51.78 % | tt samples 9 and 10 | extracted core | agc | met |
+| settling after a 10 dB step | at most 4 us | 3.63 us | ss_hot | extracted core | agc | met |
+| supply current, tt | at most 2.5 mA | 2.07 mA | tt | extracted core | agc | met |
 | slicer hysteresis | at most 1 mV | 0.024 mV | ss_cold | extracted core | agc | met |
-| common-mode loop phase margin | at least 60 deg | 63.6 deg | ff_hot | extracted core | agc | met |
+| common-mode loop phase margin | at least 60 deg | 62.2 deg | ff_hot | extracted core | agc | met |
 | control path's feedback amplifiers, phase margin | at least 60 deg | 65.8 deg | ff_hot | schematic | agc | met |
-| start-up from EN | at most 10 us | 15.35 us (tt 13.2 us), at 25 mV | ss_cold | extracted core | agc | missed |
-| filter corner | 150 to 250 kHz | 151.1 to 239.3 kHz | ss_hot, ff_hot | schematic | agc | met |
-| headroom, quad, sinks and absorbers | at least 100 mV | 180.4 mV | ff_hot | extracted core | agc | met |
-| headroom over 10 samples, ss_cold | at least 100 mV | 152.6 mV | ss_cold sample 3 | extracted core | agc | met |
-| model against transistors on AM-PM | at most 0.3 deg | 0.201 deg | ss_cold | model, extracted core | agc | met |
-| stretch: 1 kHz AM suppression | at least 20 dB | 30.4 dB | ss_hot | model | agc | met |
-| control law | at most 1 dB | 0.70 dB | ff_hot | schematic | agc | met |
-| filter corner at 0 and 70 C, every R and C | 150 to 250 kHz | 151.1 to 247.8 kHz | ss_cold 70 C, ff_hot 0 C | schematic | agc | met |
+| start-up from EN | at most 10 us | 9.55 us (tt 7.03 us), at 25 mV | ss_cold | extracted core | agc | met |
+| filter corner | 150 to 250 kHz | 151.0 to 239.3 kHz | ss_hot, ff_hot | schematic | agc | met |
+| headroom, quad, sinks and absorbers | at least 100 mV | 203.3 mV | ss_hot | extracted core | agc | met |
+| headroom over 10 samples, ss_cold | at least 100 mV | 133.7 mV | ss_cold sample 6 | extracted core | agc | met |
+| model against transistors on AM-PM | at most 0.3 deg | 0.175 deg | ss_cold | model, extracted core | agc | met |
+| stretch: 1 kHz AM suppression | at least 20 dB | 30.9 dB | ss_hot | model | agc | met |
+| control law | at most 1 dB | 0.62 dB | ff_hot | schematic | agc | met |
+| filter corner at 0 and 70 C, every R and C | 150 to 250 kHz | 151.0 to 247.8 kHz | ss_cold 70 C, ff_hot 0 C | schematic | agc | met |
 | pedestal error, sigma over 50 samples, tt | at most 42 nA | 34.0 nA | tt | schematic | agc | met |
-| stretch: spread over 10 samples | at most 2 dB | 5.70 dB | tt sample 7 | extracted core | agc | missed |
+| stretch: spread over 10 samples | at most 2 dB | 5.08 dB | tt sample 7 | extracted core | agc | missed |
 
 The drawn core is DRC clean (the kit's KLayout deck and Magic's rules), matches its schematic in LVS
 (area 4078 um2), and its planted fault (a drain strap to the wrong output) is caught. The slicer's swapped

@@ -70,9 +70,9 @@ extraction (capacitance only) with every other leaf as a schematic. The schemati
 
 | Run | Made by | Netlist |
 |---|---|---|
-| agc | signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC | VGA core extracted, other leaves schematic |
+| agc | signoff run of the sources of commit 283eade, 2026-12-24 02:20 to 02:46 UTC | VGA core extracted, other leaves schematic |
 | schematic | not run | all schematic |
-| vga | signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC | VGA core extracted, its bench fixture schematic |
+| vga | signoff run of the sources of commit 283eade, 2026-12-24 02:51 to 02:52 UTC | VGA core extracted, its bench fixture schematic |
 | schematic_vga | not run | all schematic |
 | temperature | not run | VGA core extracted, other leaves schematic |
 
@@ -110,34 +110,34 @@ Each figure below names its run by its column or its caption. A value in bold mi
 
 ### The chain: results
 
-Extracted columns: signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
+Extracted columns: signoff run of the sources of commit 283eade, 2026-12-24 02:20 to 02:46 UTC (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
 
 | Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ampm` | at most 1 | deg | 0.3309 | 0.8292 | **2.306** | 0.6861 | n/a | missed | not run | not run | not run | not run | not run | not run |
-| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | n/a | **1.311** (sample 2) | missed | not run | not run | not run | not run | not run | not run |
-| `slicer_ampm` | at most 2 | deg | 1.459 | 1.695 | 1.897 | 1.329 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `am_phase` | at most 2 | deg | 1.649 | 1.923 | **2.041** | 1.381 | n/a | missed | not run | not run | not run | not run | not run | not run |
-| `spread` | at most 2 | dB | 0.6780 | 0.9407 | 0.5009 | 0.6459 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `hd3` | at most 1 | % | 0.3577 | 0.4132 | 0.3662 | 0.2685 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | n/a | 51.75 (sample 10) | met | not run | not run | not run | not run | not run | not run |
-| `settle` | at most 4 | us | 2.928 | 3.529 | 3.554 | 2.453 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `idd` | at most 2.5 | mA | 1.917 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
-| `model_agreement` | at most 0.3 | deg | 0.1755 | 0.2010 | 0.1754 | 0.1469 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `lpf_corner` | 150 to 250 | kHz | 190.4 | 157.2 | 151.1 | 239.3 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `level_tt` | 178 to 224 | mV | 197.1 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
-| `level` | 141 to 283 | mV | 197.1 | 176.1 | 170.1 | 205.2 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm` | at most 1 | deg | 0.2966 | 0.8729 | **2.158** | 0.6605 | n/a | missed | not run | not run | not run | not run | not run | not run |
+| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | n/a | 0.9140 (sample 10) | met | not run | not run | not run | not run | not run | not run |
+| `slicer_ampm` | at most 2 | deg | 1.457 | 1.693 | 1.904 | 1.331 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `am_phase` | at most 2 | deg | 1.621 | 1.934 | **2.045** | 1.323 | n/a | missed | not run | not run | not run | not run | not run | not run |
+| `spread` | at most 2 | dB | 0.6904 | 0.9379 | 0.5437 | 0.6081 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `hd3` | at most 1 | % | 0.3006 | 0.3607 | 0.4055 | 0.2450 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | n/a | 51.78 (sample 10) | met | not run | not run | not run | not run | not run | not run |
+| `settle` | at most 4 | us | 3.003 | 3.604 | 3.628 | 2.528 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `idd` | at most 2.5 | mA | 2.066 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `model_agreement` | at most 0.3 | deg | 0.1610 | 0.1749 | 0.1453 | 0.1396 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `lpf_corner` | 150 to 250 | kHz | 190.3 | 157.1 | 151.0 | 239.3 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level_tt` | 178 to 224 | mV | 194.2 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level` | 141 to 283 | mV | 194.2 | 175.5 | 167.8 | 199.9 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `slicer_hysteresis` | at most 1 | mV | 0.01055 | 0.02391 | 0.01695 | 0.007083 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `cm_stability` | at least 60 | deg | 68.14 | 72.83 | 76.29 | 63.64 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `ctl_stability` | at least 60 | deg | 66.94 | 68.33 | 69.13 | 65.83 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `startup` | at most 10 | us | **13.20** | **15.35** | 7.275 | 4.075 | n/a | missed | not run | not run | not run | not run | not run | not run |
-| `ampm_stretch` | at most 0.5 | deg | 0.3309 | **0.8292** | **2.306** | **0.6861** | n/a | missed (stretch) | not run | not run | not run | not run | not run | not run |
-| `am1k_suppression` | at least 20 | dB | 35.44 | 38.80 | 30.44 | 37.51 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
-| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | n/a | **5.699** (sample 7) | missed (stretch) | not run | not run | not run | not run | not run | not run |
-| `headroom` | at least 100 | mV | 210.3 | 227.6 | 201.3 | 180.4 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `lpf_corner_crossing` | 150 to 250 | kHz | 185.5 (temp=70) | 151.1 (temp=70) | 151.1 (temp=70) | 247.8 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
-| `law` | at most 1 | dB | 0.3748 | 0.5243 | 0.4336 | 0.7005 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | n/a | 152.6 (ss_cold sample 3) | met | not run | not run | not run | not run | not run | not run |
+| `cm_stability` | at least 60 | deg | 67.41 | 72.73 | 76.50 | 62.18 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ctl_stability` | at least 60 | deg | 66.94 | 68.32 | 69.13 | 65.82 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `startup` | at most 10 | us | 7.025 | 9.550 | 9.175 | 3.675 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_stretch` | at most 0.5 | deg | 0.2966 | **0.8729** | **2.158** | **0.6605** | n/a | missed (stretch) | not run | not run | not run | not run | not run | not run |
+| `am1k_suppression` | at least 20 | dB | 35.33 | 38.45 | 30.91 | 40.72 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
+| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | n/a | **5.077** (sample 7) | missed (stretch) | not run | not run | not run | not run | not run | not run |
+| `headroom` | at least 100 | mV | 256.9 | 256.7 | 203.3 | 228.9 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `lpf_corner_crossing` | 150 to 250 | kHz | 185.3 (temp=70) | 151.0 (temp=70) | 151.0 (temp=70) | 247.8 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `law` | at most 1 | dB | 0.3500 | 0.4817 | 0.3476 | 0.6235 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | n/a | 133.7 (ss_cold sample 6) | met | not run | not run | not run | not run | not run | not run |
 | `pedestal_sigma` | at most 42 | nA | n/a | n/a | n/a | n/a | 34.01 (sigma of 50 samples) | met | not run | not run | not run | not run | not run | not run |
 
 The benches of rows `lpf_corner`, `ctl_stability`, `lpf_corner_crossing`, `law`, `pedestal_sigma` hold no VGA core, so their extracted columns are all schematic too.
@@ -152,7 +152,7 @@ Rows `model_agreement`, `am1k_suppression` are figures of the model bench: the V
 
 ### The VGA core alone: results
 
-Extracted columns: signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
+Extracted columns: signoff run of the sources of commit 283eade, 2026-12-24 02:51 to 02:52 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
 
 | Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -164,16 +164,14 @@ Rows and parts that do not yet pass, with their reasons as the project records t
 
 | Item | Reason |
 |---|---|
-| `agc:spec:ampm_mismatch` | not yet met: 1.311 deg at tt sample 2 (signoff run of the sources of 049a6d7, and make mismatch50 of the same sources), the other 9 samples 0.27 to 0.91 deg; the pedestal is no longer the cause (sigma 34.0 nA, every part leaves Vc's ceiling below 44 mV): sample 2's Vc sits 9 to 24 % above typical, near the top of the VGA's gain range, where the steered-off pair leaves strong inversion and the phase moves with gain (design review T3, K1); four attempts recorded in the design notes; the VGA's phase over gain is the next issue's work |
-| `agc:spec:ampm` | not yet met at ss_hot only: 2.31 deg (tt 0.33, ss_cold 0.83, ff_hot 0.69), same run; the VGA's phase moves at the top of its gain range at slow, hot and low supply (design review K1); the next issue's work |
-| `agc:spec:am_phase` | not yet met at ss_hot only: 2.04 deg against 2 (tt 1.65, ss_cold 1.92, ff_hot 1.38), same run; the slicer reads the AM that the VGA passes, and its AM-PM is highest at ss_hot (1.90 deg); the next issue's slicer work |
-| `agc:spec:startup` | not yet met: 15.35 us at ss_cold and 13.2 us at tt, both at 25 mV (ff_hot 4.08 us, ss_hot 7.28 us; 250 mV 5.68 us at tt), same run; after the squarer starts, the filter's node travels four R1 C1 time constants from its disabled state and the I_alpha copy at IF lifts that node to its clamp, from where 55 nA brings it back; four attempts recorded in the design notes (start-up after the new squarer), 8.25 us at tt the best (a scratch run with a new bias pin for I_alpha), not kept |
-| `agc:faults:quad_drain_cap` | the fault check needs spec:ampm met at every corner without the fault, and ampm misses at ss_hot (2.31 deg): it can catch nothing until ss_hot is met; the vga bench, the only shorter bench with a phase row, refuses the faulted VGA for its 25 mV level (185.9 mV, scratch run at tt), so there is no shorter row to aim it at |
-| `vga:spec:vga_ampm` | not yet met at ss_hot only: the vga bench refuses its 25 mV run there (189.9 mV, more than 5 % under 200 mV, gain_max 7.03), so the row has no value; 2.27 deg in design review K1; tt, ss_cold and ff_hot met (signoff run of the sources of 049a6d7); the next issue's work |
+| `agc:spec:ampm` | not yet met at ss_hot only: 2.158 deg (tt 0.297, ss_cold 0.873, ff_hot 0.660; signoff run of the sources of 283eade); the VGA's phase moves with gain over the whole range at slow, hot and low supply (design review K1); the next issue's work |
+| `agc:spec:am_phase` | not yet met at ss_hot only: 2.045 deg against 2 (tt 1.621, ss_cold 1.934, ff_hot 1.323), same run; the slicer reads the AM that the VGA passes, and its AM-PM is highest at ss_hot (1.904 deg); the next issue's slicer work |
+| `agc:faults:quad_drain_cap` | the fault check needs spec:ampm met at every corner without the fault, and ampm misses at ss_hot (2.158 deg): it can catch nothing until ss_hot is met; the vga bench, the only shorter bench with a phase row, refuses the faulted VGA for its 25 mV level (185.9 mV, scratch run at tt), so there is no shorter row to aim it at |
+| `vga:spec:vga_ampm` | not yet met at ss_hot only: the vga bench refuses its 25 mV run there (187.7 mV, more than 5 % under 200 mV, gain_max 6.89), so the row has no value; 2.27 deg in design review K1; tt 0.297, ss_cold 0.362 and ff_hot 0.534 deg met (signoff run of the sources of 283eade); the next issue's work |
 
 ### Untrimmed floor over mismatch
 
-Over the 10 mismatch samples of signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 5.699 dB (sample 7), against at most 2 dB, and the level at 79 mV input lies between 178.8 mV (sample 9) and 226.5 mV (sample 2), that is -1.0 to +1.1 dB from 200 mV.
+Over the 10 mismatch samples of signoff run of the sources of commit 283eade, 2026-12-24 02:20 to 02:46 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 5.077 dB (sample 7), against at most 2 dB, and the level at 79 mV input lies between 169.3 mV (sample 9) and 216.7 mV (sample 4), that is -1.4 to +0.7 dB from 200 mV.
 
 ### Level against temperature
 
@@ -183,15 +181,15 @@ The temperature runs: not run.
 
 ![Output level against input amplitude at the three corners (chain_range)](level_vs_input.png)
 
-Output level against input amplitude at the three corners (chain_range). Run: signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, other leaves schematic).
+Output level against input amplitude at the three corners (chain_range). Run: signoff run of the sources of commit 283eade, 2026-12-24 02:20 to 02:46 UTC (VGA core extracted, other leaves schematic).
 
 ![Output phase against input amplitude, about each corner's mid-range, with the ampm row's band (chain_range)](phase_vs_input.png)
 
-Output phase against input amplitude, about each corner's mid-range, with the ampm row's band (chain_range). Run: signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, other leaves schematic).
+Output phase against input amplitude, about each corner's mid-range, with the ampm row's band (chain_range). Run: signoff run of the sources of commit 283eade, 2026-12-24 02:20 to 02:46 UTC (VGA core extracted, other leaves schematic).
 
 ![Gain at 40 MHz from the source EMF against Vc at the three corners (vga bench)](gain_vs_vc.png)
 
-Gain at 40 MHz from the source EMF against Vc at the three corners (vga bench). Run: signoff run of the sources of commit 049a6d7, 2026-12-23 21:13 to 21:53 UTC (VGA core extracted, its bench fixture schematic).
+Gain at 40 MHz from the source EMF against Vc at the three corners (vga bench). Run: signoff run of the sources of commit 283eade, 2026-12-24 02:51 to 02:52 UTC (VGA core extracted, its bench fixture schematic).
 
 Output level against temperature at tt (chain_range): not run.
 
@@ -205,25 +203,28 @@ trim, so the pedestal's mismatch moves Vc and with it the output level of each p
 `spread_mismatch` above gives the figure of the 10 samples of the sign-off run, and the line "Untrimmed
 floor over mismatch" gives the level at 79 mV over the same samples.
 
-A longer run gives the floor over 50 samples. `make mismatch50 MISMATCH_JOBS=7` on the sources of
-commit 049a6d7 (2026-12-23, 22:14 to 22:37 UTC; chain_range at tt, VGA core extracted, other leaves
-schematic, 50 fixed-seed samples) levelled every sample at every level; none was refused:
+A longer run gives the floor over 50 samples. `make mismatch50 MISMATCH_JOBS=4` on the sources of
+commit b5c09e8 (2026-12-24, 00:50 to 01:26 UTC; chain_range at tt, VGA core extracted, other leaves
+schematic, 50 fixed-seed samples) levelled every sample at every level; none was refused. Those
+sources are the signoff run's except the start-up change of commit 283eade (an RC on a gate that
+carries no DC current, and the pins' common-mode resistors at 5 instead of 20 kohm); that change was
+not run over the 50 samples.
 
 | Figure | Limit | Worst | Median | Samples outside |
 |---|---|---|---|---|
-| AM-PM, 25 to 250 mV | at most 1 deg | 1.311 deg (sample 2) | 0.467 deg | 2 of 50 |
-| Spread, 25 to 250 mV | at most 2 dB (stretch) | 8.52 dB (sample 19) | 2.30 dB | 28 of 50 |
-| Duty | 45 to 55 % | 48.50 to 52.29 % | | none |
-| Level at 79 mV | 141 to 283 mV | 160.4 to 236.6 mV | 194.6 mV | none (15 outside the tt row's 178 to 224 mV) |
+| AM-PM, 25 to 250 mV | at most 1 deg | 0.913 deg (sample 15) | 0.428 deg | none |
+| Spread, 25 to 250 mV | at most 2 dB (stretch) | 6.82 dB (sample 19) | 2.31 dB | 27 of 50 |
+| Duty | 45 to 55 % | 48.52 to 52.34 % | | none |
+| Level at 79 mV | 141 to 283 mV | 159.9 to 234.7 mV | | none (13 outside the tt row's 178 to 224 mV) |
 
 The squarer and filter's pedestal error, the untrimmed floor, has a sigma of 34.0 nA at tt over 50
 samples (row `pedestal_sigma`, at most 42 nA): every part leaves Vc's ceiling below 44 mV, where its
-output is at most 293 mV. The two samples over 1 deg are not held at the ceiling. Sample 2's Vc sits 9 to
-24 % above the typical part's, near the top of the VGA's gain range, where its phase moves with gain;
-sample 15's Vc is within 7 % of typical and its phase moves steadily by 1.23 deg from 25 to 250 mV,
-which is the quad's own mismatch (the pending row `ampm_mismatch`). You should expect an untrimmed part to hold its level within the
-specification's 2 dB in about half of the parts (the stretch row `spread_mismatch`), and within 141 to
-283 mV at 79 mV in all 50.
+output is at most 280 mV. The VGA's phase at the top of its gain range, where the pair being steered
+off carries a few percent of the tail, follows that pair's current, and so the matching of the
+steering sinks and of the gate-bias replicas; those devices are sized for it (design notes, rows
+still missed, ampm_mismatch attempts 5 and 6), and no part of the 50 moves more than 0.913 deg. You
+should expect an untrimmed part to hold its level within the specification's 2 dB in about half of
+the parts (the stretch row `spread_mismatch`), and within 141 to 283 mV at 79 mV in all 50.
 
 ## Cost of the MOS loop over temperature
 
@@ -374,10 +375,11 @@ paper's Fig. 2(a)), 1.85 mA at tt, 200 mV peak differential out. Its run of 2026
 | limiter AM-PM, 25 to 250 mV | 0.109 deg | 0.263 deg | 0.015 deg |
 | limiter supply current | 1.853 mA | 1.772 mA | 1.928 mA |
 | limiter small-signal gain, -3 dB bandwidth | 28.3 dB, 1.10 GHz | 32.1 dB, 0.89 GHz | 22.0 dB, 1.44 GHz |
-| this IP's AM-PM (row `ampm`, signoff run of the sources of commit 049a6d7) | 0.331 deg | 0.829 deg | 0.686 deg |
+| this IP's AM-PM (row `ampm`, signoff run of the sources of commit 283eade) | 0.297 deg | 0.873 deg | 0.660 deg |
 
 The limiter was sized for the IP's supply current of that time (1.86 mA at tt); the IP now draws
-1.92 mA at tt, the squarer's bias and the pins' common-mode source having grown by 49 uA for start-up.
+2.07 mA at tt, the squarer's bias and the pins' common-mode source having grown by 49 uA for start-up,
+and the VGA's tail (6 %) and gate-bias replicas (58 uA) for the phase over mismatch.
 At this current in this kit the limiter's AM-PM is lower than this IP's. Its bandwidth is 22 to 36 times the
 carrier, where equation (2) bounds the sine-to-square change at 0.64 deg at tt; the measured shift is
 a sixth of that. The 3 to 5 deg that the paper quotes for bipolar limiters near 1 mA (Section V) came

@@ -318,6 +318,54 @@ coefficient over the root of W L (scratch runs, schematic core), gave:
    With the top-level route estimates added (no change to any mismatched device), the clean-clone CI
    run of a116a3e read 1.36 degree at sample 8, 1.01 at sample 5 and 0.27 to 0.96 degree in the other
    eight; sample 6 took a proper operating point this time and read 0.60 degree.
+4. The control path over mismatch (section below): pedestal sigma 34 nA, and every part leaves Vc's
+   ceiling below 44 mV. Sign-off run of the sources of 049a6d7: 1.311 degree at sample 2, 0.27 to
+   0.91 degree in the other nine. The pedestal is no longer the cause (attempts 5 and 6 below).
+5. Cause of sample 2, from scratch runs of its own chain_range deck (same seed and instance order,
+   so the same part) with Vc driven by an ideal source and an `.ac` at 40 MHz at each Vc: with Vc set
+   for 200 mV out at each level (a perfect control path) the VGA alone moves 1.20 degree over 25 to
+   250 mV (the typical part 0.41); with the Vc that its control path gave, 1.67 degree in `.ac`. So the
+   VGA's own phase over gain, not the control, sets it: from a gain of 2.7 to 8 its phase falls 1.06
+   degree behind (typical 0.40). Setting each device's threshold shift of that part back to zero in
+   turn gave the shares of that excess: the steering sink diodes MD1 and MD2 +0.12 degree each, the
+   control pair's reference MTD +0.115, a quad device of pair 2 +0.08, MPL1 +0.08, MRT +0.07, MPG1
+   +0.07, MC2 +0.05, MPL2 -0.09. On the typical part, a 1 mV shift on each device scaled by the kit's
+   sigma gave a sigma of 0.26 degree for the phase at a gain of 8 against a gain of 2.5 (MD2 0.16, MQR1
+   0.075, the common-mode loads MCL1 and MCL2 0.075 each, MTD 0.06, MD1 0.06). At the top of the range
+   the off pair carries 3 to 4 % of the tail and its sink diode 1.4 uA, in weak inversion, so a
+   millivolt in that branch is several percent of the off pair's current, and the phase at the top
+   follows that current (design review T3).
+   First try: MD1, MD2, MC1 and MC2 at L = 1 um with twice the area, MTD and MRT at L = 4 um, MCL1 and
+   MCL2 at W 8 L 4 um. Over the 10 samples the worst fell to 0.993 degree (sample 10; sample 2 0.72),
+   but the typical part rose from 0.33 to 0.55, ss_cold from 0.83 to 1.18 and the common-mode loop's
+   margin fell to 51.4 degree at ff_hot (`signoff sim signoff/agc.toml chain_range` and `cm_loop`,
+   scratch output folders). The longer sinks removed much of the typical part's lag at the top of the
+   range, which at tt and ss_cold had been offsetting a lag at the bottom: at the same output level the
+   chain lags 0.37 degree more at 250 mV than at 25 mV beyond what `.ac` predicts (block fixture with
+   an ideal Vc, transient at tt). That bottom lag is the quad's own large-signal transfer: it did not
+   move with the squarer taken off the pins, the slicer replaced by capacitors, 300 fF more on the
+   quad's source nodes (+0.03 degree), 20 pF on the sink gates, or the quad model's charge partition
+   set to 0, 0.5 or 1. Taken back. Also tried in `.ac` on the ten parts and dropped: a 30 uA floor in
+   each tail from the reference (sample 2 still 1.09 degree, top gain 8.4), and the output common mode
+   moved by +-20 mV (sample 2 1.31 or 1.08 degree, other samples worse the other way); the
+   gate-bias replicas at four times the width and the same current put the quad sources at 0.17 V.
+6. Matching without a change of length or of the typical curve: MTD and MRT at L = 4 um (same W/L),
+   MD1 and MD2 at three times the area (W 16.8 um, L 0.5 um) with MC1 and MC2 at three times (W 480 um),
+   the gate-bias replicas MQR1 and MQR2 at four times the width with four times their current (MPG1 and
+   MPG2 at W 256 um, RZ at L 3.3 um so that the quad sources stay at 0.36 V). In `.ac` the typical part
+   keeps its curve (0.41 degree) and sample 2 falls from 1.20 to 0.86 degree. In the chain
+   (`signoff sim signoff/agc.toml chain_range --corner tt --samples 10`, VGA core extracted, 00:27 to
+   00:35 UTC on 2026-12-24): 0.30 degree at tt, 0.909 degree worst over the 10 samples (sample 2;
+   sample 10 0.863, the rest 0.23 to 0.70). At the other corners (same kind of run): ss_cold 0.875
+   (0.829 before), ff_hot 0.616 (0.686), ss_hot 2.18 (2.31, still pending); cm_stability 62.2 to 76.5
+   degree, settle 3.58 us at ss_cold, vga_ampm 0.29, 0.37 and 0.53 degree at tt, ss_cold and ff_hot.
+   The tail runs 6 % above its old current (1.36 mA at Vc 0.1 V, through the longer reference pair's
+   lower drain-induced barrier lowering and the finger counts) and the replicas take 58 uA more: idd
+   2.07 mA at tt (1.92 before). In the signoff run of the sources of 283eade (with the start-up change
+   below): 0.914 degree worst (sample 10; sample 2 0.864), tt 0.297, ss_cold 0.873, ff_hot 0.660.
+   Met, with 0.09 degree to spare; the row is no longer pending. What is
+   left is the off pair's weak inversion at the top of the range, which the next issue's VGA work
+   (design review T3, K1) removes at its cause.
 
 settle (4 us, chain_step), missed at ss_cold only. The slowest case is the step down from 79 to 25 mV,
 where the filter needs 3.55 time constants (3.6 us at 158 kHz) and the IF node's response at its
@@ -402,7 +450,32 @@ centred, before mismatch. Attempt 1 is the design that meets it, and it needs th
 
 ## Fifty mismatch samples
 
-### On the control path over mismatch
+### With the VGA's steering sinks and gate-bias replicas matched
+
+`make mismatch50 MISMATCH_JOBS=4` on the sources of commit b5c09e8, 00:50 to 01:26 UTC on 2026-12-24
+(chain_range at tt, VGA core extracted, the other leaves schematics, 50 fixed-seed samples). The
+target exited 0: no sample was refused, the largest wander 0.47 % over the last 2 us of a coarse run
+(limit 1 %). From `build/mismatch50.md` and the samples' post logs:
+
+| figure | limit | worst | median | samples outside |
+|---|---|---|---|---|
+| AM-PM, 25 to 250 mV | at most 1 deg | 0.913 deg (sample 15) | 0.428 deg | none |
+| spread, 25 to 250 mV | at most 2 dB (stretch) | 6.82 dB (sample 19) | 2.31 dB | 27 of 50 |
+| duty | 45 to 55 % | 48.52 to 52.34 % | | none |
+| level at 79 mV | 141 to 283 mV (every corner); 178 to 224 mV (tt) | 159.9 to 234.7 mV | | none; 13 of 50 outside the tt row's band |
+| output at 44 mV | | at most 280.4 mV | | |
+
+Against the run below (the same control path, the VGA's control before its matching): no sample over
+1 deg instead of 2 of 50, the worst 0.913 instead of 1.311 deg and the median 0.43 instead of 0.47;
+the spread, level and duty columns, which the control path and the slicer set, moved little (the
+tables side by side; the spread's worst sample is still sample 19, at 6.8 dB against 8.5 dB before;
+what moved it was not traced).
+The spread stays the stretch row's miss. Its worst samples slope over the range one way or the
+other (sample 19 from 272 mV at 44 mV to 124 mV at 250 mV, sample 7 from 121 mV at 25 mV to 222 mV
+at 250 mV); the pedestal error moves the low levels and an offset of the VGA's zero-gain point would
+move the high ones, but their shares were not separated in this run.
+
+### On the control path over mismatch, before the VGA's control was matched
 
 `make mismatch50 MISMATCH_JOBS=7` on the sources of commit 049a6d7, 22:14 to 22:37 UTC on
 2026-12-23 (chain_range at tt, VGA core extracted, the other leaves schematics, 50 fixed-seed
@@ -733,8 +806,42 @@ more nodes saved (the same start-up file), 2026-12-23.
   undershoot after the squarer's own start) parks the IF node at its clamp, from where 55 nA brings
   it back in microseconds. What would cure it: an IF input that sinks as well as sources near its
   operating point, so that a negative IF cannot move the node, and a squarer whose pair and replica
-  start together. The row stands in `signoff/pending` with the figures of the sign-off run: 13.2 us
-  at tt and 15.35 us at ss_cold, both at 25 mV (ff_hot 4.08 us, ss_hot 7.28 us).
+  start together. The row then stood in `signoff/pending`: 13.2 us at tt and 15.35 us at ss_cold,
+  both at 25 mV (ff_hot 4.08 us, ss_hot 7.28 us).
+- A trace of 2026-12-24 (scratch copy of the chain_start deck at tt, 25 mV, with the inverse square
+  root's nodes saved) split the 13 us in two. First, the gate line pa of I_alpha (about 8 pF at
+  0.55 uA) settles between 3 and 7 us; MPB2's copy reaches IF at once while MM1's waits for R1 C1, so
+  the net IF current is negative from 5.5 to 9.5 us (MX carries nothing), the IF node rises to its
+  clamp near 1.04 V, and the 50 nA of IF brings it back to 0.72 V by 11.5 us. Second, while IF is
+  under the value that puts Iout at its ceiling, MLIM limits the MO branch and the node m (about
+  2 pF of mirror gates) falls from 0.95 to 0.36 V; it comes back at the ceiling's excess over Iout,
+  0.3 to 0.4 uA, which took 11.5 to 14.5 us, with Vc at its ceiling (219 mV out against 191 mV) until
+  then.
+5. MPB2's gate behind R2 C2 (R2 W 0.35 um L 280 um, C2 2 pF to VDD, with MPB2's own gate 1.26 R1 C1),
+   so that its copy of I_alpha ramps with MM1's, and the pins' common-mode resistors RIP and RIN at
+   5 kohm (L 15 um) instead of 20 kohm, so that the pins' common mode, and the squarer's replica with
+   it, settles within 1 us of the squarer's bias instead of 2 us. R2 C2 carries no DC current, so the
+   levelled state does not move; RIP and RIN load the 200 ohm source by 4 % instead of 1 %
+   (0.13 dB at the pins). Scratch chain_start runs of the same sources with the old vga_ctl (same
+   command, `--corner` each): 6.9, 9.525, 9.1 and 3.65 us at tt, ss_cold, ss_hot and ff_hot, against
+   13.2, 15.35, 7.28 and 4.08 before; pedestal sigma over 20 samples 28.574 nA against 28.577,
+   law 0.350 dB against 0.375 at tt (the lpf bench holds vga_in), ctl_loop and chain_step unchanged
+   at tt, chain_range at tt ampm 0.324 against 0.331 deg. In the signoff run of the sources of
+   283eade (with the VGA's control matched, section above): 7.03, 9.55, 9.18 and 3.68 us; 250 mV
+   5.5 to 6.98 us. Met; the row is no longer pending, with 0.45 us to spare at ss_cold.
+   Tried on the way and dropped (scratch runs at 25 mV): the RC alone (tt 8.35 us and ss_cold 9.73,
+   but ss_hot 10.48 and ff_hot 7.35, because I_alpha, which follows IREF, creeps for about 10 us at
+   the hot corners, and a lagging MPB2 then leaves IF high and Vc low, down to -4.8 dB); shorter or
+   two-section RCs (IF parked again, up to 11.8 us) and a longer one (-6 dB undershoot); a faster pa
+   line (MR3 four times, MPA L 4 um: 0.1 us alone, worse with the 5 kohm resistors); a catch on
+   node m from gl (7.7 us at tt, but it leaks 40 nA at ff_hot, where the 25 mV point sits at the
+   ceiling's knee, MY 1.886 uA against MLIM's 1.887 uA); a replica-referenced catch on m (leaks at tt
+   and ff_hot or catches under the collapse at ss_cold: no reference holds at every corner, so m
+   keeps its collapse); an nfet diode from ISQ to IREF against the squarer's start spike (9.15 us at
+   tt: the spike helps f climb, the dip after it is what hurts); a diode across R2 (no change); half
+   of I_alpha (moves the levelled output). What remains at ss_cold is the filter node's travel from
+   0.12 V once the squarer starts at about 3.5 us; a squarer bias that slews its 40 pF of coupling
+   faster is the next lever. The spread of start-up over mismatch was not run.
 
 ## Run time of the chain benches
 
