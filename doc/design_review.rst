@@ -327,5 +327,6 @@ section on the control path over mismatch and in its fifty-sample record.
      - the clean-clone CI time, read in the closing note
      - met: 1400 s for the whole ``.ci/run`` of commit accf929 on 8 cores
        (2494 s before), with the fourth corner and every sample, row and
-       fault; the fault itself is pending while ``ampm`` misses at ss_hot
+       fault; 1483 s for that of 669eacc (agc 1343 s); the fault itself is
+       pending while ``ampm`` misses at ss_hot
 

@@ -39,7 +39,9 @@ These figures are from `signoff run signoff/agc.toml` (2026-12-24 02:20 to 02:46
 other simulations sharing the machine) and `signoff run signoff/vga.toml` (02:51 to 02:52 UTC) of
 the sources of commit 283eade, the sources that the datasheet's tables name; both ended SIGNOFF
 OPEN once `signoff/pending` lost its two met rows (the agc run itself ended FAIL only on those two
-stale rows, `ampm_mismatch` and `startup`). Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot), or of the
+stale rows, `ampm_mismatch` and `startup`). The clean-clone CI run of commit 669eacc (`.ci/run`,
+8 cores, 2026-12-24 02:56 to 03:21 UTC, 1483 s in all: vga 97 s, agc 1343 s, both SIGNOFF OPEN)
+gave the same figures. Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot), or of the
 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50 samples for the pedestal row)
 where the row names them. "Extracted core" means that the bench simulated the VGA core's merged
 extraction (capacitance only) with every other block as a schematic (the sign-off prints "on the
