@@ -359,8 +359,9 @@ coefficient over the root of W L (scratch runs, schematic core), gave:
    sample 10 0.863, the rest 0.23 to 0.70). At the other corners (same kind of run): ss_cold 0.875
    (0.829 before), ff_hot 0.616 (0.686), ss_hot 2.18 (2.31, still pending); cm_stability 62.2 to 76.5
    degree, settle 3.58 us at ss_cold, vga_ampm 0.29, 0.37 and 0.53 degree at tt, ss_cold and ff_hot.
-   The tail runs 6 % above its old current (1.36 mA at Vc 0.1 V, through the longer reference pair's
-   lower drain-induced barrier lowering and the finger counts) and the replicas take 58 uA more: idd
+   The tail runs 6 % above its old current (1.36 mA at Vc 0.1 V in a scratch operating point: the
+   reference pair's tail MRT carries 2.7 % more and the sink mirrors 3.4 % more; the device effect
+   behind each was not traced) and the replicas take 58 uA more: idd
    2.07 mA at tt (1.92 before). In the signoff run of the sources of 283eade (with the start-up change
    below): 0.914 degree worst (sample 10; sample 2 0.864), tt 0.297, ss_cold 0.873, ff_hot 0.660.
    Met, with 0.09 degree to spare; the row is no longer pending. What is
