@@ -7,6 +7,11 @@ slow. Fingers of one model and length that join the same four nets (drain and so
 order) become one device with nf fingers and the summed width, junction areas and perimeters,
 each area kept on the net that it sits on. A device whose terminals are all one net (a shorted
 dummy) is dropped, as LVS drops it. Every other line, and every wiring capacitor, is copied as it is.
+
+A finger whose drain and source are one net (a MOS capacitor) gets from Magic its drain's share of
+the diffusion as ad, pd and the whole net's diffusion, already counted on the net's other devices,
+as as, ps. Its source is given its drain's share instead: the kit cell's end columns are equal, so
+over the device the two sides hold equal halves.
 """
 
 import re
@@ -45,16 +50,19 @@ def merge(lines):
         first, second = sorted((drain, source))
         key = (model, values["l"], values["w"], gate, body, first, second)
         if key not in groups:
-            groups[key] = {"name": name, "w": 0.0, "nf": 0, "area": {first: 0.0, second: 0.0},
-                           "perimeter": {first: 0.0, second: 0.0}}
+            groups[key] = {"name": name, "w": 0.0, "nf": 0, "area": [0.0, 0.0], "perimeter": [0.0, 0.0]}
             out.append(key)
         group = groups[key]
+        if drain == source:
+            values["as"], values["ps"] = values["ad"], values["pd"]
+        # sides in the order of their nets; with one net, drain first
+        side = 0 if drain == first else 1
         group["w"] += values["w"]
         group["nf"] += 1
-        group["area"][drain] += values["ad"]
-        group["area"][source] += values["as"]
-        group["perimeter"][drain] += values["pd"]
-        group["perimeter"][source] += values["ps"]
+        group["area"][side] += values["ad"]
+        group["area"][1 - side] += values["as"]
+        group["perimeter"][side] += values["pd"]
+        group["perimeter"][1 - side] += values["ps"]
     merged = []
     for item in out:
         if isinstance(item, str):
@@ -63,8 +71,8 @@ def merge(lines):
         model, length, _, gate, body, first, second = item
         group = groups[item]
         merged.append(f"{group['name']} {first} {gate} {second} {body} {model} w={group['w']:.6g} l={length:.6g} "
-                      f"nf={group['nf']} ad={group['area'][first]:.6g} as={group['area'][second]:.6g} "
-                      f"pd={group['perimeter'][first]:.6g} ps={group['perimeter'][second]:.6g}\n")
+                      f"nf={group['nf']} ad={group['area'][0]:.6g} as={group['area'][1]:.6g} "
+                      f"pd={group['perimeter'][0]:.6g} ps={group['perimeter'][1]:.6g}\n")
     return merged
 
 

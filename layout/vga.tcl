@@ -4,7 +4,8 @@
 set qw 6.25;  set ql 1.0;  set qnf 2    ;# quad half: MQ W=25 nf=4 in two halves
 set aw 9.5;   set al 1.0;  set anf 10   ;# absorber MA half: W=190 nf=20 in two halves
 set bw 7.5;   set bl 1.0;  set bnf 4    ;# absorber MB half: W=60 nf=8 in two halves
-set cw 1.78;  set cl 1.78               ;# neutraliser CN
+set cw 1.15;  set cl 1.15               ;# neutraliser CN
+set nw 6.0;   set nl 0.5;  set nnf 4    ;# MOS neutraliser MN: W=24 nf=4, one device turned
 set rw 0.35;  set rtot 100.0; set rseg 4 ;# Ro: the kit's 0.35 um cell, L=100 in even segments
 
 # wiring
@@ -72,13 +73,13 @@ proc place {cell name x y {flip 0} {turn 0}} {
     identify $name
 }
 
-# tap ring on a rectangle's centre line
-proc tapring {diff cont x0 y0 x1 y1} {
+# tap strips on centre lines {x0 y0 x1 y1 ...}, each horizontal or vertical
+proc taplines {diff cont lines} {
     set h [expr {$::tapw / 2.0}]
-    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+    foreach {a b c d} $lines {
         rect $diff [expr {$a - $h}] [expr {$b - $h}] [expr {$c + $h}] [expr {$d + $h}]
     }
-    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+    foreach {a b c d} $lines {
         set sx [expr {$a == $c ? 0.085 : -0.3}]
         set sy [expr {$b == $d ? 0.085 : -0.3}]
         rect $cont [expr {$a - $sx}] [expr {$b - $sy}] [expr {$c + $sx}] [expr {$d + $sy}]
@@ -88,6 +89,11 @@ proc tapring {diff cont x0 y0 x1 y1} {
         set sy [expr {$b == $d ? 0.085 : -0.4}]
         rect mcon [expr {$a - $sx}] [expr {$b - $sy}] [expr {$c + $sx}] [expr {$d + $sy}]
     }
+}
+
+# tap ring on a rectangle's centre line
+proc tapring {diff cont x0 y0 x1 y1} {
+    taplines $diff $cont [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1]
 }
 
 # port label
@@ -213,9 +219,20 @@ set cpw [expr {$cw / 2.0 + 0.93}]
 set cph [expr {$cl / 2.0 + 0.2}]
 set cvy [expr {$cl / 2.0 + 1.775}]  ;# top-plate via: capm.11 keeps met3 1.34 from capm
 set yc [expr {$dny + 0.4 + 0.25 + $cvy}]
+set cb [expr {$yc + $cph}]          ;# plate edge away from the tub: the output bar's side
+# MOS neutraliser, turned (fingers across) beside the plate on the tub's outer side, in the
+# substrate: diffusion 0.75 past the tub's n-well (its gate via below it clear of the first
+# column), the inner gate column 0.4 out of the plate
+set nh [expr {[width $nnf $nl] / 2.0}]
+set nxf [expr {($nnf - 1) * ($nl + 0.29) / 2.0 + 0.48}]   ;# gate column half length
+set ymn [expr {$dny + 0.4 + 0.75 + $nh}]
+set xgn [expr {$cpx - $cpw - 0.4}]                    ;# inner gate column
+set xmn [expr {$xgn - $nw / 2.0 - $gpn}]
+set xtn [expr {$xmn - $nw / 2.0 - $gpn - 0.75}]       ;# p-tap to VSS past the outer gate ends
 
 proc tub {n} {
-    global qw ql gpn sdq ygq qitems ringx ringy pwx pwy yc cpx cvy cw cl
+    global qw ql gpn sdq ygq qitems ringx ringy pwx pwy yc cpx cvy cw cl cb
+    global nw nl nnf nh nxf ymn xgn xmn xtn
     set row [mosrow sky130_fd_pr__nfet_01v8_lvt $qw $ql 0 $qitems xq${n}_ $gpn]
     set placed [lindex $row 0]
     # sources at the centre strap; outer drains up, inner drains down (tub frame)
@@ -243,6 +260,22 @@ proc tub {n} {
         via v3 0 $yv
         via v2 0 $yv
         vwire m2 0 [expr {$s * $ygq}] $yv $::gline
+    }
+    # MOS neutralisers beside them, on the same gate and output: gate column to the plate's
+    # via stack on met2; drain and source columns to one met2 strap on the output bar
+    set mn [devcell sky130_fd_pr__nfet_01v8_lvt w $nw l $nl nf $nnf guard 0 topc 1 botc 1]
+    foreach s {1 -1} k {a b} {
+        set y [expr {$s * $ymn}]
+        place $mn xn${n}$k $xmn $y 0 1
+        set yv [expr {$s * ($yc - $cvy)}]
+        vwire m1 $xgn $yv [expr {$y + $s * $nxf}] 0.23
+        via v1 $xgn $yv
+        hwire m2 $xgn 0 $yv $::gline
+        foreach c [columns $nnf $nl] { via v1 $xmn [expr {$y + $c}] }
+        set yb [expr {$s * ($cb + 0.4)}]
+        vwire m2 $xmn [expr {$y - $s * $nnf / 2.0 * ($nl + 0.29)}] $yb 0.4
+        via v2 $xmn $yb
+        taplines psd psc [list $xtn [expr {$y - $nh}] $xtn [expr {$y + $nh}]]
     }
 }
 
@@ -273,10 +306,12 @@ hwire m2 [expr {-$xe}] $xt [expr {-$sdq}] $strap
 via v2 [expr {-$xt}] $sdq
 via v2 $xt [expr {-$sdq}]
 
-# neutraliser bottom plates: OUTP pair above to the right trunk, OUTN pair below to the left
-set cb [expr {$yc + $cph}]
-rect m3 [expr {-$tx + $cpx - $cpw}] $cb $xt [expr {$cb + 0.8}]
-rect m3 [expr {-$xt}] [expr {-$cb - 0.8}] [expr {$tx - $cpx + $cpw}] [expr {-$cb}]
+# neutraliser bottom plates and MOS neutraliser straps: OUTP pair above to the right trunk,
+# OUTN pair below to the left. Each bar runs on past the far MOS neutraliser's tap, so that all
+# four lie under their bar alike (a bar ending over one would load its gate less).
+set xnb [expr {$tx - $xtn + 0.5}]
+rect m3 [expr {-$xnb}] $cb $xt [expr {$cb + 0.8}]
+rect m3 [expr {-$xt}] [expr {-$cb - 0.8}] $xnb [expr {-$cb}]
 
 # deep n-well ring to VDD, out past the trunks
 set xv [expr {$xt + 1.5}]
@@ -337,12 +372,17 @@ via v2 [expr {-$xt}] $yr(1)
 
 # ---------------------------------------------------------------- VSS ring
 set gx [expr {$xv + 1.5}]
-set gtop [expr {$cb + 0.8 + 1.0}]
+set gtop [expr {$cb + 0.8 + 1.6}]   ;# as far over the OUTP bar as the upper dummy's VSS line is under the OUTN bar
 set gbot [expr {$ymid - 1.2}]
 tapring psd psc [expr {-$gx}] $gbot $gx $gtop
 # dummy resistors: both heads to VSS
 foreach r [list -1 [expr {2 * $rseg}]] {
     foreach s {1 -1} { hwire m1 [expr {$s * ($rhe - 0.2)}] [expr {$s * $gx}] $yr($r) 0.3 }
+}
+# MOS neutraliser taps: up to the ring, down to the upper dummy's VSS line
+foreach sx {1 -1} {
+    vwire m1 [expr {$sx * ($tx - $xtn)}] $ymn $gtop 0.3
+    vwire m1 [expr {$sx * ($tx - $xtn)}] [expr {-$ymn}] $yr(-1) 0.3
 }
 
 # ---------------------------------------------------------------- absorbers

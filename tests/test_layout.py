@@ -28,13 +28,14 @@ def schematic():
 
 
 def drawn(sizes):
-    """W, L, nf of each device as the script draws it: two equal halves, or segments in series."""
+    """W, L, nf of each device as the script draws it: two equal halves, one whole device, or segments in series."""
     s = sizes
     quad = {"W": 2 * s["qnf"] * s["qw"], "L": s["ql"], "nf": 2 * s["qnf"]}
     out = {f"MQ{k}": quad for k in (1, 2, 3, 4)}
     out.update({f"MA{k}": {"W": 2 * s["anf"] * s["aw"], "L": s["al"], "nf": 2 * s["anf"]} for k in (1, 2)})
     out.update({f"MB{k}": {"W": 2 * s["bnf"] * s["bw"], "L": s["bl"], "nf": 2 * s["bnf"]} for k in (1, 2)})
     out.update({f"CN{k}": {"W": s["cw"], "L": s["cl"]} for k in (1, 2, 3, 4)})
+    out.update({f"MN{k}": {"W": s["nnf"] * s["nw"], "L": s["nl"], "nf": s["nnf"]} for k in (1, 2, 3, 4)})
     out.update({name: {"W": s["rw"], "L": s["rtot"]} for name in ("RLP", "RLN")})
     return out
 

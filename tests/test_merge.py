@@ -41,6 +41,25 @@ def test_fingers_in_both_orientations_become_one_device(tmp_path):
     assert float(values["ps"]) == pytest.approx(4 * 6.54)
 
 
+def test_a_mos_capacitor_keeps_its_own_diffusion(tmp_path):
+    """Drain and source on one net: Magic gives the source the whole net's diffusion, which is
+    counted once on the net's other devices; each side keeps the drain's share."""
+    source = tmp_path / "moscap.spice"
+    source.write_text(".subckt core OUT G VSS\n"
+                      "X0 OUT G OUT VSS sky130_fd_pr__nfet_01v8_lvt ad=0.87 pd=6.29 as=24.65 ps=178.12 w=6 l=0.5\n"
+                      "X1 OUT G OUT VSS sky130_fd_pr__nfet_01v8_lvt ad=1.74 pd=12.58 as=0 ps=0 w=6 l=0.5\n"
+                      "X2 OUT G OUT VSS sky130_fd_pr__nfet_01v8_lvt ad=0.87 pd=6.29 as=0 ps=0 w=6 l=0.5\n"
+                      "X3 OUT G OUT VSS sky130_fd_pr__nfet_01v8_lvt ad=0.87 pd=6.29 as=0 ps=0 w=6 l=0.5\n"
+                      ".ends\n")
+    out = tmp_path / "merged.spice"
+    assert run(source, out).returncode == 0
+    nets, values = devices(out)["X0"]
+    assert nets == ["OUT", "G", "OUT", "VSS", "sky130_fd_pr__nfet_01v8_lvt"]
+    assert int(values["nf"]) == 4 and float(values["w"]) == pytest.approx(24.0)
+    assert float(values["ad"]) == pytest.approx(4.35) and float(values["as"]) == pytest.approx(4.35)
+    assert float(values["pd"]) == pytest.approx(31.45) and float(values["ps"]) == pytest.approx(31.45)
+
+
 def test_other_lines_are_kept(tmp_path):
     out = tmp_path / "merged.spice"
     assert run(CASE, out).returncode == 0
