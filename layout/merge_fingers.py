@@ -10,8 +10,10 @@ dummy) is dropped, as LVS drops it. Every other line, and every wiring capacitor
 
 A finger whose drain and source are one net (a MOS capacitor) gets from Magic its drain's share of
 the diffusion as ad, pd and the whole net's diffusion, already counted on the net's other devices,
-as as, ps. Its source is given its drain's share instead: the kit cell's end columns are equal, so
-over the device the two sides hold equal halves.
+as as, ps. Its drain's share is half of its own diffusion, so the device's diffusion is twice the
+sum of its fingers' drain shares; it is split as the kit cell draws its nf + 1 columns, drains on
+the int((nf + 1) / 2) odd ones and sources on the int((nf + 2) / 2) even ones, which is what the
+schematic's ad, as, pd and ps expressions give.
 """
 
 import re
@@ -55,6 +57,7 @@ def merge(lines):
         group = groups[key]
         if drain == source:
             values["as"], values["ps"] = values["ad"], values["pd"]
+            group["one_net"] = True
         # sides in the order of their nets; with one net, drain first
         side = 0 if drain == first else 1
         group["w"] += values["w"]
@@ -70,6 +73,12 @@ def merge(lines):
             continue
         model, length, _, gate, body, first, second = item
         group = groups[item]
+        if group.get("one_net"):
+            nf = group["nf"]
+            drains, sources = (nf + 1) // 2, (nf + 2) // 2
+            for pair in (group["area"], group["perimeter"]):
+                total = sum(pair)
+                pair[:] = [total * drains / (drains + sources), total * sources / (drains + sources)]
         merged.append(f"{group['name']} {first} {gate} {second} {body} {model} w={group['w']:.6g} l={length:.6g} "
                       f"nf={group['nf']} ad={group['area'][0]:.6g} as={group['area'][1]:.6g} "
                       f"pd={group['perimeter'][0]:.6g} ps={group['perimeter'][1]:.6g}\n")

@@ -4,8 +4,7 @@
 set qw 6.25;  set ql 1.0;  set qnf 2    ;# quad half: MQ W=25 nf=4 in two halves
 set aw 9.5;   set al 1.0;  set anf 10   ;# absorber MA half: W=190 nf=20 in two halves
 set bw 7.5;   set bl 1.0;  set bnf 4    ;# absorber MB half: W=60 nf=8 in two halves
-set cw 1.15;  set cl 1.15               ;# neutraliser CN
-set nw 6.0;   set nl 0.5;  set nnf 4    ;# MOS neutraliser MN: W=24 nf=4, one device turned
+set nw 5.5;   set nl 0.45; set nnf 4    ;# MOS neutraliser MN: W=22 nf=4, one device turned
 set rw 0.35;  set rtot 100.0; set rseg 4 ;# Ro: the kit's 0.35 um cell, L=100 in even segments
 
 # wiring
@@ -202,7 +201,7 @@ set ygq [expr {$qw / 2.0 + $gpn + 1.0}]   ;# quad gate lines
 # ---------------------------------------------------------------- quad tubs
 # Tub 1 holds MQ1 (outer halves, GP1, OUTN) and MQ2 (inner, GN1, OUTP) as ABBA; tub 2 is
 # tub 1 turned by 180 deg: MQ3 (outer, GP2, OUTP) and MQ4 (inner, GN2, OUTN), so the
-# outputs read N P P N | P N N P and every strap, line and cap has a twin.
+# outputs read N P P N | P N N P and every strap, line and neutraliser has a twin.
 set qitems [list {dum 1 0} [list X $qnf 0] [list Y $qnf 0] [list Y $qnf 1] [list X $qnf 1] {dum 1 1}]
 set hr [rowhalf $qitems $ql]
 set ringx [expr {$hr + 0.9}]
@@ -213,26 +212,22 @@ set nstrip 2.0
 set tx [expr {$pwx + $nstrip / 2.0}]
 set dnx [expr {$tx + $pwx + 1.03}]
 set dny [expr {$pwy + 1.03}]
-# kit MIM cell: plate cw + 1.86 by cl + 0.4, top plate 0.73 left of the cell origin
-set cpx 0.73
-set cpw [expr {$cw / 2.0 + 0.93}]
-set cph [expr {$cl / 2.0 + 0.2}]
-set cvy [expr {$cl / 2.0 + 1.775}]  ;# top-plate via: capm.11 keeps met3 1.34 from capm
-set yc [expr {$dny + 0.4 + 0.25 + $cvy}]
-set cb [expr {$yc + $cph}]          ;# plate edge away from the tub: the output bar's side
-# MOS neutraliser, turned (fingers across) beside the plate on the tub's outer side, in the
-# substrate: diffusion 0.75 past the tub's n-well (its gate via below it clear of the first
-# column), the inner gate column 0.4 out of the plate
+# MOS neutraliser, turned (fingers across) over the tub's outer side, in the substrate:
+# diffusion 0.75 past the tub's n-well, its gate via 0.5 below the diffusion, the inner gate
+# column within the span of the outer halves' gate line (+-5.2) so that the gate route runs
+# straight up from it
 set nh [expr {[width $nnf $nl] / 2.0}]
 set nxf [expr {($nnf - 1) * ($nl + 0.29) / 2.0 + 0.48}]   ;# gate column half length
 set ymn [expr {$dny + 0.4 + 0.75 + $nh}]
-set xgn [expr {$cpx - $cpw - 0.4}]                    ;# inner gate column
+set yv [expr {$dny + 0.65}]                           ;# gate via, between n-well and diffusion
+set xgn -1.175                                        ;# inner gate column
 set xmn [expr {$xgn - $nw / 2.0 - $gpn}]
 set xtn [expr {$xmn - $nw / 2.0 - $gpn - 0.75}]       ;# p-tap to VSS past the outer gate ends
+set cb [expr {$ymn + $nh - 0.825}]  ;# output bar's edge towards the tub: the bar covers the far column
 
 proc tub {n} {
-    global qw ql gpn sdq ygq qitems ringx ringy pwx pwy yc cpx cvy cw cl cb
-    global nw nl nnf nh nxf ymn xgn xmn xtn
+    global qw ql gpn sdq ygq qitems ringx ringy pwx pwy cb
+    global nw nl nnf nh nxf ymn yv xgn xmn xtn
     set row [mosrow sky130_fd_pr__nfet_01v8_lvt $qw $ql 0 $qitems xq${n}_ $gpn]
     set placed [lindex $row 0]
     # sources at the centre strap; outer drains up, inner drains down (tub frame)
@@ -250,27 +245,16 @@ proc tub {n} {
     # body ring and its p-well
     tapring psd psc [expr {-$ringx}] [expr {-$ringy}] $ringx $ringy
     rect pwell [expr {-$pwx}] [expr {-$pwy}] $pwx $pwy
-    # neutralisers: the outer device's above, the inner device's below; top plate to the gate
-    set cap [devcell sky130_fd_pr__cap_mim_m3_1 w $cw l $cl]
-    foreach s {1 -1} k {a b} {
-        set y [expr {$s * $yc}]
-        place $cap cn${n}$k $cpx $y
-        set yv [expr {$y - $s * $cvy}]
-        vwire m4 0 $y $yv 0.6
-        via v3 0 $yv
-        via v2 0 $yv
-        vwire m2 0 [expr {$s * $ygq}] $yv $::gline
-    }
-    # MOS neutralisers beside them, on the same gate and output: gate column to the plate's
-    # via stack on met2; drain and source columns to one met2 strap on the output bar
+    # MOS neutralisers: the outer device's above, the inner device's below. Gate: met2 straight
+    # from its gate line to a via under the inner gate column, met1 along the column. Drain and
+    # source columns: one met2 strap landing on the output bar.
     set mn [devcell sky130_fd_pr__nfet_01v8_lvt w $nw l $nl nf $nnf guard 0 topc 1 botc 1]
     foreach s {1 -1} k {a b} {
         set y [expr {$s * $ymn}]
         place $mn xn${n}$k $xmn $y 0 1
-        set yv [expr {$s * ($yc - $cvy)}]
-        vwire m1 $xgn $yv [expr {$y + $s * $nxf}] 0.23
-        via v1 $xgn $yv
-        hwire m2 $xgn 0 $yv $::gline
+        vwire m2 $xgn [expr {$s * $ygq}] [expr {$s * $yv}] $::gline
+        via v1 $xgn [expr {$s * $yv}]
+        vwire m1 $xgn [expr {$s * $yv}] [expr {$y + $s * $nxf}] 0.23
         foreach c [columns $nnf $nl] { via v1 $xmn [expr {$y + $c}] }
         set yb [expr {$s * ($cb + 0.4)}]
         vwire m2 $xmn [expr {$y - $s * $nnf / 2.0 * ($nl + 0.29)}] $yb 0.4
@@ -306,8 +290,8 @@ hwire m2 [expr {-$xe}] $xt [expr {-$sdq}] $strap
 via v2 [expr {-$xt}] $sdq
 via v2 $xt [expr {-$sdq}]
 
-# neutraliser bottom plates and MOS neutraliser straps: OUTP pair above to the right trunk,
-# OUTN pair below to the left. Each bar runs on past the far MOS neutraliser's tap, so that all
+# output bars for the MOS neutraliser straps: OUTP pair above to the right trunk, OUTN pair
+# below to the left. Each bar runs on past the far MOS neutraliser's tap, so that all
 # four lie under their bar alike (a bar ending over one would load its gate less).
 set xnb [expr {$tx - $xtn + 0.5}]
 rect m3 [expr {-$xnb}] $cb $xt [expr {$cb + 0.8}]

@@ -34,7 +34,6 @@ def drawn(sizes):
     out = {f"MQ{k}": quad for k in (1, 2, 3, 4)}
     out.update({f"MA{k}": {"W": 2 * s["anf"] * s["aw"], "L": s["al"], "nf": 2 * s["anf"]} for k in (1, 2)})
     out.update({f"MB{k}": {"W": 2 * s["bnf"] * s["bw"], "L": s["bl"], "nf": 2 * s["bnf"]} for k in (1, 2)})
-    out.update({f"CN{k}": {"W": s["cw"], "L": s["cl"]} for k in (1, 2, 3, 4)})
     out.update({f"MN{k}": {"W": s["nnf"] * s["nw"], "L": s["nl"], "nf": s["nnf"]} for k in (1, 2, 3, 4)})
     out.update({name: {"W": s["rw"], "L": s["rtot"]} for name in ("RLP", "RLN")})
     return out

@@ -43,7 +43,8 @@ def test_fingers_in_both_orientations_become_one_device(tmp_path):
 
 def test_a_mos_capacitor_keeps_its_own_diffusion(tmp_path):
     """Drain and source on one net: Magic gives the source the whole net's diffusion, which is
-    counted once on the net's other devices; each side keeps the drain's share."""
+    counted once on the net's other devices; the device's own diffusion is split as the kit cell's
+    columns and the schematic's expressions: two drain columns and three source columns for nf 4."""
     source = tmp_path / "moscap.spice"
     source.write_text(".subckt core OUT G VSS\n"
                       "X0 OUT G OUT VSS sky130_fd_pr__nfet_01v8_lvt ad=0.87 pd=6.29 as=24.65 ps=178.12 w=6 l=0.5\n"
@@ -56,8 +57,9 @@ def test_a_mos_capacitor_keeps_its_own_diffusion(tmp_path):
     nets, values = devices(out)["X0"]
     assert nets == ["OUT", "G", "OUT", "VSS", "sky130_fd_pr__nfet_01v8_lvt"]
     assert int(values["nf"]) == 4 and float(values["w"]) == pytest.approx(24.0)
-    assert float(values["ad"]) == pytest.approx(4.35) and float(values["as"]) == pytest.approx(4.35)
-    assert float(values["pd"]) == pytest.approx(31.45) and float(values["ps"]) == pytest.approx(31.45)
+    # the schematic's int((nf+1)/2) * W/nf * 0.29 and int((nf+2)/2) * W/nf * 0.29, and their perimeters
+    assert float(values["ad"]) == pytest.approx(2 * 6 * 0.29) and float(values["as"]) == pytest.approx(3 * 6 * 0.29)
+    assert float(values["pd"]) == pytest.approx(2 * 2 * 6.29) and float(values["ps"]) == pytest.approx(2 * 3 * 6.29)
 
 
 def test_other_lines_are_kept(tmp_path):
