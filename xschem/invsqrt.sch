@@ -541,17 +541,17 @@ C {lab_pin.sym} 20 1900 0 0 {name=l30B lab=VSS}
 T {Iout out of VCN} 60 1840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1900 0 0 {name=RCP
 W=0.35
-L=109
+L=95
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 1870 0 0 {name=l31P lab=VCM_C}
 C {lab_pin.sym} 400 1930 0 0 {name=l31M lab=VCP}
 C {lab_pin.sym} 380 1900 0 0 {name=l31B lab=VSS}
-T {Rc: Vc = 2 Iout Rc, 200 mV out at 79 mV in (tt), 109 um with the drawn core} 460 1840 0 0 0.25 0.25 {}
+T {Rc: Vc = 2 Iout Rc, 200 mV out at 79 mV in (tt), 95 um with the drawn, MOS-neutralised core} 460 1840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 800 1900 0 0 {name=RCN
 W=0.35
-L=109
+L=95
 model=res_high_po
 spiceprefix=X
 mult=1}
