@@ -147,6 +147,31 @@ def amplitude(time, signal, start=0.0, min_cycles=8):
     return float(np.mean(amplitudes))
 
 
+def drift(time, signal, reference, frequency, start=0.0, level=0.0, parts=2, min_cycles=4):
+    """How far amplitude and phase move over the window after start: (amplitude drift in %, phase drift in deg).
+
+    The window is cut into `parts` equal parts; in each, the amplitude (half the peak-to-peak,
+    averaged over whole cycles) and the phase lag behind reference (crossings of level) are taken
+    as the figures are. The drifts are the largest minus the smallest over the parts, the
+    amplitude's in % of their mean: a linear ramp by r over the window reads r (parts - 1) / parts.
+    """
+    time, signal = _check(time, signal)
+    _, reference = _check(time, reference)
+    if parts < 2:
+        raise MeasureError(f"a drift needs at least 2 parts of the window, not {parts}")
+    span = (time[-1] - start) / parts
+    if start < time[0] or span * frequency < min_cycles + 1:
+        raise MeasureError(f"the window after {start:g} s is too short for {parts} parts of {min_cycles + 1} cycles")
+    sizes, phases = [], []
+    for part in range(parts):
+        begin = start + part * span
+        keep = (time >= begin) & (time <= begin + span)
+        sizes.append(amplitude(time[keep], signal[keep], begin, min_cycles))
+        phases.append(phase_deg(time[keep], signal[keep], reference[keep], frequency, begin, level, min_cycles=min_cycles))
+    sizes = np.array(sizes)
+    return float(100 * (sizes.max() - sizes.min()) / np.mean(sizes)), phase_range_deg(phases)
+
+
 def duty_pct(time, signal, level, start=0.0, min_cycles=8):
     """Share of each period that the signal spends above level, in %, averaged over whole periods."""
     time, signal = _check(time, signal)

@@ -243,6 +243,81 @@ def test_hysteresis_refuses_a_one_way_sweep():
         signals.hysteresis(sweep, 0.9 + 0.9 * np.tanh(sweep / 0.001), 0.9)
 
 
+# drift over a measured window
+
+def moving(ramp=0.0, turn_deg=0.0, periods=20, points=200, offset=0.0, lag_deg=10.0):
+    """A carrier whose amplitude grows by the share ramp and whose lag grows by turn_deg over the run."""
+    time = np.arange(periods * points + 1) * (T / points)
+    share = time / time[-1]
+    angle = 2 * math.pi * F * time - np.radians(lag_deg + turn_deg * share)
+    return time, 0.1 * (1 + ramp * share) * np.sin(angle) + offset
+
+
+def test_a_steady_carrier_does_not_drift():
+    time, wave = moving()
+    _, ref = moving(lag_deg=0.0)
+    amp, phase = signals.drift(time, wave, ref, F)
+    assert amp < 1e-4 and phase < 1e-4
+
+
+@pytest.mark.parametrize("ramp", [0.01, -0.01])
+def test_an_amplitude_ramp_reads_half_its_size_between_halves(ramp):
+    time, wave = moving(ramp=ramp)
+    _, ref = moving(lag_deg=0.0)
+    amp, phase = signals.drift(time, wave, ref, F)
+    assert amp == pytest.approx(0.5, abs=0.02)
+    assert phase < 1e-3
+
+
+@pytest.mark.parametrize("turn", [0.1, -0.1])
+def test_a_phase_drift_reads_half_its_size_between_halves(turn):
+    time, wave = moving(turn_deg=turn)
+    _, ref = moving(lag_deg=0.0)
+    amp, phase = signals.drift(time, wave, ref, F)
+    assert phase == pytest.approx(0.05, abs=0.003)
+    assert amp < 5e-3
+
+
+def test_drift_over_three_parts_reads_two_thirds_of_a_ramp():
+    time, wave = moving(ramp=0.03, periods=30)
+    _, ref = moving(lag_deg=0.0, periods=30)
+    assert signals.drift(time, wave, ref, F, parts=3)[0] == pytest.approx(2.0, abs=0.05)
+
+
+def test_drift_takes_the_crossings_at_the_given_level():
+    time, wave = moving(turn_deg=0.1, offset=0.15)
+    _, ref = moving(lag_deg=0.0)
+    assert signals.drift(time, wave, ref, F, level=0.15)[1] == pytest.approx(0.05, abs=0.003)
+    with pytest.raises(MeasureError):
+        signals.drift(time, wave, ref, F)
+
+
+def test_drift_measures_after_start_only():
+    time, early = moving(ramp=0.5)
+    _, late = moving()
+    _, ref = moving(lag_deg=0.0)
+    wave = np.where(time < 5 * T, early, late)
+    assert signals.drift(time, wave, ref, F)[0] > 1.0
+    assert signals.drift(time, wave, ref, F, start=5 * T)[0] < 1e-3
+
+
+@pytest.mark.parametrize("start, parts", [(12 * T, 2), (0.0, 5), (-T, 2), (0.0, 1)])
+def test_drift_refuses_a_window_it_cannot_split(start, parts):
+    time, wave = moving()
+    _, ref = moving(lag_deg=0.0)
+    with pytest.raises(MeasureError):
+        signals.drift(time, wave, ref, F, start=start, parts=parts)
+
+
+def test_drift_refuses_a_flat_or_mismatched_signal():
+    time, wave = moving()
+    _, ref = moving(lag_deg=0.0)
+    with pytest.raises(MeasureError):
+        signals.drift(time, np.full_like(time, 0.1), ref, F)
+    with pytest.raises(MeasureError):
+        signals.drift(time, wave[:-1], ref, F)
+
+
 # worst-of figures, in both orders
 
 def test_spread_in_both_orders():
