@@ -1,42 +1,54 @@
 * chain_am: 80 mV carrier with 1 MHz AM at 30 %, slicer output phase
 .include ../spice/agc.spice
 
-.param en0=1 ic_f=0
+.param en0=1
 
 * envelope: 80 mV peak differential, 30 % at 1 MHz
 Vamp amp 0 SIN(0.08 0.024 1e6)
 .include chain.inc
 
-* levelled state of the filter capacitor
-.ic v(xdut.xlpf.f)={ic_f}
+* every node, held in the fine run's operating point at the levelled state
+.include levelled.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* the first coarse run starts from the filter's operating point, not from 0 V
+* the coarse run starts from the operating point (no carrier), not from 0 V
 op
-let f_op = v(xdut.xlpf.f)
-alterparam ic_f = $&f_op
+let k = 0
+foreach node $levelled
+  let k = k + 1
+  let x = v($node)
+  alterparam lv$&k = $&x
+end
 reset
 
-* coarse run with the modulation on: 7.5 us. It only sets the filter's state, so it runs at
+* coarse run with the modulation on: 8 us, whole AM periods and carrier cycles, so that the fine
+* run's source restarts in phase with the state it starts from. It sets the levelled state, at
 * reltol 1e-3 (see chain_range for what that moves); the fine run goes back to the sign-off's.
-echo "chain_am: coarse run, 7.5 us"
+echo "chain_am: coarse run, 8 us"
 option reltol=1e-3
-save xdut.xlpf.f
-tran 1n 7.5u
-meas tran f_end avg v(xdut.xlpf.f) from=6.5u to=7.5u
+save $levelled
+tran 1n 8u
 
-* fine run from the levelled state: 0.3 us, then two AM periods, at 50 ps (500 points a
-* carrier cycle; 25 ps moved the peak-to-peak phase by 0.006 deg at tt, design notes)
-echo "chain_am: fine run, 2.35 us"
-alterparam ic_f = $&f_end
+* the levelled state: every node at the coarse run's last point
+let k = 0
+foreach node $levelled
+  let k = k + 1
+  let x = v($node)[length(v($node)) - 1]
+  alterparam lv$&k = $&x
+end
+
+* fine run from the levelled state: a 0.1 us lead-in, the two AM periods that the post measures
+* and compares, and two carrier cycles that complete the last period's cycles, at 50 ps (500
+* points a carrier cycle; 25 ps moved the peak-to-peak phase by 0.006 deg at tt, design notes)
+echo "chain_am: fine run, 2.15 us"
 reset
 * reset keeps an option set here: back to the sign-off's reltol ([spice] of signoff/agc.toml)
 option reltol=1e-4
 save emfp emfn xdut.outp xdut.outn car
-tran 50p 2.35u
+tran 50p 2.15u
 let emf = v(emfp) - v(emfn)
 let vout = v(xdut.outp) - v(xdut.outn)
 wrdata am.txt emf vout car

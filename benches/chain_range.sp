@@ -2,34 +2,36 @@
 .include ../spice/agc.spice
 
 .param amp_mv=79 en0=1
-.param ic_f=0
-* coarse run length; longer only for runs outside the sign-off (make temperature)
+* coarse run length, rounded to whole carrier cycles; longer only for runs outside the sign-off
+* (make temperature)
 .param coarse_us=7.5
-.csparam tcoarse={coarse_us*1e-6}
+.csparam tcoarse={floor(coarse_us*40+0.5)/40*1e-6}
 
 Vamp amp 0 {amp_mv*1e-3}
 .include chain.inc
 .include probe_core.inc
 xprobe vdd xdut.gp1 xdut.gn1 xdut.gp2 xdut.gn2 xdut.outp xdut.outn xdut.sp xdut.sn xdut.ibp xdut.pc core_probe
 
-* levelled state of the filter capacitor
-.ic v(xdut.xlpf.f)={ic_f}
+* every node, held in a fine run's operating point at the levelled state
+.include levelled.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* the first coarse run starts from the filter's operating point, not from 0 V
+* the first coarse run starts from the operating point (no carrier), not from 0 V
 op
-let f_op = v(xdut.xlpf.f)
-alterparam ic_f = $&f_op
+let k = 0
+foreach node $levelled
+  let k = k + 1
+  let x = v($node)
+  alterparam lv$&k = $&x
+end
 reset
 
-* coarse run's end, the end of its last 0.2 us, and the four 0.5 us windows of its last 2 us
+* coarse run's end, and the four 0.5 us windows of its last 2 us
 let t_x = tcoarse
 set t_end = "$&t_x"
-let t_x = tcoarse - 0.2u
-set t_avg = "$&t_x"
 let t_x = tcoarse - 2u
 set t_a = "$&t_x"
 let t_x = tcoarse - 1.5u
@@ -40,21 +42,20 @@ let t_x = tcoarse - 0.5u
 set t_d = "$&t_x"
 echo "chain_range: coarse run of each level: $t_end s"
 
-* Levels run from the top down: the first starts from the filter's operating point (Vc at its
-* ceiling), where 250 mV's large squared current levels it in well under a microsecond, and each
-* level after it starts from the levelled state of the one above. Rising from the ceiling at
-* 25 mV is slow: the IF node and the held diode move on 55 nA (3.4 % wander at tt).
+* Levels run from the top down: the first starts from the operating point (Vc at its ceiling),
+* where 250 mV's large squared current levels it in well under a microsecond, and each level
+* after it starts from the levelled state of the one above. Rising from the ceiling at 25 mV is
+* slow: the IF node and the held diode move on 55 nA (3.4 % wander at tt).
 foreach level 250 141 79 44 25
   * coarse run: 7.5 us by default, over 7 filter time constants at the slowest corner. It
-  * only sets the filter's state, at reltol 1e-3 in half the time of 1e-4: at tt that moved the
+  * sets the levelled state, at reltol 1e-3 in half the time of 1e-4: at tt that moved the
   * levelled Vc by 0.1 %, the output by 0.09 % and no phase by over 0.001 deg (design notes).
   echo "chain_range: $level mV: coarse run"
   alterparam amp_mv = $level
   reset
   option reltol=1e-3
-  save xdut.xlpf.f xdut.vcp xdut.vcn
+  save $levelled
   tran 1n $t_end
-  meas tran f_end avg v(xdut.xlpf.f) from=$t_avg to=$t_end
 
   * Vc over the last 2 us in four 0.5 us means: a levelled state holds still
   let vc_coarse = v(xdut.vcp) - v(xdut.vcn)
@@ -66,11 +67,19 @@ foreach level 250 141 79 44 25
   echo $&vc_a $&vc_b $&vc_c $&vc_d > $fname
   echo "chain_range: $level mV: Vc $&vc_d V at the end of the coarse run"
 
+  * the levelled state: every node at the coarse run's last point
+  let k = 0
+  foreach node $levelled
+    let k = k + 1
+    let x = v($node)[length(v($node)) - 1]
+    alterparam lv$&k = $&x
+  end
+
   * fine run from the levelled state, at 50 ps: 500 points a carrier cycle; 25 ps moved no
-  * phase by over 0.001 deg nor the duty by 0.01 % at tt (design notes). Headroom is read at
-  * 25 and 250 mV only, so only those runs save the probe devices' Vds and Vdsat.
+  * phase by over 0.001 deg nor the duty by 0.01 % at tt (design notes). 0.1 us lead-in, then
+  * the 0.5 us that the post measures and checks for drift. Headroom is read at 25 and 250 mV
+  * only, so only those runs save the probe devices' Vds and Vdsat.
   echo "chain_range: $level mV: fine run"
-  alterparam ic_f = $&f_end
   reset
   * reset keeps an option set here: back to the sign-off's reltol ([spice] of signoff/agc.toml)
   option reltol=1e-4

@@ -19,6 +19,20 @@ HD3_MV = 250
 MARGIN_MV = (25, 250)
 SETTLE_FROM_US = 0.3
 WANDER_PCT = 1.0
+# The chain benches restart each fine run from the levelled state and measure after a short lead-in.
+LEVELLED_FROM_US = 0.1
+# Largest drift over a chain bench's measured window: between its halves (chain_range) or its two AM
+# periods (chain_am, which also compares their phase peak to peak). The signoff sim runs of
+# 2026-12-24 read at most 0.026 % and 0.0018 deg (chain_range at the four corners and in mismatch
+# samples 1 and 2 at tt) and 0.038 %, 0.0014 deg and 0.0065 deg peak to peak (chain_am at tt). The
+# ends of 5 us fine runs at tt, levelled by themselves, read 0.008 % and 0.0006 deg over 0.5 us, and
+# 0.025 %, 0.0002 deg and 0.0054 deg peak to peak over two AM periods. The restart that held the
+# filter capacitor alone read up to 2.0 % and 0.25 deg (44 mV at ff_hot), and 0.29 % and 0.012 deg
+# in chain_am.
+DRIFT_AMP_PCT = 0.1
+DRIFT_PHASE_DEG = 0.005
+DRIFT_PP_DEG = 0.02
+AM_HZ = 1e6
 
 
 def say(name, value):
@@ -39,6 +53,28 @@ def fine_window(table):
     if table["time"][-1] - start < 8 / CARRIER_HZ:
         raise MeasureError("the fine transient is shorter than 0.3 us plus 8 cycles")
     return start
+
+
+def levelled_window(table, name):
+    """The measured part of a fine run that starts from the levelled state: all but its 0.1 us lead-in."""
+    start = table["time"][0] + LEVELLED_FROM_US * 1e-6
+    if table["time"][-1] - start < 8 / CARRIER_HZ:
+        raise MeasureError(f"{name}: the fine run is shorter than its 0.1 us lead-in plus 8 cycles")
+    return start
+
+
+def held_still(name, amp_pct, phase_deg, pp_deg=None):
+    """Refuse a measured window whose output still moves: the chain was not levelled."""
+    moved = [f"{amp_pct:.3g} % in amplitude", f"{phase_deg:.3g} deg in phase"]
+    bound = [f"{DRIFT_AMP_PCT:g} %", f"{DRIFT_PHASE_DEG:g} deg"]
+    still = amp_pct <= DRIFT_AMP_PCT and phase_deg <= DRIFT_PHASE_DEG
+    if pp_deg is not None:
+        moved.append(f"{pp_deg:.3g} deg in phase peak to peak")
+        bound.append(f"{DRIFT_PP_DEG:g} deg")
+        still = still and pp_deg <= DRIFT_PP_DEG
+    if not still:
+        raise MeasureError(f"{name}: the output moves by {', '.join(moved[:-1])} and {moved[-1]} over the measured "
+                           f"window, more than {', '.join(bound[:-1])} and {bound[-1]}: the chain is not levelled")
 
 
 def margins(table):
@@ -77,19 +113,23 @@ def levelled_vc(folder, level):
 
 def chain_range(folder):
     vdd = supply_volts()
-    phases, amplitudes = [], []
+    phases, amplitudes, drifts = [], [], []
     worst_margin = None
     worst_wander = None
     for level in RANGE_MV:
         wander = levelled_vc(folder, level)
         worst_wander = wander if worst_wander is None else max(worst_wander, wander)
-        table = signals.read_table(os.path.join(folder, f"range_{level}.txt"), ["time", "emf", "vout", "car", "idd"])
+        name = f"range_{level}.txt"
+        table = signals.read_table(os.path.join(folder, name), ["time", "emf", "vout", "car", "idd"])
         time = table["time"]
-        start = fine_window(table)
+        start = levelled_window(table, name)
         keep = time >= start
         # Crossings are taken at the output's own mean: the untrimmed offset can exceed the
         # carrier at the low levels, and a cycle's mean crossing time does not move with it.
         offset = float(np.mean(table["vout"][keep]))
+        drift = signals.drift(time, table["vout"], table["emf"], CARRIER_HZ, start, level=offset)
+        held_still(f"{level} mV", *drift)
+        drifts.append(drift)
         say(f"offset_{level}mv_mv", 1e3 * offset)
         phase = signals.phase_deg(time, table["vout"], table["emf"], CARRIER_HZ, start, level=offset)
         size = signals.amplitude(time, table["vout"], start)
@@ -110,18 +150,46 @@ def chain_range(folder):
     say("spread_db", signals.spread_db(amplitudes))
     say("margin_mv", 1e3 * worst_margin)
     say("vc_wander_pct", worst_wander)
+    say("drift_amp_pct", max(amp for amp, _ in drifts))
+    say("drift_phase_deg", max(phase for _, phase in drifts))
 
 
 def chain_am(folder):
     vdd = supply_volts()
     table = signals.read_table(os.path.join(folder, "am.txt"), ["time", "emf", "vout", "car"])
-    start = fine_window(table)
-    _, lags = signals.cycle_phases_deg(table["time"], table["car"], table["emf"], CARRIER_HZ, start, vdd / 2)
-    if (table["time"][-1] - start) < 2e-6:
-        raise MeasureError("fewer than two 1 MHz AM periods measured")
-    _, sizes = signals.cycle_amplitudes(table["time"], table["vout"], start)
+    time = table["time"]
+    start = levelled_window(table, "am.txt")
+    periods = int(np.floor((time[-1] - start) * AM_HZ + 1e-6))
+    if periods < 2:
+        raise MeasureError("am.txt: fewer than two 1 MHz AM periods after the lead-in")
+    stop = start + periods / AM_HZ
+    centres, lags = signals.cycle_phases_deg(time, table["car"], table["emf"], CARRIER_HZ, start, vdd / 2)
+    ends, sizes = signals.cycle_amplitudes(time, table["vout"], start)
+    middles = ends - 0.5 / CARRIER_HZ
+    lags, centres = lags[centres <= stop], centres[centres <= stop]
+    sizes, middles = sizes[middles <= stop], middles[middles <= stop]
+    # each AM period alone: its phase track and mean level must repeat in the next
+    tracks, means, levels = [], [], []
+    for period in range(periods):
+        begin = start + period / AM_HZ
+        inside = (centres > begin) & (centres <= begin + 1 / AM_HZ)
+        cycles = (middles > begin) & (middles <= begin + 1 / AM_HZ)
+        if inside.sum() != round(CARRIER_HZ / AM_HZ) or cycles.sum() != round(CARRIER_HZ / AM_HZ):
+            raise MeasureError(f"am.txt: AM period {period + 1} holds {inside.sum()} phases and {cycles.sum()} "
+                               f"amplitudes, not the {CARRIER_HZ / AM_HZ:g} carrier cycles of a period")
+        tracks.append(float(lags[inside].max() - lags[inside].min()))
+        means.append(float(np.mean(lags[inside])))
+        levels.append(float(np.mean(sizes[cycles])))
+    levels = np.array(levels)
+    amp_pct = float(100 * (levels.max() - levels.min()) / np.mean(levels))
+    phase = signals.phase_range_deg(means)
+    pp = max(tracks) - min(tracks)
+    held_still("am.txt", amp_pct, phase, pp)
     say("phase_pp_deg", float(lags.max() - lags.min()))
     say("vout_am_pct", 100 * float((sizes.max() - sizes.min()) / (sizes.max() + sizes.min())))
+    say("drift_amp_pct", amp_pct)
+    say("drift_phase_deg", phase)
+    say("drift_pp_deg", pp)
 
 
 def step_times(time, envelope):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from tables import figures, write
-from meas import post
+from meas import post, signals
 
 F = post.CARRIER_HZ
 T = 1 / F
@@ -14,14 +14,16 @@ VDD = 1.8
 
 
 def carrier(time, amplitude, lag_deg, duty=0.5):
-    angle = 2 * math.pi * F * time - math.radians(lag_deg)
+    """Output and slicer output; amplitude and lag may be arrays over time."""
+    angle = 2 * math.pi * F * time - np.radians(lag_deg)
     vout = amplitude * np.sin(angle)
     # a steep-edged square wave, high while sin > cos(pi duty), centred on the sine's peak
     car = VDD * (0.5 + 0.5 * np.tanh(8 * (np.sin(angle) - math.cos(math.pi * duty))))
     return vout, car
 
 
-def fine_time(cycles=22, points=200):
+def fine_time(cycles=24, points=200):
+    """A fine run as the chain benches write it: 0.1 us lead-in and 0.5 us measured."""
     return np.arange(cycles * points + 1) * (T / points)
 
 
@@ -30,11 +32,15 @@ def supply(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
 
 
-def range_folder(folder, lags, sizes, duty=0.5, margin=0.2, vc_means=(0.30, 0.30, 0.30, 0.30), offsets=None):
+def range_folder(folder, lags, sizes, duty=0.5, margin=0.2, vc_means=(0.30, 0.30, 0.30, 0.30), offsets=None,
+                 ramps=None, turns=None):
+    """Five levels; ramps (share of the size) and turns (deg) move each level linearly over its run."""
     time = fine_time()
+    share = time / time[-1]
     for index, (level, lag, size) in enumerate(zip(post.RANGE_MV, lags, sizes)):
         (folder / f"wander_{level}.txt").write_text(" ".join(f"{value:g}" for value in vc_means) + "\n")
-        vout, car = carrier(time, size, lag, duty)
+        vout, car = carrier(time, size * (1 + (ramps[index] if ramps else 0.0) * share),
+                            lag + (turns[index] if turns else 0.0) * share, duty)
         vout = vout + (offsets[index] if offsets else 0.0)
         columns = {"time": time, "emf": 1e-3 * level * np.sin(2 * math.pi * F * time), "vout": vout, "car": car,
                    "idd": np.full_like(time, -2.0e-3)}
@@ -102,6 +108,58 @@ def test_chain_range_fails_without_a_wander_file(tmp_path, supply, capsys):
     assert "wander_250.txt" in capsys.readouterr().err
 
 
+def test_chain_range_prints_no_drift_of_a_steady_output(tmp_path, supply, capsys):
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5)
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["drift_amp_pct"][0] < 0.005 and found["drift_phase_deg"][0] < 0.001
+
+
+@pytest.mark.parametrize("ramps, turns, level", [
+    ([0, 0, 0.01, 0, 0], None, 79),
+    ([0, 0, 0, 0, -0.01], None, 250),
+    (None, [0, 0.1, 0, 0, 0], 44),
+    (None, [-0.1, 0, 0, 0, 0], 25),
+])
+def test_chain_range_refuses_an_output_that_still_moves(tmp_path, supply, capsys, ramps, turns, level):
+    # a 1 % ramp over the run moves the halves of the window by about 0.4 %, a 0.1 deg turn by 0.04 deg
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5, ramps=ramps, turns=turns)
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert f"{level} mV" in error and "not levelled" in error
+
+
+@pytest.mark.parametrize("ramps, turns", [
+    ([0.0016, 0, 0, 0, 0.0008], [0.008, 0, 0, 0, 0.004]),
+    ([0.0008, 0, 0, 0, 0.0016], [0.004, 0, 0, 0, 0.008]),
+])
+def test_chain_range_drift_is_the_worst_level_in_either_order(tmp_path, supply, capsys, ramps, turns):
+    # the window is 20 of the run's 24 cycles: between its halves a ramp r moves 10/24 r
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5, ramps=ramps, turns=turns)
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["drift_amp_pct"][0] == pytest.approx(100 * 0.0016 * 10 / 24, rel=0.1)
+    assert found["drift_phase_deg"][0] == pytest.approx(0.008 * 10 / 24, rel=0.1)
+
+
+def test_chain_range_measures_after_the_lead_in(tmp_path, supply, capsys):
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5)
+    table = signals.read_table(str(tmp_path / "range_79.txt"))
+    early = table["time"] < post.LEVELLED_FROM_US * 1e-6 - T
+    table["vout"] = np.where(early, 1.05 * table["vout"], table["vout"])
+    write(tmp_path / "range_79.txt", table)
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["vout_79mv_mv"][0] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_chain_range_refuses_a_fine_run_too_short_to_split(tmp_path, supply, capsys):
+    range_folder(tmp_path, [10.0] * 5, [0.2] * 5)
+    table = signals.read_table(str(tmp_path / "range_141.txt"))
+    write(tmp_path / "range_141.txt", {name: column[: 14 * 200] for name, column in table.items()})
+    assert post.main(["post", "chain_range", str(tmp_path)]) == 1
+    assert "too short" in capsys.readouterr().err
+
+
 def test_chain_range_worst_phase_in_either_order(tmp_path, supply, capsys):
     range_folder(tmp_path, [10.8, 10.0, 10.0, 10.0, 10.0], [0.2] * 5)
     post.main(["post", "chain_range", str(tmp_path)])
@@ -127,6 +185,61 @@ def test_chain_range_fails_without_margin_vectors(tmp_path, supply, capsys):
                                       "idd": np.full_like(time, -2e-3)})
     assert post.main(["post", "chain_range", str(tmp_path)]) == 1
     assert "vds_" in capsys.readouterr().err
+
+
+def am_folder(folder, tracks=(0.6, 0.6), means=(10.0, 10.0), levels=(0.2, 0.2), periods=2.15):
+    """am.txt as chain_am writes it: lead-in, two AM periods, two carrier cycles. Each AM period has
+    its own phase track (peak to peak), mean lag and mean output level."""
+    time = np.arange(int(round(periods * 1e-6 * F * 200)) + 1) * (T / 200)
+    second = time >= post.LEVELLED_FROM_US * 1e-6 + 1e-6
+    am = np.sin(2 * math.pi * 1e6 * time)
+    lag = np.where(second, means[1] + tracks[1] / 2 * am, means[0] + tracks[0] / 2 * am)
+    size = np.where(second, levels[1], levels[0]) * (1 + 0.03 * am)
+    vout, car = carrier(time, size, lag)
+    write(folder / "am.txt", {"time": time, "emf": 0.08 * (1 + 0.3 * am) * np.sin(2 * math.pi * F * time),
+                              "vout": vout, "car": car})
+
+
+def test_chain_am_figures(tmp_path, supply, capsys):
+    am_folder(tmp_path)
+    assert post.main(["post", "chain_am", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["phase_pp_deg"][0] == pytest.approx(0.6, abs=0.02)
+    assert found["vout_am_pct"][0] == pytest.approx(3.0, abs=0.1)
+    assert found["drift_pp_deg"][0] < 0.003 and found["drift_phase_deg"][0] < 0.002
+    assert found["drift_amp_pct"][0] < 0.02
+
+
+@pytest.mark.parametrize("change", [{"tracks": (0.6, 0.63)}, {"tracks": (0.63, 0.6)}, {"means": (10.0, 10.02)},
+                                    {"levels": (0.2, 0.201)}, {"levels": (0.201, 0.2)}])
+def test_chain_am_refuses_periods_that_differ(tmp_path, supply, capsys, change):
+    am_folder(tmp_path, **change)
+    assert post.main(["post", "chain_am", str(tmp_path)]) == 1
+    assert "not levelled" in capsys.readouterr().err
+
+
+def test_chain_am_refuses_a_period_that_misses_a_cycle(tmp_path, supply, capsys):
+    am_folder(tmp_path)
+    table = signals.read_table(str(tmp_path / "am.txt"))
+    gap = (table["time"] > 0.5e-6) & (table["time"] < 0.5e-6 + 1.5 * T)
+    table["car"] = np.where(gap, VDD, table["car"])
+    write(tmp_path / "am.txt", table)
+    assert post.main(["post", "chain_am", str(tmp_path)]) == 1
+    assert "AM period 1 holds 39 phases" in capsys.readouterr().err
+
+
+def test_chain_am_refuses_fewer_than_two_periods(tmp_path, supply, capsys):
+    am_folder(tmp_path, periods=2.05)
+    assert post.main(["post", "chain_am", str(tmp_path)]) == 1
+    assert "two 1 MHz AM periods" in capsys.readouterr().err
+
+
+def test_chain_am_refuses_a_missing_or_garbled_file(tmp_path, supply, capsys):
+    assert post.main(["post", "chain_am", str(tmp_path)]) == 1
+    assert "am.txt" in capsys.readouterr().err
+    (tmp_path / "am.txt").write_text(" time emf vout car\n 0 0 x 0\n")
+    assert post.main(["post", "chain_am", str(tmp_path)]) == 1
+    assert "am.txt" in capsys.readouterr().err
 
 
 def test_supply_must_be_known(tmp_path, monkeypatch, capsys):
