@@ -1,24 +1,28 @@
 * chain_step: settling after 10 dB input steps, up and down
 .include ../spice/agc.spice
 
-.param en0=1 ic_f=0
+.param en0=1
 .param first=0.079 second=0.25 step1=100u step2=106u
 
 * envelope: first level, a 20 ns step to the second at step1, back at step2
 Vamp amp 0 PWL(0 {first} {step1} {first} {step1+20n} {second} {step2} {second} {step2+20n} {first})
 .include chain.inc
 
-* levelled state of the filter capacitor
-.ic v(xdut.xlpf.f)={ic_f}
+* every node, held in the stepped run's operating point at the levelled state
+.include levelled.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* the first coarse run starts from the filter's operating point, not from 0 V
+* the first coarse run starts from the operating point (no carrier), not from 0 V
 op
-let f_op = v(xdut.xlpf.f)
-alterparam ic_f = $&f_op
+let k = 0
+foreach node $levelled
+  let k = k + 1
+  let x = v($node)
+  alterparam lv$&k = $&x
+end
 reset
 
 foreach run 1 2
@@ -32,19 +36,26 @@ foreach run 1 2
     set fname = step_low.txt
   end
 
-  * coarse run at the first level, steps held off; it only sets the filter's state, so it
-  * runs at reltol 1e-3, and the stepped run goes back to the sign-off's reltol
+  * coarse run at the first level, steps held off, 7.5 us (300 carrier cycles, so that the
+  * source restarts in phase); it sets the levelled state at reltol 1e-3, and the stepped run
+  * goes back to the sign-off's reltol
   echo "chain_step: $fname: coarse run, 7.5 us"
   alterparam step1 = 100u
   alterparam step2 = 106u
   reset
   option reltol=1e-3
-  save xdut.xlpf.f
+  save $levelled
   tran 1n 7.5u
-  meas tran f_end avg v(xdut.xlpf.f) from=7.3u to=7.5u
+
+  * the levelled state: every node at the coarse run's last point
+  let k = 0
+  foreach node $levelled
+    let k = k + 1
+    let x = v($node)[length(v($node)) - 1]
+    alterparam lv$&k = $&x
+  end
 
   * from the levelled state: step at 0.5 us, back at 6.5 us, 8.5 us to settle after it
-  alterparam ic_f = $&f_end
   alterparam step1 = 0.5u
   alterparam step2 = 6.5u
   echo "chain_step: $fname: stepped run, 15 us"

@@ -99,7 +99,7 @@ def test_levelled_list_and_ic_cards_agree():
         assert levelled_problems(handle.read()) == []
 
 
-@pytest.mark.parametrize("deck", ["chain_range.sp", "chain_am.sp"])
+@pytest.mark.parametrize("deck", ["chain_range.sp", "chain_am.sp", "chain_step.sp"])
 def test_chain_deck_holds_the_levelled_state(deck):
     with open(os.path.join(BENCHES, deck)) as handle:
         text = handle.read()
