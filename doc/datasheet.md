@@ -38,7 +38,7 @@ The levels below are the operating point of the chain_range bench in the sign-of
 | VSS | ground | 0 V | |
 | INP, INN | input | 25 to 250 mV peak differential, 40 MHz; common mode set inside to 1.18 V (tt), 1.19 V (ss_cold and ff_hot) | carrier input. Each pin is biased through 20 kohm to an internal reference, so drive it from a floating or AC-coupled source. The squarer senses the same pins. |
 | IBIAS | input | 10 uA into the pin; the pin sits at 0.63 V (tt), 0.68 V (ss_cold), 0.59 V (ff_hot) | reference current, into a diode-connected NMOS through the enable switch. Every bias current of the IP is mirrored from it. |
-| EN | input | CMOS levels: VDD enables, VSS disables | static enable. Low turns every mirror off and holds CAR low. |
+| EN | input | CMOS levels: VDD enables, VSS disables | static enable. Low turns off the bias mirrors, but the IP is not powered down: it still draws supply current, and CAR is not held at a defined level while EN is low (it sits high at ff_hot). |
 | CAR | output | rail to rail, 50 +-5 % duty | square carrier, rated for the 50 fF gate load of the demodulator's input inverter (an nfet_01v8 of W/L 2/1 and a pfet_01v8 of W/L 4/1 in the benches) |
 
 ## Operating conditions
@@ -52,10 +52,13 @@ The levels below are the operating point of the chain_range bench in the sign-of
 | Bias current | 10 uA into IBIAS |
 | Load on CAR | 50 fF gate |
 
-Offsets and duty are untrimmed. Every figure below comes from one of three corners: tt (typical
-devices, 1.8 V, 27 C), ss_cold (slow devices, 1.62 V, 0 C, resistors and capacitors high) and ff_hot
-(fast devices, 1.98 V, 70 C, resistors and capacitors low), or from 10 fixed-seed mismatch samples at
-tt (at ss_cold for the headroom row that names it).
+Offsets and duty are untrimmed. Every figure below comes from one of four corners: tt (typical
+devices, 1.8 V, 27 C), ss_cold (slow devices, 1.62 V, 0 C, resistors and capacitors high), ss_hot
+(slow devices, 1.62 V, 70 C, resistors and capacitors high) and ff_hot (fast devices, 1.98 V, 70 C,
+resistors and capacitors low); from two crossings of fast devices with resistors and capacitors low,
+at 1.98 V and 0 C and at 1.62 V and 70 C, where the AM-PM rows that name them are judged; or from
+fixed-seed mismatch samples at tt (10, or 50 for the pedestal row; at ss_cold for the headroom row
+that names it).
 
 ## Performance
 
@@ -393,7 +396,10 @@ DC-coupled at 28 dB, is not bounded here.
 The VGA core (quad, neutralisers, Ro and absorbers) is drawn in Magic. Each quad pair sits in its own
 p-well in one deep n-well, common-centroid with dummies at both ends, and the two outputs' drain
 straps are equal and cross the same gate fingers, because unequal drain capacitance moves a zero with
-gain (equation (7) of the paper).
+gain (equation (7) of the paper). The neutralisers are four low-Vt NMOS devices, each with its gate on
+one quad gate and its drain and source on the opposite output, drawn as twins in the substrate beside
+the tubs: their overlap and weak-inversion gate charge follow the quad's drain-gate capacitance and
+steering over process, supply and temperature, where a fixed capacitor did not.
 
 ![VGA core layout](vga_layout.png)
 
