@@ -4,7 +4,7 @@
 set qw 6.25;  set ql 1.0;  set qnf 2    ;# quad half: MQ W=25 nf=4 in two halves
 set aw 9.5;   set al 1.0;  set anf 10   ;# absorber MA half: W=190 nf=20 in two halves
 set bw 7.5;   set bl 1.0;  set bnf 4    ;# absorber MB half: W=60 nf=8 in two halves
-set nw 6.25;  set nl 0.45; set nnf 4    ;# MOS neutraliser MN: W=25 nf=4, one device turned
+set nw 6.0;   set nl 0.45; set nnf 4    ;# MOS neutraliser MN: W=24 nf=4, one device turned
 set rw 0.35;  set rtot 100.0; set rseg 4 ;# Ro: the kit's 0.35 um cell, L=100 in even segments
 
 # wiring

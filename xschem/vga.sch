@@ -79,27 +79,27 @@ C {devices/lab_pin.sym} 480 1600 0 0 {name=l115 lab=PC}
 C {devices/lab_pin.sym} 520 1630 0 1 {name=l116 lab=OUTN}
 C {devices/lab_pin.sym} 520 1600 0 1 {name=l117 lab=VDD}
 T {range 0 to 0.25 mA covers the ratio spread} 440 1650 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 1900 0 0 {name=MN1 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=25 L=0.45}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 1900 0 0 {name=MN1 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=24 L=0.45}
 C {devices/lab_pin.sym} 140 1870 0 1 {name=l200 lab=OUTP}
 C {devices/lab_pin.sym} 100 1900 0 0 {name=l201 lab=GP1}
 C {devices/lab_pin.sym} 140 1930 0 1 {name=l202 lab=OUTP}
 C {devices/lab_pin.sym} 140 1900 0 1 {name=l203 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1900 0 0 {name=MN2 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=25 L=0.45}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1900 0 0 {name=MN2 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=24 L=0.45}
 C {devices/lab_pin.sym} 520 1870 0 1 {name=l204 lab=OUTN}
 C {devices/lab_pin.sym} 480 1900 0 0 {name=l205 lab=GN1}
 C {devices/lab_pin.sym} 520 1930 0 1 {name=l206 lab=OUTN}
 C {devices/lab_pin.sym} 520 1900 0 1 {name=l207 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1900 0 0 {name=MN3 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=25 L=0.45}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1900 0 0 {name=MN3 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=24 L=0.45}
 C {devices/lab_pin.sym} 900 1870 0 1 {name=l208 lab=OUTN}
 C {devices/lab_pin.sym} 860 1900 0 0 {name=l209 lab=GP2}
 C {devices/lab_pin.sym} 900 1930 0 1 {name=l210 lab=OUTN}
 C {devices/lab_pin.sym} 900 1900 0 1 {name=l211 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1900 0 0 {name=MN4 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=25 L=0.45}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1900 0 0 {name=MN4 mult=1 nf=4 model=nfet_01v8_lvt spiceprefix=X W=24 L=0.45}
 C {devices/lab_pin.sym} 1280 1870 0 1 {name=l212 lab=OUTP}
 C {devices/lab_pin.sym} 1240 1900 0 0 {name=l213 lab=GN2}
 C {devices/lab_pin.sym} 1280 1930 0 1 {name=l214 lab=OUTP}
 C {devices/lab_pin.sym} 1280 1900 0 1 {name=l215 lab=VSS}
 T {MOS neutralisers: gate on the quad gate, drain and source on the opposite output, body VSS} 60 1970 0 0 0.20 0.20 {}
 T {Their overlap and weak-inversion gate charge follow the quad over process, supply and temperature, where a MIM did not} 60 1990 0 0 0.20 0.20 {}
-T {W 25 with the drawn wiring holds the phase over the gain range within 0.4 deg at six crossings (extracted core)} 60 2010 0 0 0.20 0.20 {}
-T {L 0.45 sets the share of channel charge; nf 4: fingers of the quad width} 60 2030 0 0 0.20 0.20 {}
+T {W 24: phase over the gain range within 0.5 deg at six crossings (extracted core); wider, the output is no longer one pole for the model} 60 2010 0 0 0.20 0.20 {}
+T {L 0.45 sets the share of channel charge; nf 4: fingers near the quad width} 60 2030 0 0 0.20 0.20 {}
