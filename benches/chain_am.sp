@@ -24,13 +24,15 @@ foreach node $levelled
 end
 reset
 
-* coarse run with the modulation on: 8 us, whole AM periods and carrier cycles, so that the fine
-* run's source restarts in phase with the state it starts from. It sets the levelled state, at
-* reltol 1e-3 (see chain_range for what that moves); the fine run goes back to the sign-off's.
-echo "chain_am: coarse run, 8 us"
+* coarse run with the modulation on: 12 us, whole AM periods and carrier cycles, so that the fine
+* run's source restarts in phase with the state it starts from; 8 us left ss_hot's AM periods
+* 0.0054 deg apart in mean phase (sign-off run of the sources of c8081d5). It sets the levelled
+* state, at reltol 1e-3 (see chain_range for what that moves); the fine run goes back to the
+* sign-off's.
+echo "chain_am: coarse run, 12 us"
 option reltol=1e-3
 save $levelled
-tran 1n 8u
+tran 1n 12u
 
 * the levelled state: every node at the coarse run's last point
 let k = 0

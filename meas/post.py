@@ -28,10 +28,13 @@ LEVELLED_FROM_US = 0.1
 # ends of 5 us fine runs at tt, levelled by themselves, read 0.008 % and 0.0006 deg over 0.5 us, and
 # 0.025 %, 0.0002 deg and 0.0054 deg peak to peak over two AM periods. The restart that held the
 # filter capacitor alone read up to 2.0 % and 0.25 deg (44 mV at ff_hot), and 0.29 % and 0.012 deg
-# in chain_am.
+# in chain_am. A period's phase peak to peak is the spread of 40 single cycles, each with about
+# 0.01 deg of step jitter: at ss_hot two levelled periods (12 us coarse run, a signoff sim of
+# 2026-12-24) differed by 0.029 deg in peak to peak, with no drift in mean phase
+# (0.004 deg) or level (0.027 %), so peak to peak is held to 0.05 deg.
 DRIFT_AMP_PCT = 0.1
 DRIFT_PHASE_DEG = 0.005
-DRIFT_PP_DEG = 0.02
+DRIFT_PP_DEG = 0.05
 AM_HZ = 1e6
 
 

@@ -210,7 +210,7 @@ def test_chain_am_figures(tmp_path, supply, capsys):
     assert found["drift_amp_pct"][0] < 0.02
 
 
-@pytest.mark.parametrize("change", [{"tracks": (0.6, 0.63)}, {"tracks": (0.63, 0.6)}, {"means": (10.0, 10.02)},
+@pytest.mark.parametrize("change", [{"tracks": (0.6, 0.66)}, {"tracks": (0.66, 0.6)}, {"means": (10.0, 10.02)},
                                     {"levels": (0.2, 0.201)}, {"levels": (0.201, 0.2)}])
 def test_chain_am_refuses_periods_that_differ(tmp_path, supply, capsys, change):
     am_folder(tmp_path, **change)
