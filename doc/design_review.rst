@@ -221,7 +221,8 @@ Status is that of the CI run that the README's results table names.
        at tt, 0.771 at ff_hot).
      - Neutralisers sized against the drawn drain-gate capacitance.
      - row ``vga_ampm`` (extracted), row ``ampm``
-     - met (0.53 deg); stretch 0.5 deg missed
+     - met: vga_ampm 0.47 deg, ampm 0.31 deg, stretch 0.5 deg met (signoff
+       run of the sources of 0cf1f9f)
    * - D2
      - At 25 mV the levelled chain swings by 15 % at about 0.9 MHz. The
        squarer's pair takes the pins' common mode and its replica does not,
@@ -287,10 +288,9 @@ section on the control path over mismatch and in its fifty-sample record.
      - row ``pedestal_sigma`` (pedestal bench, 50 samples, tt);
        ``make mismatch50``
      - met: 34.0 nA (50 samples, tt); every one of the 50 chain samples
-       puts out at most 280 mV at 44 mV. ``ampm_mismatch`` is met at
-       0.914 deg (sample 10, signoff run of the sources of 283eade) once
-       the VGA's steering sinks and gate-bias replicas were sized for
-       matching (0.913 deg worst of 50 in ``make mismatch50`` of b5c09e8)
+       puts out at most 280 mV at 44 mV (``make mismatch50`` of b5c09e8).
+       ``ampm_mismatch`` is met at 0.881 deg (sample 7, signoff run of the
+       sources of 0cf1f9f)
    * - T2
      - Subtracting the pedestal ahead of the filter moves the mirror error
        into the subtraction mirror, and the filter's diode, left with only
@@ -327,6 +327,12 @@ section on the control path over mismatch and in its fifty-sample record.
      - the clean-clone CI time, read in the closing note
      - met: 1400 s for the whole ``.ci/run`` of commit accf929 on 8 cores
        (2494 s before), with the fourth corner and every sample, row and
-       fault; 1483 s for that of 669eacc (agc 1343 s); the fault itself is
-       pending while ``ampm`` misses at ss_hot
+       fault; 1483 s for that of 669eacc (agc 1343 s); the fault is caught
+       at 3.08 to 3.36 deg (signoff run of the sources of 0cf1f9f)
+   * - K6
+     - Phase over gain held at the four corners, not at fast devices at
+       1.98 V, 0 C or 1.62 V, 70 C.
+     - MOS neutralisers that track the quad.
+     - rows ``ampm_ff_cold``, ``ampm_ff_lowvdd``
+     - met: 0.34 and 0.67 deg
 

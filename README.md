@@ -24,7 +24,11 @@ IBIAS, EN --> bias --> every current, VCM_IN, VCM_C, IR
 The VGA sinks its two steering currents with single devices mirrored from a replica control pair
 outside the stack, so the quad, its sinks and its absorbers fit 1.62 V. Each quad pair takes its gate
 bias from a quad device at that pair's own current, so both pairs' sources stay at one voltage at every
-gain, and a slow common-mode loop on part of the absorbers holds the output common mode.
+gain, and a slow common-mode loop on part of the absorbers holds the output common mode. The quad's
+gate-drain feedthrough is neutralised by four low-Vt NMOS devices, each with its gate on one quad gate
+and its drain and source on the opposite output: their gate charge follows the quad's over process,
+supply and temperature, so the phase holds over the gain range at fast transistors at 1.98 V and 0 C
+and at 1.62 V and 70 C as well as at the four sign-off corners.
 
 The VGA core (`vga`: quad, neutralisers, Ro and absorbers) is drawn in Magic by `layout/vga.tcl`.
 Each quad pair sits in its own p-well in a deep n-well, common-centroid with dummies at both ends, and
@@ -35,55 +39,54 @@ extraction (capacitance only); the rest of the VGA (`vga_ctl`) and the other blo
 
 ## Results
 
-These figures are from `signoff run signoff/agc.toml` (2026-12-24 02:20 to 02:46 UTC, 1586 s with
-other simulations sharing the machine) and `signoff run signoff/vga.toml` (02:51 to 02:52 UTC) of
-the sources of commit 283eade, the sources that the datasheet's tables name; both ended SIGNOFF
-OPEN once `signoff/pending` lost its two met rows (the agc run itself ended FAIL only on those two
-stale rows, `ampm_mismatch` and `startup`). The clean-clone CI run of commit 669eacc (`.ci/run`,
-8 cores, 2026-12-24 02:56 to 03:21 UTC, 1483 s in all: vga 97 s, agc 1343 s, both SIGNOFF OPEN)
-gave the same figures. Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot), or of the
-10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50 samples for the pedestal row)
-where the row names them. "Extracted core" means that the bench simulated the VGA core's merged
-extraction (capacitance only) with every other block as a schematic (the sign-off prints "on the
-schematic" for such a mix); the lpf, ctl_loop and pedestal benches hold no VGA and are all
-schematic; the model rows are the Verilog-A model's, fitted to those netlists. `doc/datasheet.md`
-holds every row at every corner.
+These figures are from `signoff run signoff/agc.toml` (2026-12-24 17:34 to 17:55 UTC, 1263 s on 8
+cores) and `signoff run signoff/vga.toml` (17:55 to 17:56 UTC) of the sources of commit 0cf1f9f, the
+sources that the datasheet's tables name: agc ended SIGNOFF OPEN (only `am_phase`, which is pending,
+fails) and vga SIGNOFF PASS. Each figure is the worst of the four corners (tt, ss_cold, ss_hot,
+ff_hot), or of the 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50 samples for
+the pedestal row) where the row names them, or of the crossing that the row names. "Extracted core"
+means that the bench simulated the VGA core's merged extraction (capacitance only) with every other
+block as a schematic (the sign-off prints "on the schematic" for such a mix); the lpf, ctl_loop and
+pedestal benches hold no VGA and are all schematic; the model rows are the Verilog-A model's, fitted
+to those netlists. The chain benches measure from the levelled state of every node (design notes).
+`doc/datasheet.md` holds every row at every corner.
 
 | figure | limit | result | where | netlist | configuration | status |
 |---|---|---|---|---|---|---|
-| level at 79 mV, tt | 178 to 224 mV | 194.2 mV | tt | extracted core | agc | met |
-| level at 79 mV, every corner | 141 to 283 mV | 167.8 to 200.0 mV | ss_hot, ff_hot | extracted core | agc | met |
-| AM-PM at the VGA output, 25 to 250 mV | at most 1 deg | 2.16 deg (tt 0.30, ss_cold 0.87, ff_hot 0.66) | ss_hot | extracted core | agc | missed at ss_hot |
-| AM-PM of the VGA alone, top to bottom of its range | at most 1 deg | no value at ss_hot (bench refuses its 25 mV level, 187.7 mV) | ss_hot | extracted core | vga | missed at ss_hot |
-| stretch: AM-PM, extracted, worst corner | at most 0.5 deg | 2.16 deg | ss_hot | extracted core | agc | missed |
-| AM-PM over 10 mismatch samples, tt | at most 1 deg | 0.914 deg | tt sample 10 | extracted core | agc | met |
-| spread, 25 to 250 mV | at most 2 dB | 0.94 dB | ss_cold | extracted core | agc | met |
-| HD3 at 250 mV | at most 1 % | 0.406 % | ss_hot | extracted core | agc | met |
-| slicer AM-PM, 100 to 200 mV | at most 2 deg | 1.90 deg | ss_hot | extracted core | agc | met |
-| phase under 1 MHz AM | at most 2 deg | 2.04 deg (ss_cold 1.93) | ss_hot | extracted core | agc | missed at ss_hot |
-| duty over mismatch | 45 to 55 % | 48.39 to 51.78 % | tt samples 9 and 10 | extracted core | agc | met |
-| settling after a 10 dB step | at most 4 us | 3.63 us | ss_hot | extracted core | agc | met |
+| level at 79 mV, tt | 178 to 224 mV | 197.8 mV | tt | extracted core | agc | met |
+| level at 79 mV, every corner | 141 to 283 mV | 160.6 to 221.2 mV | ss_hot, ff_hot | extracted core | agc | met |
+| AM-PM at the VGA output, 25 to 250 mV | at most 1 deg | 0.31 deg (tt 0.29, ss_cold 0.24, ss_hot 0.21) | ff_hot | extracted core | agc | met |
+| AM-PM at fast devices, 1.98 V, 0 C | at most 1 deg | 0.34 deg | ff_hot at 0 C | extracted core | agc | met |
+| AM-PM at fast devices, 1.62 V, 70 C | at most 1 deg | 0.67 deg | ff_hot at 1.62 V | extracted core | agc | met |
+| AM-PM of the VGA alone, top to bottom of its range | at most 1 deg | 0.47 deg | ss_cold | extracted core | vga | met |
+| stretch: AM-PM, extracted, worst corner | at most 0.5 deg | 0.31 deg | ff_hot | extracted core | agc | met |
+| AM-PM over 10 mismatch samples, tt | at most 1 deg | 0.881 deg | tt sample 7 | extracted core | agc | met |
+| spread, 25 to 250 mV | at most 2 dB | 0.89 dB | ss_cold | extracted core | agc | met |
+| HD3 at 250 mV | at most 1 % | 0.299 % | ss_cold | extracted core | agc | met |
+| slicer AM-PM, 100 to 200 mV | at most 2 deg | 1.85 deg | ss_hot | extracted core | agc | met |
+| phase under 1 MHz AM | at most 2 deg | 2.11 deg (ss_hot 2.07; tt 1.90, ss_cold 1.88) | ff_hot | extracted core | agc | missed at ff_hot and ss_hot |
+| duty over mismatch | 45 to 55 % | 48.97 to 51.77 % | tt samples 8 and 7 | extracted core | agc | met |
+| settling after a 10 dB step | at most 4 us | 3.85 us | ss_hot | extracted core | agc | met |
 | supply current, tt | at most 2.5 mA | 2.07 mA | tt | extracted core | agc | met |
 | slicer hysteresis | at most 1 mV | 0.024 mV | ss_cold | extracted core | agc | met |
-| common-mode loop phase margin | at least 60 deg | 62.2 deg | ff_hot | extracted core | agc | met |
+| common-mode loop phase margin | at least 60 deg | 60.6 deg | ff_hot | extracted core | agc | met |
 | control path's feedback amplifiers, phase margin | at least 60 deg | 65.8 deg | ff_hot | schematic | agc | met |
-| start-up from EN | at most 10 us | 9.55 us (tt 7.03 us), at 25 mV | ss_cold | extracted core | agc | met |
+| start-up from EN | at most 10 us | 9.53 us (tt 7.00 us), at 25 mV | ss_cold | extracted core | agc | met |
 | filter corner | 150 to 250 kHz | 151.0 to 239.3 kHz | ss_hot, ff_hot | schematic | agc | met |
-| headroom, quad, sinks and absorbers | at least 100 mV | 203.3 mV | ss_hot | extracted core | agc | met |
-| headroom over 10 samples, ss_cold | at least 100 mV | 133.7 mV | ss_cold sample 6 | extracted core | agc | met |
-| model against transistors on AM-PM | at most 0.3 deg | 0.175 deg | ss_cold | model, extracted core | agc | met |
-| stretch: 1 kHz AM suppression | at least 20 dB | 30.9 dB | ss_hot | model | agc | met |
-| control law | at most 1 dB | 0.62 dB | ff_hot | schematic | agc | met |
+| headroom, quad, sinks and absorbers | at least 100 mV | 200.3 mV | ss_hot | extracted core | agc | met |
+| headroom over 10 samples, ss_cold | at least 100 mV | 127.3 mV | ss_cold sample 6 | extracted core | agc | met |
+| model against transistors on AM-PM | at most 0.3 deg | 0.189 deg | ss_hot | model, extracted core | agc | met |
+| stretch: 1 kHz AM suppression | at least 20 dB | 32.8 dB | tt | model | agc | met |
+| control law | at most 1 dB | 0.63 dB | ff_hot | schematic | agc | met |
 | filter corner at 0 and 70 C, every R and C | 150 to 250 kHz | 151.0 to 247.8 kHz | ss_cold 70 C, ff_hot 0 C | schematic | agc | met |
 | pedestal error, sigma over 50 samples, tt | at most 42 nA | 34.0 nA | tt | schematic | agc | met |
-| stretch: spread over 10 samples | at most 2 dB | 5.08 dB | tt sample 7 | extracted core | agc | missed |
+| stretch: spread over 10 samples | at most 2 dB | 6.18 dB | tt sample 7 | extracted core | agc | missed |
 
 The drawn core is DRC clean (the kit's KLayout deck and Magic's rules), matches its schematic in LVS
-(area 4078 um2), and its planted fault (a drain strap to the wrong output) is caught. The slicer's swapped
+(area 4019 um2), and its planted fault (a drain strap to the wrong output) is caught. The slicer's swapped
 loads, one of the chain's two planted faults, are caught by the hysteresis row. The other, a 25 fF
-estimate from one quad drain to its own gate route (`quad_drain_cap`), is aimed at the ampm row, which
-misses at ss_hot without the fault, so the fault check cannot judge it until ss_hot is met (pending;
-it was caught at 1.71 to 2.91 deg over three corners in the CI run of a116a3e).
+estimate from one quad drain to its own gate route (`quad_drain_cap`), is caught by the ampm row:
+3.08 to 3.36 deg at the four corners against 0.21 to 0.31 without it (fault check of the same run).
 Every missed binding row stands in `signoff/pending` with its reason, and `doc/design-notes.md`
 records the attempts made on each, the crossing runs, the 50-sample mismatch run and what changed
 from schematic to extracted. A sign-off run leaves the full table of every row at every corner in

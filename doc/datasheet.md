@@ -36,7 +36,7 @@ The levels below are the operating point of the chain_range bench in the sign-of
 |---|---|---|---|
 | VDD | supply | 1.8 V +-10 % | every block |
 | VSS | ground | 0 V | |
-| INP, INN | input | 25 to 250 mV peak differential, 40 MHz; common mode set inside to 1.18 V (tt), 1.19 V (ss_cold and ff_hot) | carrier input. Each pin is biased through 20 kohm to an internal reference, so drive it from a floating or AC-coupled source. The squarer senses the same pins. |
+| INP, INN | input | 25 to 250 mV peak differential, 40 MHz; common mode set inside to 1.18 V (tt), 1.19 V (ss_cold and ff_hot) | carrier input. Each pin is biased through 5 kohm to an internal reference (a 4 % load on the 200 ohm source), so drive it from a floating or AC-coupled source. The squarer senses the same pins. |
 | IBIAS | input | 10 uA into the pin; the pin sits at 0.63 V (tt), 0.68 V (ss_cold), 0.59 V (ff_hot) | reference current, into a diode-connected NMOS through the enable switch. Every bias current of the IP is mirrored from it. |
 | EN | input | CMOS levels: VDD enables, VSS disables | static enable. Low turns off the bias mirrors, but the IP is not powered down: it still draws supply current, and CAR is not held at a defined level while EN is low (it sits high at ff_hot). |
 | CAR | output | rail to rail, 50 +-5 % duty | square carrier, rated for the 50 fF gate load of the demodulator's input inverter (an nfet_01v8 of W/L 2/1 and a pfet_01v8 of W/L 4/1 in the benches) |
@@ -73,9 +73,9 @@ extraction (capacitance only) with every other leaf as a schematic. The schemati
 
 | Run | Made by | Netlist |
 |---|---|---|
-| agc | signoff run of the sources of commit 283eade, 2026-12-24 02:20 to 02:46 UTC | VGA core extracted, other leaves schematic |
+| agc | signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:34 to 17:55 UTC | VGA core extracted, other leaves schematic |
 | schematic | not run | all schematic |
-| vga | signoff run of the sources of commit 283eade, 2026-12-24 02:51 to 02:52 UTC | VGA core extracted, its bench fixture schematic |
+| vga | signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:55 to 17:56 UTC | VGA core extracted, its bench fixture schematic |
 | schematic_vga | not run | all schematic |
 | temperature | not run | VGA core extracted, other leaves schematic |
 
@@ -110,38 +110,42 @@ Each figure below names its run by its column or its caption. A value in bold mi
 | `law` | project | `lpf.law_db` | at most 1 | dB | Control law: spread of Vc times the input amplitude over 25 to 250 mV, control path alone |
 | `headroom_mismatch_ss_cold` | project | `vga.margin_mv` | at least 100 | mV | Smallest Vds - Vdsat of the quad, sinks, replica pair, absorbers and gate-bias feed at the top and bottom of the gain range, over 10 mismatch samples at ss_cold (ss_cold only; 10 mismatch samples) |
 | `pedestal_sigma` | project | `pedestal.pedestal_na` | at most 42 | nA | Sigma of the zero-signal IF error (squarer and filter with no carrier, IF held at its 25 mV voltage) over 50 fixed-seed samples: Vc must leave its ceiling below 38.5 mV in the worst of 50 parts (tt only; 50 mismatch samples) |
+| `ampm_ff_cold` | project | `chain_range.ampm_deg` | at most 1 | deg | AM-PM at the VGA output across 25 to 250 mV input at fast transistors with R and C low, 1.98 V and 0 C (ff_hot only; temp 0) |
+| `ampm_ff_lowvdd` | project | `chain_range.ampm_deg` | at most 1 | deg | AM-PM at the VGA output across 25 to 250 mV input at fast transistors with R and C low, 1.62 V and 70 C (ff_hot only; vdd 1.62) |
 
 ### The chain: results
 
-Extracted columns: signoff run of the sources of commit 283eade, 2026-12-24 02:20 to 02:46 UTC (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
+Extracted columns: signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:34 to 17:55 UTC (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
 
 | Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ampm` | at most 1 | deg | 0.2966 | 0.8729 | **2.158** | 0.6605 | n/a | missed | not run | not run | not run | not run | not run | not run |
-| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | n/a | 0.9140 (sample 10) | met | not run | not run | not run | not run | not run | not run |
-| `slicer_ampm` | at most 2 | deg | 1.457 | 1.693 | 1.904 | 1.331 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `am_phase` | at most 2 | deg | 1.621 | 1.934 | **2.045** | 1.323 | n/a | missed | not run | not run | not run | not run | not run | not run |
-| `spread` | at most 2 | dB | 0.6904 | 0.9379 | 0.5437 | 0.6081 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `hd3` | at most 1 | % | 0.3006 | 0.3607 | 0.4055 | 0.2450 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | n/a | 51.78 (sample 10) | met | not run | not run | not run | not run | not run | not run |
-| `settle` | at most 4 | us | 3.003 | 3.604 | 3.628 | 2.528 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `idd` | at most 2.5 | mA | 2.066 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
-| `model_agreement` | at most 0.3 | deg | 0.1610 | 0.1749 | 0.1453 | 0.1396 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm` | at most 1 | deg | 0.2927 | 0.2438 | 0.2100 | 0.3107 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | n/a | 0.8813 (sample 7) | met | not run | not run | not run | not run | not run | not run |
+| `slicer_ampm` | at most 2 | deg | 1.334 | 1.561 | 1.848 | 1.206 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `am_phase` | at most 2 | deg | 1.903 | 1.875 | **2.073** | **2.111** | n/a | missed | not run | not run | not run | not run | not run | not run |
+| `spread` | at most 2 | dB | 0.5242 | 0.8926 | 0.4719 | 0.1438 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `hd3` | at most 1 | % | 0.2134 | 0.2985 | 0.1473 | 0.1315 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | n/a | 51.77 (sample 7) | met | not run | not run | not run | not run | not run | not run |
+| `settle` | at most 4 | us | 3.105 | 3.680 | 3.855 | 2.680 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `idd` | at most 2.5 | mA | 2.067 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `model_agreement` | at most 0.3 | deg | 0.03107 | 0.03664 | 0.1886 | 0.07759 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `lpf_corner` | 150 to 250 | kHz | 190.3 | 157.1 | 151.0 | 239.3 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `level_tt` | 178 to 224 | mV | 194.2 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
-| `level` | 141 to 283 | mV | 194.2 | 175.5 | 167.8 | 199.9 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level_tt` | 178 to 224 | mV | 197.8 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level` | 141 to 283 | mV | 197.8 | 165.0 | 160.6 | 221.2 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `slicer_hysteresis` | at most 1 | mV | 0.01055 | 0.02391 | 0.01695 | 0.007083 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `cm_stability` | at least 60 | deg | 67.41 | 72.73 | 76.50 | 62.18 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `cm_stability` | at least 60 | deg | 66.20 | 71.86 | 75.20 | 60.60 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `ctl_stability` | at least 60 | deg | 66.94 | 68.32 | 69.13 | 65.82 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `startup` | at most 10 | us | 7.025 | 9.550 | 9.175 | 3.675 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `ampm_stretch` | at most 0.5 | deg | 0.2966 | **0.8729** | **2.158** | **0.6605** | n/a | missed (stretch) | not run | not run | not run | not run | not run | not run |
-| `am1k_suppression` | at least 20 | dB | 35.33 | 38.45 | 30.91 | 40.72 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
-| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | n/a | **5.077** (sample 7) | missed (stretch) | not run | not run | not run | not run | not run | not run |
-| `headroom` | at least 100 | mV | 256.9 | 256.7 | 203.3 | 228.9 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `startup` | at most 10 | us | 7.000 | 9.525 | 9.300 | 3.600 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_stretch` | at most 0.5 | deg | 0.2927 | 0.2438 | 0.2100 | 0.3107 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
+| `am1k_suppression` | at least 20 | dB | 32.80 | 38.63 | 34.05 | 34.52 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
+| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | n/a | **6.179** (sample 7) | missed (stretch) | not run | not run | not run | not run | not run | not run |
+| `headroom` | at least 100 | mV | 259.3 | 264.5 | 200.3 | 230.4 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `lpf_corner_crossing` | 150 to 250 | kHz | 185.3 (temp=70) | 151.0 (temp=70) | 151.0 (temp=70) | 247.8 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
-| `law` | at most 1 | dB | 0.3500 | 0.4817 | 0.3476 | 0.6235 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | n/a | 133.7 (ss_cold sample 6) | met | not run | not run | not run | not run | not run | not run |
+| `law` | at most 1 | dB | 0.3489 | 0.4830 | 0.3266 | 0.6330 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | n/a | 127.3 (ss_cold sample 6) | met | not run | not run | not run | not run | not run | not run |
 | `pedestal_sigma` | at most 42 | nA | n/a | n/a | n/a | n/a | 34.01 (sigma of 50 samples) | met | not run | not run | not run | not run | not run | not run |
+| `ampm_ff_cold` | at most 1 | deg | n/a | n/a | n/a | 0.3379 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_ff_lowvdd` | at most 1 | deg | n/a | n/a | n/a | 0.6668 (vdd=1.62) | n/a | met | not run | not run | not run | not run | not run | not run |
 
 The benches of rows `lpf_corner`, `ctl_stability`, `lpf_corner_crossing`, `law`, `pedestal_sigma` hold no VGA core, so their extracted columns are all schematic too.
 
@@ -155,11 +159,11 @@ Rows `model_agreement`, `am1k_suppression` are figures of the model bench: the V
 
 ### The VGA core alone: results
 
-Extracted columns: signoff run of the sources of commit 283eade, 2026-12-24 02:51 to 02:52 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
+Extracted columns: signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:55 to 17:56 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
 
 | Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `vga_ampm` | at most 1 | deg | no value | no value | no value | no value | n/a | no value | not run | not run | not run | not run | not run | not run |
+| `vga_ampm` | at most 1 | deg | 0.2586 | 0.4679 | 0.4186 | 0.1480 | n/a | met | not run | not run | not run | not run | not run | not run |
 
 ### Pending rows
 
@@ -167,14 +171,11 @@ Rows and parts that do not yet pass, with their reasons as the project records t
 
 | Item | Reason |
 |---|---|
-| `agc:spec:ampm` | not yet met at ss_hot only: 2.158 deg (tt 0.297, ss_cold 0.873, ff_hot 0.660; signoff run of the sources of 283eade); the VGA's phase moves with gain over the whole range at slow, hot and low supply (design review K1); the next issue's work |
-| `agc:spec:am_phase` | not yet met at ss_hot only: 2.045 deg against 2 (tt 1.621, ss_cold 1.934, ff_hot 1.323), same run; the slicer reads the AM that the VGA passes, and its AM-PM is highest at ss_hot (1.904 deg); the next issue's slicer work |
-| `agc:faults:quad_drain_cap` | the fault check needs spec:ampm met at every corner without the fault, and ampm misses at ss_hot (2.158 deg): it can catch nothing until ss_hot is met; the vga bench, the only shorter bench with a phase row, refuses the faulted VGA for its 25 mV level (185.9 mV, scratch run at tt), so there is no shorter row to aim it at |
-| `vga:spec:vga_ampm` | not yet met at ss_hot only: the vga bench refuses its 25 mV run there (187.7 mV, more than 5 % under 200 mV, gain_max 6.89), so the row has no value; 2.27 deg in design review K1; tt 0.297, ss_cold 0.362 and ff_hot 0.534 deg met (signoff run of the sources of 283eade); the next issue's work |
+| `agc:spec:am_phase` | not yet met at ff_hot (2.111 deg) and ss_hot (2.073 deg); tt 1.903 and ss_cold 1.875 deg met (signoff run of the sources of 0cf1f9f); the VGA's MOS neutralisers, whose weak-inversion charge holds the phase over the gain range at every crossing, move with the output swing under fast AM (VGA output phase 0.73 deg peak to peak at tt against 0.42 with MIM neutralisers), and the slicer adds its own AM-PM; three attempts in the design notes |
 
 ### Untrimmed floor over mismatch
 
-Over the 10 mismatch samples of signoff run of the sources of commit 283eade, 2026-12-24 02:20 to 02:46 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 5.077 dB (sample 7), against at most 2 dB, and the level at 79 mV input lies between 169.3 mV (sample 9) and 216.7 mV (sample 4), that is -1.4 to +0.7 dB from 200 mV.
+Over the 10 mismatch samples of signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:34 to 17:55 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 6.179 dB (sample 7), against at most 2 dB, and the level at 79 mV input lies between 178.3 mV (sample 7) and 206.1 mV (sample 10), that is -1.0 to +0.3 dB from 200 mV.
 
 ### Level against temperature
 
@@ -182,17 +183,17 @@ The temperature runs: not run.
 
 ### Plots
 
-![Output level against input amplitude at the three corners (chain_range)](level_vs_input.png)
+![Output level against input amplitude at the four corners (chain_range)](level_vs_input.png)
 
-Output level against input amplitude at the three corners (chain_range). Run: signoff run of the sources of commit 283eade, 2026-12-24 02:20 to 02:46 UTC (VGA core extracted, other leaves schematic).
+Output level against input amplitude at the four corners (chain_range). Run: signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:34 to 17:55 UTC (VGA core extracted, other leaves schematic).
 
-![Output phase against input amplitude, about each corner's mid-range, with the ampm row's band (chain_range)](phase_vs_input.png)
+![Output phase against input amplitude, about each corner's and crossing's mid-range, with the ampm row's band (chain_range)](phase_vs_input.png)
 
-Output phase against input amplitude, about each corner's mid-range, with the ampm row's band (chain_range). Run: signoff run of the sources of commit 283eade, 2026-12-24 02:20 to 02:46 UTC (VGA core extracted, other leaves schematic).
+Output phase against input amplitude, about each corner's and crossing's mid-range, with the ampm row's band (chain_range). Run: signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:34 to 17:55 UTC (VGA core extracted, other leaves schematic).
 
-![Gain at 40 MHz from the source EMF against Vc at the three corners (vga bench)](gain_vs_vc.png)
+![Gain at 40 MHz from the source EMF against Vc at the four corners (vga bench)](gain_vs_vc.png)
 
-Gain at 40 MHz from the source EMF against Vc at the three corners (vga bench). Run: signoff run of the sources of commit 283eade, 2026-12-24 02:51 to 02:52 UTC (VGA core extracted, its bench fixture schematic).
+Gain at 40 MHz from the source EMF against Vc at the four corners (vga bench). Run: signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:55 to 17:56 UTC (VGA core extracted, its bench fixture schematic).
 
 Output level against temperature at tt (chain_range): not run.
 
@@ -206,26 +207,24 @@ trim, so the pedestal's mismatch moves Vc and with it the output level of each p
 `spread_mismatch` above gives the figure of the 10 samples of the sign-off run, and the line "Untrimmed
 floor over mismatch" gives the level at 79 mV over the same samples.
 
-A longer run gives the floor over 50 samples. `make mismatch50 MISMATCH_JOBS=4` on the sources of
-commit b5c09e8 (2026-12-24, 00:50 to 01:26 UTC; chain_range at tt, VGA core extracted, other leaves
-schematic, 50 fixed-seed samples) levelled every sample at every level; none was refused. Those
-sources are the signoff run's except the start-up change of commit 283eade (an RC on a gate that
-carries no DC current, and the pins' common-mode resistors at 5 instead of 20 kohm); that change was
-not run over the 50 samples.
+A longer run gives the floor over 50 samples. `make mismatch50 MISMATCH_JOBS=8` on the sources of
+commit 0cf1f9f (2026-12-24, 18:05 to 18:20 UTC; chain_range at tt, VGA core extracted, other leaves
+schematic, 50 fixed-seed samples, samples 1 to 10 those of the sign-off run) levelled every sample at
+every level; none was refused.
 
 | Figure | Limit | Worst | Median | Samples outside |
 |---|---|---|---|---|
-| AM-PM, 25 to 250 mV | at most 1 deg | 0.913 deg (sample 15) | 0.428 deg | none |
-| Spread, 25 to 250 mV | at most 2 dB (stretch) | 6.82 dB (sample 19) | 2.31 dB | 27 of 50 |
-| Duty | 45 to 55 % | 48.52 to 52.34 % | | none |
-| Level at 79 mV | 141 to 283 mV | 159.9 to 234.7 mV | | none (13 outside the tt row's 178 to 224 mV) |
+| AM-PM, 25 to 250 mV | at most 1 deg | 0.888 deg (sample 27) | 0.260 deg | none |
+| Spread, 25 to 250 mV | at most 2 dB (stretch) | 6.18 dB (sample 7) | 2.07 dB | 25 of 50 |
+| Duty | 45 to 55 % | 48.94 to 51.77 % | | none |
+| Level at 79 mV | 141 to 283 mV | 163.0 to 241.6 mV | | none (10 outside the tt row's 178 to 224 mV) |
 
 The squarer and filter's pedestal error, the untrimmed floor, has a sigma of 34.0 nA at tt over 50
-samples (row `pedestal_sigma`, at most 42 nA): every part leaves Vc's ceiling below 44 mV, where its
-output is at most 280 mV. The VGA's phase at the top of its gain range, where the pair being steered
+samples (row `pedestal_sigma`, at most 42 nA): in the 50-sample run of commit b5c09e8 every part left
+Vc's ceiling below 44 mV, where its output was at most 280 mV (not read again in the run above). The VGA's phase at the top of its gain range, where the pair being steered
 off carries a few percent of the tail, follows that pair's current, and so the matching of the
 steering sinks and of the gate-bias replicas; those devices are sized for it (design notes, rows
-still missed, ampm_mismatch attempts 5 and 6), and no part of the 50 moves more than 0.913 deg. You
+still missed, ampm_mismatch attempts 5 and 6), and no part of the 50 moves more than 0.888 deg. You
 should expect an untrimmed part to hold its level within the specification's 2 dB in about half of
 the parts (the stretch row `spread_mismatch`), and within 141 to 283 mV at 79 mV in all 50.
 
@@ -378,12 +377,13 @@ paper's Fig. 2(a)), 1.85 mA at tt, 200 mV peak differential out. Its run of 2026
 | limiter AM-PM, 25 to 250 mV | 0.109 deg | 0.263 deg | 0.015 deg |
 | limiter supply current | 1.853 mA | 1.772 mA | 1.928 mA |
 | limiter small-signal gain, -3 dB bandwidth | 28.3 dB, 1.10 GHz | 32.1 dB, 0.89 GHz | 22.0 dB, 1.44 GHz |
-| this IP's AM-PM (row `ampm`, signoff run of the sources of commit 283eade) | 0.297 deg | 0.873 deg | 0.660 deg |
+| this IP's AM-PM (row `ampm`, signoff run of the sources of commit 0cf1f9f) | 0.293 deg | 0.244 deg | 0.311 deg |
 
 The limiter was sized for the IP's supply current of that time (1.86 mA at tt); the IP now draws
 2.07 mA at tt, the squarer's bias and the pins' common-mode source having grown by 49 uA for start-up,
 and the VGA's tail (6 %) and gate-bias replicas (58 uA) for the phase over mismatch.
-At this current in this kit the limiter's AM-PM is lower than this IP's. Its bandwidth is 22 to 36 times the
+At this current in this kit the limiter's AM-PM is lower than this IP's at tt and ff_hot and higher at
+ss_cold. Its bandwidth is 22 to 36 times the
 carrier, where equation (2) bounds the sine-to-square change at 0.64 deg at tt; the measured shift is
 a sixth of that. The 3 to 5 deg that the paper quotes for bipolar limiters near 1 mA (Section V) came
 from a process whose bandwidth was a few times the carrier. What the VGA keeps here is a linear

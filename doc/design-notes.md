@@ -451,6 +451,15 @@ centred, before mismatch. Attempt 1 is the design that meets it, and it needs th
 
 ## Fifty mismatch samples
 
+### With the MOS neutralisers
+
+`make mismatch50 MISMATCH_JOBS=8` on the sources of commit 0cf1f9f, 18:05 to 18:20 UTC on 2026-12-24
+(chain_range at tt from the levelled state, extracted core, 50 fixed-seed samples; samples 1 to 10
+are the sign-off run's): every sample levelled at every level. AM-PM worst 0.888 deg (sample 27),
+median 0.260, none over 1 deg (0.913 and 0.43 with the MIM neutralisers, b5c09e8). Spread worst
+6.18 dB (sample 7), median 2.07 dB, 25 of 50 over 2 dB. Level at 79 mV 163.0 to 241.6 mV, 10 outside
+the tt row's 178 to 224 mV. Duty 48.94 to 51.77 %.
+
 ### With the VGA's steering sinks and gate-bias replicas matched
 
 `make mismatch50 MISMATCH_JOBS=4` on the sources of commit b5c09e8, 00:50 to 01:26 UTC on 2026-12-24
@@ -843,6 +852,130 @@ more nodes saved (the same start-up file), 2026-12-23.
    of I_alpha (moves the levelled output). What remains at ss_cold is the filter node's travel from
    0.12 V once the squarer starts at about 3.5 us; a squarer bias that slews its 40 pF of coupling
    faster is the next lever. The spread of start-up over mismatch was not run.
+
+## The VGA's phase at the fast crossings
+
+The specification's AM-PM limit holds at every crossing of supply and temperature. Two crossings that
+none of the four sign-off corners covers missed it on the core of 17df341: fast transistors with R and
+C low at 1.98 V and 0 C read 1.35 deg (chain_range as it then stood; 1.31 deg levelled), and at 1.62 V
+and 70 C 1.05 deg. The project rows `ampm_ff_cold` and `ampm_ff_lowvdd` (`signoff/agc.toml`: the
+ff_hot corner with `at` set to each crossing) now hold them.
+
+Cause, from scratch `.ac` runs of the chain deck at 40 MHz with the inverse-square-root outputs
+replaced by a held Vc (source EMF to OUTP - OUTN, the chain's load), on the extraction of 17df341:
+- The phase moved at the top of the gain range, in opposite directions with supply and temperature.
+  From a gain of 0.8 to 8: +1.70 deg (lead) at ss_hot, +0.80 at fast, 1.62 V, 70 C, -1.48 (lag) at
+  fast, 1.98 V, 0 C, -0.56 at ff_hot, -0.35 at tt, +0.33 at ss_cold.
+- The differential output admittance followed it. Its conductance fell from 116.8 to 109.0 uS over
+  Vc 0.03 to 0.30 V at fast, 1.98 V, 0 C and rose from 105.4 to 112.1 uS at ss_hot, with its
+  capacitance fixed (268 and 296 fF). With the four gates held at AC ground the change was -5.3 and
+  +4.7 uS: the quad's own output conductance, summed over the pair steered on and the pair steered
+  off, is not constant in steering. The on device's gds per unit current falls with current at fast
+  and cold, where DIBL sets it, and rises at slow, hot and 1.62 V, where Vds - Vdsat is least (0.30 V
+  at ss_hot). The gate feedback through the drain-gate and neutraliser capacitances added -2.5 and
+  +1.9 uS in the same directions.
+- The output common mode moves it by only 0.0045 deg per mV (60 mV either way at fast, 1.98 V, 0 C).
+- The MIM neutralisers balanced it at the four corners only: a MIM moves with the kit's capacitor
+  corner and not with temperature. Without any neutraliser the top of the range lagged at every
+  crossing (-2.86 deg at fast, 1.98 V, 0 C; -0.24 at ss_hot); the 1.78 um MIMs added +1.19 to
+  +1.94 deg, most at ss_hot.
+
+Attempts, as the worst phase range over a gain of 0.8 to 8 at the six crossings in the same `.ac`
+fixture unless a bench is named:
+1. A wider quad at the same current, W 35 and W 50: the spread between crossings fell from 3.18 to
+   1.41 deg, but the top of the range lagged at every crossing (1.4 to 3.1 deg), and MIMs large
+   enough to cancel that spread the crossings again (2.46 deg). Rejected.
+2. The MIM alone at 1.6 to 1.95 um: worst 1.78 to 3.39 deg, no size between. Rejected.
+3. A MOS neutraliser beside each MIM: nfet_01v8_lvt, gate on the quad gate, drain and source on the
+   opposite output, body at VSS. Its overlap charge follows the quad's over process, and its
+   weak-inversion gate charge moves with the gate bias, that is with steering, and with temperature,
+   against the quad's conductance. On the old extraction with the MIMs at 1.15 um and W 24, L 0.5:
+   worst 0.60 deg; scratch chain_range decks (not yet levelled) read 0.14 to 0.67 deg at the six
+   crossings, and the ten mismatch samples at tt 0.44 deg worst. Drawn (7f70e60), the MOS cell added
+   about 2.2 fF from each gate to its neutralised output (poly fingers against the contacted
+   diffusion columns, inside the kit's cell) and the core was over-neutralised: vga_ampm 1.75 to
+   2.42 deg on that extraction. The MIM cannot shrink below its 1 um minimum by the 2 fF this needs.
+4. The MOS neutralisers alone, the MIMs removed (on 7f70e60's extraction, MIMs taken out): W 20,
+   24, 26, 28 at L 0.5 gave 0.89, 0.63, 0.70, 0.86 deg; L 0.4 and 0.7 at W 24 gave 1.30 and
+   4.86 deg (L sets the share of channel charge); W 22, 24, 26 at L 0.45 gave 0.37, 0.52, 0.71 deg.
+   Drawn at W 22, L 0.45 without the MIMs' routes (88b9220) the core had 0.7 fF less wiring to the
+   neutralised outputs and was under-neutralised (vga_ampm 0.65 deg at tt, 0.77 at ss_cold); on that
+   extraction W 22, 24, 25 gave 0.64, 0.47, 0.39 deg. W 25, L 0.45 was drawn first (cf70efa), and
+   W 24 is kept (below). At W 25: 0.24 (tt), 0.27 (ss_cold), 0.16 (ss_hot), 0.31 (ff_hot), 0.35
+   (fast, 1.98 V, 0 C) and 0.36 deg (fast, 1.62 V, 70 C); vga bench (`signoff sim`) 0.04, 0.30,
+   0.49 and 0.08 deg at tt, ss_cold, ss_hot and ff_hot, where ss_hot now reaches its 25 mV level
+   (196.6 mV, gain_max 8.24); cm_stability 60.5 deg at ff_hot (62.2 before: the neutralisers'
+   junctions load the outputs).
+- W 25 failed the model bench at ff_hot in the sign-off run of the sources of b1ef383: its check that
+  the output is one pole within 5 % over 20 to 80 MHz read Cout 5.2 % lower at 20 MHz than at the
+  carrier (145.1 against 153.0 fF; tt 3.7 %). In the chain fixture the same fall is there with the
+  MOS neutralisers replaced by ideal 12 fF capacitors (3.2 %), and goes with the four gates held at AC
+  ground: it is the gate feedback, which grows with the neutralisation, not the MOS device itself.
+  W 24 reads 4.8 % at ff_hot and 3.4 % at tt, and model_agreement 0.078 and 0.031 deg (`signoff sim`,
+  model bench); W 24 is kept, at a worst of 0.47 deg in `.ac` (ff_hot) against 0.39 at W 25.
+- A MIM of 1.15 um with a smaller MOS device (W 10, 14, 18 at L 0.5, on 7f70e60's extraction) put
+  ss_hot back at 1.24 to 1.47 deg (`.ac`): the MIM's capacitor corner again. Rejected.
+- The neutralisers' feedback raised the VGA's gain by about 20 %. Rc, which sets Vc per unit of the
+  inverse-square-root cell's output current, went from 109 to 95 um so that 79 mV gives about 200 mV
+  at tt; the Vc ceiling moves with it, and the higher gain lets ss_hot level its 25 mV input.
+
+Result, signoff run of the sources of 0cf1f9f (2026-12-24 17:34 to 17:55 UTC; W 24, L 0.45; chain
+benches from the levelled state): ampm 0.29 (tt), 0.24 (ss_cold), 0.21 (ss_hot, 2.16 before) and
+0.31 deg (ff_hot); ampm_ff_cold 0.34 and ampm_ff_lowvdd 0.67 deg, which on the circuit of 17df341
+read 1.35 and 1.05 deg (`signoff sim signoff/agc.toml chain_range --corner ff_hot --at temp=0`,
+and `--at vdd=1.62`, the benches as they then stood); ampm_mismatch 0.881 deg (sample 7); vga_ampm
+0.26, 0.47, 0.42 and 0.15 deg at tt, ss_cold, ss_hot and ff_hot (vga run of the same sources, 17:55
+UTC); model_agreement 0.189 deg at worst; the drain-cap fault caught at 3.08 to 3.36 deg. Margins
+that narrowed: cm_stability 60.6 deg at ff_hot (62.2 before), settle 3.85 us at ss_hot (3.63 before),
+headroom_mismatch_ss_cold 127.3 mV (133.7 before).
+
+Cost: phase under fast AM (am_phase, CAR's phase peak to peak with 1 MHz AM at 30 % on 80 mV). The
+MOS neutralisers' weak-inversion charge, which holds the phase over the gain range, also moves with
+the output swing, which 1 MHz AM varies by 30 % at a nearly fixed Vc. The VGA output's own phase moved
+0.73 deg peak to peak at tt (0.42 with the MIM neutralisers, same levelled bench) and 0.98 deg at
+ff_hot (W 25, sign-off run of b1ef383), and CAR's 1.91 and 2.16 deg (1.61 and 1.32 before). Attempts,
+each a scratch run of that run's chain_am decks:
+1. Rc at 85 and 109 um (output about 10 % lower and 15 % higher): 1.81 and 2.07 deg at tt, 2.03 and
+   2.37 deg at ff_hot. The level counts, but 85 um would put ss_hot's level under the level row's
+   141 mV before ff_hot met 2 deg.
+2. W 24: 2.11 deg at ff_hot.
+3. A MIM with a smaller MOS device: fails the phase over gain at ss_hot (above).
+In the sign-off run of the sources of 0cf1f9f: 1.90 (tt), 1.88 (ss_cold), 2.07 (ss_hot, 2.05
+before) and 2.11 deg (ff_hot, 1.32 before). The row stays pending at ff_hot and ss_hot.
+
+## Chain benches from the levelled state
+
+chain_range, chain_am and chain_step restarted each measured run from an operating point in which
+only the filter node f was held. With no carrier in that operating point, the nodes that rectify it
+start at their no-carrier values (ISQ 55 mV low, the held diode's gate g1 44 mV low, the squarer
+pair's node 3 mV low at tt and 79 mV), and the coupling capacitors start off their levelled charge.
+Catching up in the first 0.2 us, they pulled f down 2.5 mV, and f (time constant about 1 us) dragged
+the output from 182 to 194.5 mV and back to 186.6 mV over 3.5 us, inside and past the measured
+window. Holding a few slow nodes at their means over the last cycles still left 0.1 to 0.3 %
+re-levelling; holding only the top-level nets kicked the squarer's gates by 7 mV, whose capacitor
+partners were not held. Only one instant of the levelled cycle is a consistent state across every
+coupling capacitor. The benches now hold every node of `benches/levelled.inc` (100 nodes: every
+leaf's nets but those a source sets, resistor bodies and the drawn core's internal wiring, whose
+ports are held) at the coarse run's last point, which ends on whole carrier cycles (and, for
+chain_am, whole AM periods: 12 us, since 8 us left ss_hot's two AM periods 0.0054 deg apart in mean
+phase in the sign-off run of the sources of c8081d5) where the source restarts. The first cycle of the fine run is then
+already levelled (186.49 mV, -48.067 deg at tt, 79 mV).
+
+The posts check it: chain_range splits its 0.5 us window into halves and refuses a level whose
+amplitude moves by over 0.1 % or phase by over 0.005 deg (`drift_amp_pct`, `drift_phase_deg`);
+chain_am compares its two AM periods (0.1 %, 0.005 deg, and 0.05 deg of phase peak to peak: each
+period's peak to peak is the spread of 40 single cycles, and at ss_hot two levelled periods differed
+by 0.029 deg in it with 0.004 deg in mean phase, from cycle-to-cycle jitter of about 0.01 deg; the
+first setting, 0.02 deg from runs at tt, refused that run). On the
+core of 17df341 (scratch `signoff sim` runs): the new chain_range read at most 0.026 % and
+0.0018 deg at tt, ff_hot, ss_cold, ss_hot and mismatch samples 1 and 2, the end of a 5 us
+self-levelled run 0.008 % and 0.0006 deg, and the old restart up to 2.0 % (44 mV, ff_hot) and
+0.25 deg. Against that 5 us reference (its last 0.5 us), every level's phase agreed within
+0.008 deg at tt and ff_hot, and the amplitude within -0.08 to -0.17 % at tt; at ff_hot and 25 mV
+the bench read 0.40 % under the reference, both still settling from opposite sides (a 25 us coarse
+run puts the bench 0.15 % off). ampm read 0.390 deg at tt (0.297 before) and 0.771 at ff_hot
+(0.660 before), the level at 79 mV 186.6 mV at tt (194.2 before). chain_am at tt read 1.607 deg of
+phase peak to peak against 1.608 for its reference. chain_range took 122 s at tt (125 s before).
 
 ## Run time of the chain benches
 
