@@ -327,7 +327,8 @@ section on the control path over mismatch and in its fifty-sample record.
      - the clean-clone CI time, read in the closing note
      - met: 1400 s for the whole ``.ci/run`` of commit accf929 on 8 cores
        (2494 s before), with the fourth corner and every sample, row and
-       fault; 1483 s for that of 669eacc (agc 1343 s); the fault is caught
+       fault; 1483 s for that of 669eacc (agc 1343 s), 1196 s for that of
+       ed8cf82 (agc 1101 s, two crossings added); the fault is caught
        at 3.08 to 3.36 deg (signoff run of the sources of 0cf1f9f)
    * - K6
      - Phase over gain held at the four corners, not at fast devices at

@@ -42,7 +42,9 @@ extraction (capacitance only); the rest of the VGA (`vga_ctl`) and the other blo
 These figures are from `signoff run signoff/agc.toml` (2026-12-24 17:34 to 17:55 UTC, 1263 s on 8
 cores) and `signoff run signoff/vga.toml` (17:55 to 17:56 UTC) of the sources of commit 0cf1f9f, the
 sources that the datasheet's tables name: agc ended SIGNOFF OPEN (only `am_phase`, which is pending,
-fails) and vga SIGNOFF PASS. Each figure is the worst of the four corners (tt, ss_cold, ss_hot,
+fails) and vga SIGNOFF PASS. The clean-clone CI run of commit ed8cf82 (`.ci/run`, 8 cores,
+2026-12-24 19:09 to 19:29 UTC, 1196 s in all: vga 64 s, agc 1101 s, pytest 359 passed) gave the same
+verdicts. Each figure is the worst of the four corners (tt, ss_cold, ss_hot,
 ff_hot), or of the 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50 samples for
 the pedestal row) where the row names them, or of the crossing that the row names. "Extracted core"
 means that the bench simulated the VGA core's merged extraction (capacitance only) with every other
