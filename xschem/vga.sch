@@ -101,5 +101,5 @@ C {devices/lab_pin.sym} 1280 1930 0 1 {name=l214 lab=OUTP}
 C {devices/lab_pin.sym} 1280 1900 0 1 {name=l215 lab=VSS}
 T {MOS neutralisers: gate on the quad gate, drain and source on the opposite output, body VSS} 60 1970 0 0 0.20 0.20 {}
 T {Their overlap and weak-inversion gate charge follow the quad over process, supply and temperature, where a MIM did not} 60 1990 0 0 0.20 0.20 {}
-T {W 24: phase over the gain range within 0.5 deg at six crossings (extracted core); wider, the output is no longer one pole for the model} 60 2010 0 0 0.20 0.20 {}
+T {W 24: small-signal phase over the gain range within 0.5 deg at six crossings (extracted core; chain AM-PM 0.21 to 0.67 deg); wider, the output is no longer one pole for the model} 60 2010 0 0 0.20 0.20 {}
 T {L 0.45 sets the share of channel charge; nf 4: fingers near the quad width} 60 2030 0 0 0.20 0.20 {}
