@@ -82,13 +82,13 @@ C {devices/lab_pin.sym} 920 630 0 1 {name=l44 lab=O1P}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l45 lab=O1P}
 C {devices/lab_pin.sym} 920 570 0 1 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 920 600 0 1 {name=l47 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MLX1 W=3.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MLX1 W=2.4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l48 lab=O1N}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l49 lab=O1P}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l51 lab=VDD}
-T {cross-coupled 0.75 of the diode: gain x4, no latch} 1140 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MLX2 W=3.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cross-coupled 0.5 of the diode: gain x2; at x4 its slow limiting gave 1 deg AM-PM} 1140 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MLX2 W=2.4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l52 lab=O1P}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l53 lab=O1N}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l54 lab=VDD}
@@ -187,12 +187,12 @@ C {devices/lab_pin.sym} 1820 1230 0 1 {name=l120 lab=OUT}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l121 lab=DSB}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l122 lab=VDD}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l123 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1200 0 0 {name=MCM W=2.1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1200 0 0 {name=MCM W=1.8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l124 lab=VCMS}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l125 lab=VCMS}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l126 lab=VDD}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=l127 lab=VDD}
-T {replica of the preamp-1 load at 1/4 current} 2040 1250 0 0 0.2 0.2 {}
+T {replica of the preamp-1 load (diode plus cross-coupled) at 1/4 current} 2040 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MCMU W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l128 lab=VCMS}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l129 lab=EN}
