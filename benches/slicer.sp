@@ -6,9 +6,10 @@ Vamp amp 0 {amp_mv*1e-3}
 Vvc vcx 0 {vc}
 .include block.inc
 
-* slicer alone, DC-coupled: a slow triangle around its own VCMS through 1 kohm per side
+* slicer alone, DC-coupled: a slow triangle around its own VCMS through 1 kohm per side; +-100 mV,
+* so that a load that latches still switches inside the sweep and shows its hysteresis
 .include slicer_alone.inc
-Vsweep sweep 0 PWL(0 0 1u 0 11u {-20m*sweep_on} 31u {20m*sweep_on} 51u {-20m*sweep_on})
+Vsweep sweep 0 PWL(0 0 1u 0 11u {-100m*sweep_on} 51u {100m*sweep_on} 91u {-100m*sweep_on})
 
 .control
 set wr_singlescale
@@ -62,13 +63,14 @@ foreach level 100 200
   set emf_mv = "$&emf_next"
 end
 
-* hysteresis: 10 us down to -20 mV, 20 us up to +20 mV, 20 us down to -20 mV
+* hysteresis: 10 us down to -100 mV, 40 us up to +100 mV, 40 us down to -100 mV, at 5 ns
+* (25 uV a step)
 echo "slicer: hysteresis sweep"
 alterparam amp_mv = 0
 alterparam sweep_on = 1
 reset
 save sweep out2
-tran 10n 51u
+tran 5n 91u
 let vin = v(sweep)
 let out = v(out2)
 wrdata hysteresis.txt vin out

@@ -579,9 +579,13 @@ def generated(rows, runs, pending, captions, plot_link):
             lines += ["", "Rows " + ", ".join(f"`{name}`" for name in modelled) + " are figures of the model "
                       "bench: the Verilog-A model and its fit to transistor runs of the column's netlist."]
         lines.append("")
-    lines += ["### Pending rows", "", "Rows and parts that do not yet pass, with their reasons as the project "
-              "records them:", "", "| Item | Reason |", "|---|---|"]
-    lines += [f"| `{item}` | {reason.replace('|', '/')} |" for item, reason in pending]
+    lines += ["### Pending rows", ""]
+    if pending:
+        lines += ["Rows and parts that do not yet pass, with their reasons as the project records them:", "",
+                  "| Item | Reason |", "|---|---|"]
+        lines += [f"| `{item}` | {reason.replace('|', '/')} |" for item, reason in pending]
+    else:
+        lines += ["None: the pending list (`signoff/pending`) is empty."]
     lines += ["", "### Untrimmed floor over mismatch", ""] + floor_lines(rows, runs["agc"])
     lines += ["", "### Level against temperature", ""] + temperature_lines(runs["temperature"])
     lines += ["", "### Plots", ""]

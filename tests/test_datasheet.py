@@ -143,6 +143,14 @@ def test_pending_floor_and_temperature(case):
     assert "Output level against temperature at tt (chain_range), without 27 C (no figure)." in text
 
 
+def test_empty_pending_list_says_none(case):
+    (case / "signoff" / "pending").write_text("")
+    assert run(case) == 0
+    text = (case / "doc.md").read_text()
+    assert "None: the pending list (`signoff/pending`) is empty." in text
+    assert "| Item | Reason |" not in text
+
+
 def test_one_temperature_with_figures_gives_no_drift(case):
     shutil.rmtree(case / "temperature" / "spec" / "chain_range" / "tt_temp_70.0")
     assert run(case) == 0
