@@ -331,9 +331,10 @@ section on the control path over mismatch and in its fifty-sample record.
        ed8cf82 (agc 1101 s, two crossings added); the fault is caught
        at 3.08 to 3.36 deg (signoff run of the sources of 0cf1f9f)
    * - K6
-     - Phase over gain held at the four corners, not at fast devices at
+     - Phase over gain held at four corners only, not at fast devices at
        1.98 V, 0 C or 1.62 V, 70 C.
-     - MOS neutralisers that track the quad.
-     - rows ``ampm_ff_cold``, ``ampm_ff_lowvdd``
-     - met: 0.34 and 0.67 deg
+     - MOS neutralisers that track the quad; slicer first stage at gain 2
+       for ``am_phase``.
+     - rows ``ampm_ff_cold``, ``ampm_ff_lowvdd``, ``am_phase``
+     - met: 0.34, 0.67 and 1.54 deg
 

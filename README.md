@@ -12,7 +12,8 @@ in "AM suppression with low AM-PM conversion with the aid of a variable-gain amp
 al., IEEE JSSC 1996, Sections III to V): its gain is proportional to Vc and the drain capacitance at each
 output does not change with steering, so the carrier phase does not move with gain. The residual
 video-rate envelope passes linearly to a continuous-time slicer whose cross-coupled load stays short of
-hysteresis.
+hysteresis. That load is half the first stage's diode load (gain 2), so the stage limits fast enough
+that the envelope moves CAR's phase little.
 
 ```
 INP/INN --> vga_in --GP1/GN1, GP2/GN2--> vga (quad, Ro, absorbers) --OUTP/OUTN--> slicer_ac --> slicer --> CAR
@@ -39,12 +40,10 @@ extraction (capacitance only); the rest of the VGA (`vga_ctl`) and the other blo
 
 ## Results
 
-These figures are from `signoff run signoff/agc.toml` (2026-12-24 17:34 to 17:55 UTC, 1263 s on 8
-cores) and `signoff run signoff/vga.toml` (17:55 to 17:56 UTC) of the sources of commit 0cf1f9f, the
-sources that the datasheet's tables name: agc ended SIGNOFF OPEN (only `am_phase`, which is pending,
-fails) and vga SIGNOFF PASS. The clean-clone CI run of commit ed8cf82 (`.ci/run`, 8 cores,
-2026-12-24 19:09 to 19:29 UTC, 1196 s in all: vga 64 s, agc 1101 s, pytest 359 passed) gave the same
-verdicts. Each figure is the worst of the four corners (tt, ss_cold, ss_hot,
+These figures are from `signoff run signoff/agc.toml` (2026-12-24 21:16 to 21:46 UTC, 1771 s on 8
+cores) and `signoff run signoff/vga.toml` (21:14 to 21:16 UTC, 112 s) of the sources of commit
+5cb567a, the sources that the datasheet's tables name (`make signoff`): both ended SIGNOFF PASS, with
+the pending list empty. Each figure is the worst of the four corners (tt, ss_cold, ss_hot,
 ff_hot), or of the 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50 samples for
 the pedestal row) where the row names them, or of the crossing that the row names. "Extracted core"
 means that the bench simulated the VGA core's merged extraction (capacitance only) with every other
@@ -55,42 +54,42 @@ to those netlists. The chain benches measure from the levelled state of every no
 
 | figure | limit | result | where | netlist | configuration | status |
 |---|---|---|---|---|---|---|
-| level at 79 mV, tt | 178 to 224 mV | 197.8 mV | tt | extracted core | agc | met |
-| level at 79 mV, every corner | 141 to 283 mV | 160.6 to 221.2 mV | ss_hot, ff_hot | extracted core | agc | met |
-| AM-PM at the VGA output, 25 to 250 mV | at most 1 deg | 0.31 deg (tt 0.29, ss_cold 0.24, ss_hot 0.21) | ff_hot | extracted core | agc | met |
+| level at 79 mV, tt | 178 to 224 mV | 197.7 mV | tt | extracted core | agc | met |
+| level at 79 mV, every corner | 141 to 283 mV | 160.5 to 221.2 mV | ss_hot, ff_hot | extracted core | agc | met |
+| AM-PM at the VGA output, 25 to 250 mV | at most 1 deg | 0.31 deg (tt 0.29, ss_cold 0.25, ss_hot 0.21) | ff_hot | extracted core | agc | met |
 | AM-PM at fast devices, 1.98 V, 0 C | at most 1 deg | 0.34 deg | ff_hot at 0 C | extracted core | agc | met |
 | AM-PM at fast devices, 1.62 V, 70 C | at most 1 deg | 0.67 deg | ff_hot at 1.62 V | extracted core | agc | met |
 | AM-PM of the VGA alone, top to bottom of its range | at most 1 deg | 0.47 deg | ss_cold | extracted core | vga | met |
 | stretch: AM-PM, extracted, worst corner | at most 0.5 deg | 0.31 deg | ff_hot | extracted core | agc | met |
-| AM-PM over 10 mismatch samples, tt | at most 1 deg | 0.881 deg | tt sample 7 | extracted core | agc | met |
-| spread, 25 to 250 mV | at most 2 dB | 0.89 dB | ss_cold | extracted core | agc | met |
-| HD3 at 250 mV | at most 1 % | 0.299 % | ss_cold | extracted core | agc | met |
-| slicer AM-PM, 100 to 200 mV | at most 2 deg | 1.85 deg | ss_hot | extracted core | agc | met |
-| phase under 1 MHz AM | at most 2 deg | 2.11 deg (ss_hot 2.07; tt 1.90, ss_cold 1.88) | ff_hot | extracted core | agc | missed at ff_hot and ss_hot |
-| duty over mismatch | 45 to 55 % | 48.97 to 51.77 % | tt samples 8 and 7 | extracted core | agc | met |
-| settling after a 10 dB step | at most 4 us | 3.85 us | ss_hot | extracted core | agc | met |
+| AM-PM over 10 mismatch samples, tt | at most 1 deg | 0.879 deg | tt sample 7 | extracted core | agc | met |
+| spread, 25 to 250 mV | at most 2 dB | 0.90 dB | ss_cold | extracted core | agc | met |
+| HD3 at 250 mV | at most 1 % | 0.307 % | ss_cold | extracted core | agc | met |
+| slicer AM-PM, 100 to 200 mV | at most 2 deg | 0.86 deg | ss_hot | extracted core | agc | met |
+| phase under 1 MHz AM | at most 2 deg | 1.54 deg (tt 1.03, ss_cold 0.66, ss_hot 1.01) | ff_hot | extracted core | agc | met |
+| duty over mismatch | 45 to 55 % | 48.80 to 51.48 % | tt samples 8 and 7 | extracted core | agc | met |
+| settling after a 10 dB step | at most 4 us | 3.88 us | ss_hot | extracted core | agc | met |
 | supply current, tt | at most 2.5 mA | 2.07 mA | tt | extracted core | agc | met |
-| slicer hysteresis | at most 1 mV | 0.024 mV | ss_cold | extracted core | agc | met |
+| slicer hysteresis | at most 1 mV | 0.052 mV | ss_cold | extracted core | agc | met |
 | common-mode loop phase margin | at least 60 deg | 60.6 deg | ff_hot | extracted core | agc | met |
 | control path's feedback amplifiers, phase margin | at least 60 deg | 65.8 deg | ff_hot | schematic | agc | met |
-| start-up from EN | at most 10 us | 9.53 us (tt 7.00 us), at 25 mV | ss_cold | extracted core | agc | met |
+| start-up from EN | at most 10 us | 9.53 us (tt 6.95 us), at 25 mV | ss_cold | extracted core | agc | met |
 | filter corner | 150 to 250 kHz | 151.0 to 239.3 kHz | ss_hot, ff_hot | schematic | agc | met |
-| headroom, quad, sinks and absorbers | at least 100 mV | 200.3 mV | ss_hot | extracted core | agc | met |
+| headroom, quad, sinks and absorbers | at least 100 mV | 200.0 mV | ss_hot | extracted core | agc | met |
 | headroom over 10 samples, ss_cold | at least 100 mV | 127.3 mV | ss_cold sample 6 | extracted core | agc | met |
-| model against transistors on AM-PM | at most 0.3 deg | 0.189 deg | ss_hot | model, extracted core | agc | met |
-| stretch: 1 kHz AM suppression | at least 20 dB | 32.8 dB | tt | model | agc | met |
+| model against transistors on AM-PM | at most 0.3 deg | 0.191 deg | ss_hot | model, extracted core | agc | met |
+| stretch: 1 kHz AM suppression | at least 20 dB | 32.9 dB | tt | model | agc | met |
 | control law | at most 1 dB | 0.63 dB | ff_hot | schematic | agc | met |
 | filter corner at 0 and 70 C, every R and C | 150 to 250 kHz | 151.0 to 247.8 kHz | ss_cold 70 C, ff_hot 0 C | schematic | agc | met |
 | pedestal error, sigma over 50 samples, tt | at most 42 nA | 34.0 nA | tt | schematic | agc | met |
-| stretch: spread over 10 samples | at most 2 dB | 6.18 dB | tt sample 7 | extracted core | agc | missed |
+| stretch: spread over 10 samples | at most 2 dB | 6.17 dB | tt sample 7 | extracted core | agc | missed |
 
 The drawn core is DRC clean (the kit's KLayout deck and Magic's rules), matches its schematic in LVS
 (area 4019 um2), and its planted fault (a drain strap to the wrong output) is caught. The slicer's swapped
-loads, one of the chain's two planted faults, are caught by the hysteresis row. The other, a 25 fF
-estimate from one quad drain to its own gate route (`quad_drain_cap`), is caught by the ampm row:
-3.08 to 3.36 deg at the four corners against 0.21 to 0.31 without it (fault check of the same run).
-Every missed binding row stands in `signoff/pending` with its reason, and `doc/design-notes.md`
-records the attempts made on each, the crossing runs, the 50-sample mismatch run and what changed
+loads, one of the chain's two planted faults, are caught by the hysteresis row (20.5 to 46.1 mV). The
+other, a 25 fF estimate from one quad drain to its own gate route (`quad_drain_cap`), is caught by the
+ampm row: 3.09 to 3.36 deg at the four corners against 0.21 to 0.31 without it (fault check of the
+same run). `signoff/pending` is empty; a binding row that misses stands there with its reason.
+`doc/design-notes.md` records the attempts made on each row that missed, the crossing runs, the 50-sample mismatch run and what changed
 from schematic to extracted. A sign-off run leaves the full table of every row at every corner in
 `build/signoff/NAME/spec/table.md`.
 

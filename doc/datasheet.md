@@ -73,9 +73,9 @@ extraction (capacitance only) with every other leaf as a schematic. The schemati
 
 | Run | Made by | Netlist |
 |---|---|---|
-| agc | signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:34 to 17:55 UTC | VGA core extracted, other leaves schematic |
+| agc | signoff run of the sources of commit 5cb567a, 2026-12-24 21:16 to 21:46 UTC | VGA core extracted, other leaves schematic |
 | schematic | not run | all schematic |
-| vga | signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:55 to 17:56 UTC | VGA core extracted, its bench fixture schematic |
+| vga | signoff run of the sources of commit 5cb567a, 2026-12-24 21:14 to 21:16 UTC | VGA core extracted, its bench fixture schematic |
 | schematic_vga | not run | all schematic |
 | temperature | not run | VGA core extracted, other leaves schematic |
 
@@ -115,37 +115,37 @@ Each figure below names its run by its column or its caption. A value in bold mi
 
 ### The chain: results
 
-Extracted columns: signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:34 to 17:55 UTC (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
+Extracted columns: signoff run of the sources of commit 5cb567a, 2026-12-24 21:16 to 21:46 UTC (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
 
 | Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ampm` | at most 1 | deg | 0.2927 | 0.2438 | 0.2100 | 0.3107 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | n/a | 0.8813 (sample 7) | met | not run | not run | not run | not run | not run | not run |
-| `slicer_ampm` | at most 2 | deg | 1.334 | 1.561 | 1.848 | 1.206 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `am_phase` | at most 2 | deg | 1.903 | 1.875 | **2.073** | **2.111** | n/a | missed | not run | not run | not run | not run | not run | not run |
-| `spread` | at most 2 | dB | 0.5242 | 0.8926 | 0.4719 | 0.1438 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `hd3` | at most 1 | % | 0.2134 | 0.2985 | 0.1473 | 0.1315 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | n/a | 51.77 (sample 7) | met | not run | not run | not run | not run | not run | not run |
-| `settle` | at most 4 | us | 3.105 | 3.680 | 3.855 | 2.680 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `idd` | at most 2.5 | mA | 2.067 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
-| `model_agreement` | at most 0.3 | deg | 0.03107 | 0.03664 | 0.1886 | 0.07759 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm` | at most 1 | deg | 0.2916 | 0.2456 | 0.2088 | 0.3080 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | n/a | 0.8792 (sample 7) | met | not run | not run | not run | not run | not run | not run |
+| `slicer_ampm` | at most 2 | deg | 0.5580 | 0.2861 | 0.8575 | 0.6689 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `am_phase` | at most 2 | deg | 1.029 | 0.6576 | 1.011 | 1.538 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `spread` | at most 2 | dB | 0.5266 | 0.8963 | 0.4643 | 0.1539 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `hd3` | at most 1 | % | 0.2268 | 0.3070 | 0.1477 | 0.1547 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | n/a | 51.48 (sample 7) | met | not run | not run | not run | not run | not run | not run |
+| `settle` | at most 4 | us | 3.130 | 3.705 | 3.880 | 2.655 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `idd` | at most 2.5 | mA | 2.066 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `model_agreement` | at most 0.3 | deg | 0.03563 | 0.04027 | 0.1907 | 0.07889 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `lpf_corner` | 150 to 250 | kHz | 190.3 | 157.1 | 151.0 | 239.3 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `level_tt` | 178 to 224 | mV | 197.8 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
-| `level` | 141 to 283 | mV | 197.8 | 165.0 | 160.6 | 221.2 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `slicer_hysteresis` | at most 1 | mV | 0.01055 | 0.02391 | 0.01695 | 0.007083 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `cm_stability` | at least 60 | deg | 66.20 | 71.86 | 75.20 | 60.60 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level_tt` | 178 to 224 | mV | 197.7 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level` | 141 to 283 | mV | 197.7 | 164.9 | 160.5 | 221.2 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `slicer_hysteresis` | at most 1 | mV | 0.02279 | 0.05205 | 0.03652 | 0.01505 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `cm_stability` | at least 60 | deg | 66.23 | 71.89 | 75.24 | 60.63 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `ctl_stability` | at least 60 | deg | 66.94 | 68.32 | 69.13 | 65.82 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `startup` | at most 10 | us | 7.000 | 9.525 | 9.300 | 3.600 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `ampm_stretch` | at most 0.5 | deg | 0.2927 | 0.2438 | 0.2100 | 0.3107 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
-| `am1k_suppression` | at least 20 | dB | 32.80 | 38.63 | 34.05 | 34.52 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
-| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | n/a | **6.179** (sample 7) | missed (stretch) | not run | not run | not run | not run | not run | not run |
-| `headroom` | at least 100 | mV | 259.3 | 264.5 | 200.3 | 230.4 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `startup` | at most 10 | us | 6.950 | 9.525 | 9.300 | 3.600 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_stretch` | at most 0.5 | deg | 0.2916 | 0.2456 | 0.2088 | 0.3080 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
+| `am1k_suppression` | at least 20 | dB | 32.88 | 38.75 | 34.23 | 34.64 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
+| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | n/a | **6.171** (sample 7) | missed (stretch) | not run | not run | not run | not run | not run | not run |
+| `headroom` | at least 100 | mV | 259.3 | 264.3 | 200.0 | 230.4 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `lpf_corner_crossing` | 150 to 250 | kHz | 185.3 (temp=70) | 151.0 (temp=70) | 151.0 (temp=70) | 247.8 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
 | `law` | at most 1 | dB | 0.3489 | 0.4830 | 0.3266 | 0.6330 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | n/a | 127.3 (ss_cold sample 6) | met | not run | not run | not run | not run | not run | not run |
 | `pedestal_sigma` | at most 42 | nA | n/a | n/a | n/a | n/a | 34.01 (sigma of 50 samples) | met | not run | not run | not run | not run | not run | not run |
-| `ampm_ff_cold` | at most 1 | deg | n/a | n/a | n/a | 0.3379 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
-| `ampm_ff_lowvdd` | at most 1 | deg | n/a | n/a | n/a | 0.6668 (vdd=1.62) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_ff_cold` | at most 1 | deg | n/a | n/a | n/a | 0.3376 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_ff_lowvdd` | at most 1 | deg | n/a | n/a | n/a | 0.6662 (vdd=1.62) | n/a | met | not run | not run | not run | not run | not run | not run |
 
 The benches of rows `lpf_corner`, `ctl_stability`, `lpf_corner_crossing`, `law`, `pedestal_sigma` hold no VGA core, so their extracted columns are all schematic too.
 
@@ -159,23 +159,19 @@ Rows `model_agreement`, `am1k_suppression` are figures of the model bench: the V
 
 ### The VGA core alone: results
 
-Extracted columns: signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:55 to 17:56 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
+Extracted columns: signoff run of the sources of commit 5cb567a, 2026-12-24 21:14 to 21:16 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
 
 | Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `vga_ampm` | at most 1 | deg | 0.2586 | 0.4679 | 0.4186 | 0.1480 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `vga_ampm` | at most 1 | deg | 0.2584 | 0.4681 | 0.4153 | 0.1473 | n/a | met | not run | not run | not run | not run | not run | not run |
 
 ### Pending rows
 
-Rows and parts that do not yet pass, with their reasons as the project records them:
-
-| Item | Reason |
-|---|---|
-| `agc:spec:am_phase` | not yet met at ff_hot (2.111 deg) and ss_hot (2.073 deg); tt 1.903 and ss_cold 1.875 deg met (signoff run of the sources of 0cf1f9f); the VGA's MOS neutralisers, whose weak-inversion charge holds the phase over the gain range at every crossing, move with the output swing under fast AM (VGA output phase 0.73 deg peak to peak at tt against 0.42 with MIM neutralisers), and the slicer adds its own AM-PM; three attempts in the design notes |
+None: the pending list (`signoff/pending`) is empty.
 
 ### Untrimmed floor over mismatch
 
-Over the 10 mismatch samples of signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:34 to 17:55 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 6.179 dB (sample 7), against at most 2 dB, and the level at 79 mV input lies between 178.3 mV (sample 7) and 206.1 mV (sample 10), that is -1.0 to +0.3 dB from 200 mV.
+Over the 10 mismatch samples of signoff run of the sources of commit 5cb567a, 2026-12-24 21:16 to 21:46 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 6.171 dB (sample 7), against at most 2 dB, and the level at 79 mV input lies between 178.2 mV (sample 7) and 206.0 mV (sample 10), that is -1.0 to +0.3 dB from 200 mV.
 
 ### Level against temperature
 
@@ -185,15 +181,15 @@ The temperature runs: not run.
 
 ![Output level against input amplitude at the four corners (chain_range)](level_vs_input.png)
 
-Output level against input amplitude at the four corners (chain_range). Run: signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:34 to 17:55 UTC (VGA core extracted, other leaves schematic).
+Output level against input amplitude at the four corners (chain_range). Run: signoff run of the sources of commit 5cb567a, 2026-12-24 21:16 to 21:46 UTC (VGA core extracted, other leaves schematic).
 
 ![Output phase against input amplitude, about each corner's and crossing's mid-range, with the ampm row's band (chain_range)](phase_vs_input.png)
 
-Output phase against input amplitude, about each corner's and crossing's mid-range, with the ampm row's band (chain_range). Run: signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:34 to 17:55 UTC (VGA core extracted, other leaves schematic).
+Output phase against input amplitude, about each corner's and crossing's mid-range, with the ampm row's band (chain_range). Run: signoff run of the sources of commit 5cb567a, 2026-12-24 21:16 to 21:46 UTC (VGA core extracted, other leaves schematic).
 
 ![Gain at 40 MHz from the source EMF against Vc at the four corners (vga bench)](gain_vs_vc.png)
 
-Gain at 40 MHz from the source EMF against Vc at the four corners (vga bench). Run: signoff run of the sources of commit 0cf1f9f, 2026-12-24 17:55 to 17:56 UTC (VGA core extracted, its bench fixture schematic).
+Gain at 40 MHz from the source EMF against Vc at the four corners (vga bench). Run: signoff run of the sources of commit 5cb567a, 2026-12-24 21:14 to 21:16 UTC (VGA core extracted, its bench fixture schematic).
 
 Output level against temperature at tt (chain_range): not run.
 
@@ -208,23 +204,23 @@ trim, so the pedestal's mismatch moves Vc and with it the output level of each p
 floor over mismatch" gives the level at 79 mV over the same samples.
 
 A longer run gives the floor over 50 samples. `make mismatch50 MISMATCH_JOBS=8` on the sources of
-commit 0cf1f9f (2026-12-24, 18:05 to 18:20 UTC; chain_range at tt, VGA core extracted, other leaves
+commit 5cb567a (2026-12-24, 21:49 to 22:10 UTC; chain_range at tt, VGA core extracted, other leaves
 schematic, 50 fixed-seed samples, samples 1 to 10 those of the sign-off run) levelled every sample at
 every level; none was refused.
 
 | Figure | Limit | Worst | Median | Samples outside |
 |---|---|---|---|---|
-| AM-PM, 25 to 250 mV | at most 1 deg | 0.888 deg (sample 27) | 0.260 deg | none |
-| Spread, 25 to 250 mV | at most 2 dB (stretch) | 6.18 dB (sample 7) | 2.07 dB | 25 of 50 |
-| Duty | 45 to 55 % | 48.94 to 51.77 % | | none |
-| Level at 79 mV | 141 to 283 mV | 163.0 to 241.6 mV | | none (10 outside the tt row's 178 to 224 mV) |
+| AM-PM, 25 to 250 mV | at most 1 deg | 0.885 deg (sample 27) | 0.260 deg | none |
+| Spread, 25 to 250 mV | at most 2 dB (stretch) | 6.17 dB (sample 7) | 2.07 dB | 25 of 50 |
+| Duty | 45 to 55 % | 48.80 to 51.60 % | | none |
+| Level at 79 mV | 141 to 283 mV | 162.8 to 241.4 mV | | none (10 outside the tt row's 178 to 224 mV) |
 
 The squarer and filter's pedestal error, the untrimmed floor, has a sigma of 34.0 nA at tt over 50
 samples (row `pedestal_sigma`, at most 42 nA): in the 50-sample run of commit b5c09e8 every part left
 Vc's ceiling below 44 mV, where its output was at most 280 mV (not read again in the run above). The VGA's phase at the top of its gain range, where the pair being steered
 off carries a few percent of the tail, follows that pair's current, and so the matching of the
 steering sinks and of the gate-bias replicas; those devices are sized for it (design notes, rows
-still missed, ampm_mismatch attempts 5 and 6), and no part of the 50 moves more than 0.888 deg. You
+still missed, ampm_mismatch attempts 5 and 6), and no part of the 50 moves more than 0.885 deg. You
 should expect an untrimmed part to hold its level within the specification's 2 dB in about half of
 the parts (the stretch row `spread_mismatch`), and within 141 to 283 mV at 79 mV in all 50.
 
@@ -377,7 +373,7 @@ paper's Fig. 2(a)), 1.85 mA at tt, 200 mV peak differential out. Its run of 2026
 | limiter AM-PM, 25 to 250 mV | 0.109 deg | 0.263 deg | 0.015 deg |
 | limiter supply current | 1.853 mA | 1.772 mA | 1.928 mA |
 | limiter small-signal gain, -3 dB bandwidth | 28.3 dB, 1.10 GHz | 32.1 dB, 0.89 GHz | 22.0 dB, 1.44 GHz |
-| this IP's AM-PM (row `ampm`, signoff run of the sources of commit 0cf1f9f) | 0.293 deg | 0.244 deg | 0.311 deg |
+| this IP's AM-PM (row `ampm`, signoff run of the sources of commit 5cb567a) | 0.292 deg | 0.246 deg | 0.308 deg |
 
 The limiter was sized for the IP's supply current of that time (1.86 mA at tt); the IP now draws
 2.07 mA at tt, the squarer's bias and the pins' common-mode source having grown by 49 uA for start-up,

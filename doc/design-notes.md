@@ -451,6 +451,15 @@ centred, before mismatch. Attempt 1 is the design that meets it, and it needs th
 
 ## Fifty mismatch samples
 
+### With the slicer's first stage at gain 2
+
+`make mismatch50 MISMATCH_JOBS=8` on the sources of commit 5cb567a, 21:49 to 22:10 UTC on 2026-12-24
+(same bench and samples as below): every sample levelled at every level. AM-PM worst 0.885 deg
+(sample 27), median 0.260. Spread worst 6.17 dB (sample 7), median 2.07 dB, 25 of 50 over 2 dB. Level
+at 79 mV 162.8 to 241.4 mV, 10 outside the tt row's 178 to 224 mV. Duty 48.80 to 51.60 % (48.94 to
+51.77 % with the first stage at gain 4, whose gain divided the second stage's offset by 4 instead
+of 2).
+
 ### With the MOS neutralisers
 
 `make mismatch50 MISMATCH_JOBS=8` on the sources of commit 0cf1f9f, 18:05 to 18:20 UTC on 2026-12-24
@@ -941,7 +950,37 @@ each a scratch run of that run's chain_am decks:
 2. W 24: 2.11 deg at ff_hot.
 3. A MIM with a smaller MOS device: fails the phase over gain at ss_hot (above).
 In the sign-off run of the sources of 0cf1f9f: 1.90 (tt), 1.88 (ss_cold), 2.07 (ss_hot, 2.05
-before) and 2.11 deg (ff_hot, 1.32 before). The row stays pending at ff_hot and ss_hot.
+before) and 2.11 deg (ff_hot, 1.32 before), missed at ff_hot and ss_hot.
+
+Split of that figure, from the same runs' `am.txt` (CAR against the EMF, and the VGA output against
+the EMF, cycle by cycle): the VGA output moved 0.70 (tt), 0.48 (ss_hot) and 0.94 deg (ff_hot) peak
+to peak, and CAR against the VGA output 1.47, 1.65 and 1.38 deg, largest where the envelope is
+smallest. The slicer, not the VGA, set most of it. In a scratch fixture of the slicer alone
+(slicer_ac, slicer and the gate load, driven from an ideal differential sine) its phase at tt fell
+1.37 deg from 140 to 270 mV, and per stage (zero crossings of each stage's output) the first stage
+took 1.02 deg of that, the second 0.17 and the third 0.16. The first stage limits at these levels
+(its output 750 to 820 mV for 140 to 270 mV in), and its cross-coupled load at 0.75 of the diode
+made it slow: gain 4, delay 9.5 to 10.5 deg at 40 MHz. A limiting stage's crossing moves with drive
+by roughly the square of its time constant (a tanh of 60 mV linear range into one pole, computed
+in a few lines of Python: 0.05 deg at 0.2 ns and 0.59 deg at 0.67 ns for 140 against 270 mV).
+
+4. The first stage's cross-coupled loads MLX1 and MLX2 at 0.5 of the diode (W 2.4 um, was 3.6),
+   gain 2, and the common-mode replica MCM at the new load's quarter (W 1.8 um). Slicer alone at tt,
+   140 to 270 mV: 0.45 deg (first stage 0.08, second 0.09, third 0.21); with 1 MHz AM at 30 % on
+   200 mV: 0.43 deg (1.29 before), 0.23 to 0.67 deg at the other corners. A ratio of 0.25 gave no
+   more (0.44 deg), and a shorter input pair (W 8, L 0.25) with 0.5 gave 0.59 deg. In the chain
+   (`signoff sim signoff/agc.toml chain_am`): 1.53 deg at ff_hot and 1.01 at ss_hot.
+   Signoff run of the sources of 5cb567a (2026-12-24 21:16 to 21:46 UTC, SIGNOFF PASS): am_phase
+   1.03 (tt), 0.66 (ss_cold), 1.01 (ss_hot) and 1.54 deg (ff_hot); slicer_ampm 0.56, 0.29, 0.86 and
+   0.67 deg (1.33, 1.56, 1.85 and 1.21 before); duty over the 10 samples 48.80 to 51.48 %
+   (48.97 to 51.77 before); slicer_hysteresis 0.015 to 0.052 mV. Met; the row is no longer pending.
+   The VGA output's own share, 0.94 deg at ff_hot, is now the larger part.
+   The planted fault that swaps the first stage's load widths now gives a ratio of 2, not 1.33, and
+   latches by 20.5 to 46.1 mV (fault check of the same run). The slicer bench's DC sweep went from
+   +-20 to +-100 mV (at 5 ns, 25 uV a step) so that it switches inside the sweep; at +-20 mV the
+   faulted slicer never switched at ss_cold and ss_hot and gave no figure. The faster sweep reads
+   the design's hysteresis about twice as high as the slower one did (0.052 against 0.025 mV at
+   ss_cold), the slicer's delay against the sweep's slope.
 
 ## Chain benches from the levelled state
 
