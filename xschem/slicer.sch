@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1220 630 0 1 {name=l48 lab=O1N}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l49 lab=O1P}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l51 lab=VDD}
-T {cross-coupled 0.5 of the diode: gain x2; at x4 its slow limiting gave 1 deg AM-PM} 1140 650 0 0 0.2 0.2 {}
+T {cross-coupled 0.5 of the diode: gain x2, so the stage limits fast and adds little AM-PM} 1140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MLX2 W=2.4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l52 lab=O1P}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l53 lab=O1N}
