@@ -89,8 +89,8 @@ loads, one of the chain's two planted faults, are caught by the hysteresis row (
 other, a 25 fF estimate from one quad drain to its own gate route (`quad_drain_cap`), is caught by the
 ampm row: 3.09 to 3.36 deg at the four corners against 0.21 to 0.31 without it (fault check of the
 same run). `signoff/pending` is empty; a binding row that misses stands there with its reason.
-`doc/design-notes.md` records the attempts made on each row that missed, the crossing runs, the 50-sample mismatch run and what changed
-from schematic to extracted. A sign-off run leaves the full table of every row at every corner in
+`doc/design-notes.md` records the attempts made on each row that missed, the crossing runs, the
+50-sample mismatch run and what changed from schematic to extracted. A sign-off run leaves the full table of every row at every corner in
 `build/signoff/NAME/spec/table.md`.
 
 ## Getting started
