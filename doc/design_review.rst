@@ -328,8 +328,9 @@ section on the control path over mismatch and in its fifty-sample record.
      - met: 1400 s for the whole ``.ci/run`` of commit accf929 on 8 cores
        (2494 s before), with the fourth corner and every sample, row and
        fault; 1483 s for that of 669eacc (agc 1343 s), 1196 s for that of
-       ed8cf82 (agc 1101 s, two crossings added); the fault is caught
-       at 3.08 to 3.36 deg (signoff run of the sources of 0cf1f9f)
+       ed8cf82 (agc 1101 s, two crossings added), 1455 s for that of
+       1f4ba92 (agc 1296 s); the fault is caught at 3.09 to 3.36 deg
+       (signoff run of the sources of 5cb567a)
    * - K6
      - Phase over gain held at four corners only, not at fast devices at
        1.98 V, 0 C or 1.62 V, 70 C.

@@ -1039,6 +1039,16 @@ chain_range 2563 s over 14 runs (5140 s over 13 runs before), lpf 1674 s, model 
 under 40 s together. `make main` on a fresh clone with an empty HOME printed each level's progress
 and the chain's figures at tt and exited 0 in 2 min 47 s.
 
+The clean-clone CI run of f8a308d took 2294 s (2026-12-24 22:11 to 22:50 UTC: agc 2126 s, its spec
+check about 1910 s), over the 30 minutes that CI aims at. Two causes showed in its run folders. The
+two crossing rows, listed last, ran their chain runs alone for the last 350 s with six cores idle;
+and the machine ran slower than earlier that day: the same two fault checks took 136, 174 and 216 s
+in three runs between 20:53 and 22:50 UTC, on the same sources but for the slicer bench's sweep. The
+crossing rows now come first among the project's rows, and their runs start beside chain_start
+(794 and 834 s into the spec check). The clean-clone CI run of 1f4ba92 took 1455 s (22:57 to 23:22
+UTC: vga 106 s, agc 1296 s, spec check 1164 s, faults 132 s). The slicer bench's longer hysteresis
+sweep costs about 21 s a corner (68 against 89 s at tt, scratch `signoff sim` runs).
+
 A `reset` keeps an option set in the control section (checked in a small deck: reltol stays at
 1e-3 after `alterparam` and `reset`), so each bench sets the sign-off's reltol 1e-4 again before
 its measured run; `tests/test_bench_options.py` holds that value to `[spice]` options of
