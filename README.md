@@ -41,18 +41,18 @@ extraction (capacitance only); the rest of the VGA (`vga_ctl`) and the other blo
 ## Results
 
 These figures are from `signoff run signoff/agc.toml` (2026-12-24 21:16 to 21:46 UTC, 1771 s on 8
-cores) and `signoff run signoff/vga.toml` (21:14 to 21:16 UTC, 112 s) of the sources of commit
-5cb567a, the sources that the datasheet's tables name (`make signoff`): both ended SIGNOFF PASS, with
-the pending list empty. The clean-clone CI run of commit 1f4ba92 (`.ci/run`, 8 cores, 2026-12-24
-22:57 to 23:22 UTC, 1455 s in all: vga 106 s, agc 1296 s, pytest 360 passed) gave the same verdicts
-and the same values in both configurations' values.csv. Each figure is the worst of the four corners (tt, ss_cold, ss_hot,
-ff_hot), or of the 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50 samples for
-the pedestal row) where the row names them, or of the crossing that the row names. "Extracted core"
-means that the bench simulated the VGA core's merged extraction (capacitance only) with every other
-block as a schematic (the sign-off prints "on the schematic" for such a mix); the lpf, ctl_loop and
-pedestal benches hold no VGA and are all schematic; the model rows are the Verilog-A model's, fitted
-to those netlists. The chain benches measure from the levelled state of every node (design notes).
-`doc/datasheet.md` holds every row at every corner.
+cores) and `signoff run signoff/vga.toml` (21:14 to 21:16 UTC, 112 s) of the sources of commit 5cb567a,
+the sources that the datasheet's tables name (`make signoff`): both ended SIGNOFF PASS, with the
+pending list empty. The clean-clone CI run of commit 1f4ba92 (`.ci/run`, 8 cores, 2026-12-24 22:57 to
+23:22 UTC, 1455 s in all: vga 106 s, agc 1296 s, pytest 360 passed) gave the same verdicts and the same
+values in both configurations' values.csv. Each figure is the worst of the four corners (tt, ss_cold,
+ss_hot, ff_hot), or of the 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50
+samples for the pedestal row) where the row names them, or of the crossing that the row names.
+"Extracted core" means that the bench simulated the VGA core's merged extraction (capacitance only)
+with every other block as a schematic (the sign-off prints "on the schematic" for such a mix); the lpf,
+ctl_loop and pedestal benches hold no VGA and are all schematic; the model rows are the Verilog-A
+model's, fitted to those netlists. The chain benches measure from the levelled state of every node
+(design notes). `doc/datasheet.md` holds every row at every corner.
 
 | figure | limit | result | where | netlist | configuration | status |
 |---|---|---|---|---|---|---|
@@ -86,14 +86,14 @@ to those netlists. The chain benches measure from the levelled state of every no
 | stretch: spread over 10 samples | at most 2 dB | 6.17 dB | tt sample 7 | extracted core | agc | missed |
 
 The drawn core is DRC clean (the kit's KLayout deck and Magic's rules), matches its schematic in LVS
-(area 4019 um2), and its planted fault (a drain strap to the wrong output) is caught. The slicer's swapped
-loads, one of the chain's two planted faults, are caught by the hysteresis row (20.5 to 46.1 mV). The
-other, a 25 fF estimate from one quad drain to its own gate route (`quad_drain_cap`), is caught by the
-ampm row: 3.09 to 3.36 deg at the four corners against 0.21 to 0.31 without it (fault check of the
-same run). `signoff/pending` is empty; a binding row that misses stands there with its reason.
-`doc/design-notes.md` records the attempts made on each row that missed, the crossing runs, the
-50-sample mismatch run and what changed from schematic to extracted. A sign-off run leaves the full table of every row at every corner in
-`build/signoff/NAME/spec/table.md`.
+(area 4019 um2), and its planted fault (a drain strap to the wrong output) is caught. The slicer's
+swapped loads, one of the chain's two planted faults, are caught by the hysteresis row (20.5 to 46.1
+mV). The other, a 25 fF estimate from one quad drain to its own gate route (`quad_drain_cap`), is
+caught by the ampm row: 3.09 to 3.36 deg at the four corners against 0.21 to 0.31 without it (fault
+check of the same run). `signoff/pending` is empty; a binding row that misses stands there with its
+reason. `doc/design-notes.md` records the attempts made on each row that missed, the crossing runs, the
+50-sample mismatch run and what changed from schematic to extracted. A sign-off run leaves the full
+table of every row at every corner in `build/signoff/NAME/spec/table.md`.
 
 ## Getting started
 

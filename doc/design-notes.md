@@ -969,7 +969,8 @@ in a few lines of Python: 0.05 deg at 0.2 ns and 0.59 deg at 0.67 ns for 140 aga
    140 to 270 mV: 0.45 deg (first stage 0.08, second 0.09, third 0.21); with 1 MHz AM at 30 % on
    200 mV: 0.43 deg (1.29 before), 0.23 to 0.67 deg at the other corners. A ratio of 0.25 gave no
    more (0.44 deg), and a shorter input pair (W 8, L 0.25) with 0.5 gave 0.59 deg. In the chain
-   (`signoff sim signoff/agc.toml chain_am`): 1.53 deg at ff_hot and 1.01 at ss_hot.
+   (`signoff sim signoff/agc.toml chain_am`, MCM still at 2.1 um): 1.53 deg at ff_hot and 1.01 at
+   ss_hot.
    Signoff run of the sources of 5cb567a (2026-12-24 21:16 to 21:46 UTC, SIGNOFF PASS): am_phase
    1.03 (tt), 0.66 (ss_cold), 1.01 (ss_hot) and 1.54 deg (ff_hot); slicer_ampm 0.56, 0.29, 0.86 and
    0.67 deg (1.33, 1.56, 1.85 and 1.21 before); duty over the 10 samples 48.80 to 51.48 %
