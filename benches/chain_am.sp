@@ -42,15 +42,17 @@ foreach node $levelled
   alterparam lv$&k = $&x
 end
 
-* fine run from the levelled state: a 0.1 us lead-in, the two AM periods that the post measures
-* and compares, and two carrier cycles that complete the last period's cycles, at 50 ps (500
-* points a carrier cycle; 25 ps moved the peak-to-peak phase by 0.006 deg at tt, design notes)
-echo "chain_am: fine run, 2.15 us"
+* fine run from the levelled state: a 2.1 us lead-in, in which the level moves from the coarse
+* run's to the fine run's own (about 1.5 % apart at fast, 1.98 V, 0 C; see the post), the two AM
+* periods that the post measures and compares, and two carrier cycles that complete the last
+* period's cycles, at 50 ps (500 points a carrier cycle; 25 ps moved the peak-to-peak phase by
+* 0.006 deg at tt, design notes)
+echo "chain_am: fine run, 4.15 us"
 reset
 * reset keeps an option set here: back to the sign-off's reltol ([spice] of signoff/agc.toml)
 option reltol=1e-4
 save emfp emfn xdut.outp xdut.outn car
-tran 50p 2.15u
+tran 50p 4.15u
 let emf = v(emfp) - v(emfn)
 let vout = v(xdut.outp) - v(xdut.outn)
 wrdata am.txt emf vout car

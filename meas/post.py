@@ -21,6 +21,12 @@ SETTLE_FROM_US = 0.3
 WANDER_PCT = 1.0
 # The chain benches restart each fine run from the levelled state and measure after a short lead-in.
 LEVELLED_FROM_US = 0.1
+# chain_am's lead-in is two AM periods longer: its coarse run levels at 1 ns steps and reltol 1e-3, and
+# at fast transistors, 1.98 V and 0 C the fine run's own level lies about 1.5 % away, which it reaches
+# in about 2 us. A scratch chain_am deck of 2026-12-25 at that crossing with a 5 us fine run read its
+# AM periods at 230.05, 233.06, 233.45, 233.57 and 233.55 mV: from 2.1 us its drift is 0.047 %. The
+# deck with a 0.1 us lead-in read 0.71 %, which the drift check refuses.
+AM_LEAD_US = 2.1
 # Largest drift over a chain bench's measured window: between its halves (chain_range) or its two AM
 # periods (chain_am, which also compares their phase peak to peak). The signoff sim runs of
 # 2026-12-24 read at most 0.026 % and 0.0018 deg (chain_range at the four corners and in mismatch
@@ -58,11 +64,11 @@ def fine_window(table):
     return start
 
 
-def levelled_window(table, name):
-    """The measured part of a fine run that starts from the levelled state: all but its 0.1 us lead-in."""
-    start = table["time"][0] + LEVELLED_FROM_US * 1e-6
+def levelled_window(table, name, lead_us=LEVELLED_FROM_US):
+    """The measured part of a fine run that starts from the levelled state: all but its lead-in."""
+    start = table["time"][0] + lead_us * 1e-6
     if table["time"][-1] - start < 8 / CARRIER_HZ:
-        raise MeasureError(f"{name}: the fine run is shorter than its 0.1 us lead-in plus 8 cycles")
+        raise MeasureError(f"{name}: the fine run is shorter than its {lead_us:g} us lead-in plus 8 cycles")
     return start
 
 
@@ -161,7 +167,7 @@ def chain_am(folder):
     vdd = supply_volts()
     table = signals.read_table(os.path.join(folder, "am.txt"), ["time", "emf", "vout", "car"])
     time = table["time"]
-    start = levelled_window(table, "am.txt")
+    start = levelled_window(table, "am.txt", AM_LEAD_US)
     periods = int(np.floor((time[-1] - start) * AM_HZ + 1e-6))
     if periods < 2:
         raise MeasureError("am.txt: fewer than two 1 MHz AM periods after the lead-in")

@@ -187,11 +187,11 @@ def test_chain_range_fails_without_margin_vectors(tmp_path, supply, capsys):
     assert "vds_" in capsys.readouterr().err
 
 
-def am_folder(folder, tracks=(0.6, 0.6), means=(10.0, 10.0), levels=(0.2, 0.2), periods=2.15):
+def am_folder(folder, tracks=(0.6, 0.6), means=(10.0, 10.0), levels=(0.2, 0.2), periods=4.15):
     """am.txt as chain_am writes it: lead-in, two AM periods, two carrier cycles. Each AM period has
     its own phase track (peak to peak), mean lag and mean output level."""
     time = np.arange(int(round(periods * 1e-6 * F * 200)) + 1) * (T / 200)
-    second = time >= post.LEVELLED_FROM_US * 1e-6 + 1e-6
+    second = time >= post.AM_LEAD_US * 1e-6 + 1e-6
     am = np.sin(2 * math.pi * 1e6 * time)
     lag = np.where(second, means[1] + tracks[1] / 2 * am, means[0] + tracks[0] / 2 * am)
     size = np.where(second, levels[1], levels[0]) * (1 + 0.03 * am)
@@ -221,7 +221,7 @@ def test_chain_am_refuses_periods_that_differ(tmp_path, supply, capsys, change):
 def test_chain_am_refuses_a_period_that_misses_a_cycle(tmp_path, supply, capsys):
     am_folder(tmp_path)
     table = signals.read_table(str(tmp_path / "am.txt"))
-    gap = (table["time"] > 0.5e-6) & (table["time"] < 0.5e-6 + 1.5 * T)
+    gap = (table["time"] > 2.5e-6) & (table["time"] < 2.5e-6 + 1.5 * T)
     table["car"] = np.where(gap, VDD, table["car"])
     write(tmp_path / "am.txt", table)
     assert post.main(["post", "chain_am", str(tmp_path)]) == 1
@@ -229,7 +229,7 @@ def test_chain_am_refuses_a_period_that_misses_a_cycle(tmp_path, supply, capsys)
 
 
 def test_chain_am_refuses_fewer_than_two_periods(tmp_path, supply, capsys):
-    am_folder(tmp_path, periods=2.05)
+    am_folder(tmp_path, periods=4.05)
     assert post.main(["post", "chain_am", str(tmp_path)]) == 1
     assert "two 1 MHz AM periods" in capsys.readouterr().err
 

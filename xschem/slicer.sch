@@ -36,18 +36,18 @@ C {devices/lab_pin.sym} 920 270 0 1 {name=l12 lab=ENB}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l13 lab=EN}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MT1 W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MT1 W=24 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l16 lab=T1}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l17 lab=IB}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l19 lab=VSS}
-T {80 uA tail, Vdsat 0.12 V for ss_cold} 1140 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MT2 W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {120 uA tail, Vdsat 0.12 V for ss_cold; the current sets the first two stages' time constants, and with them the slicer's phase under AM at fast, 1.62 V, 70 C} 1140 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MT2 W=24 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l20 lab=T2}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l21 lab=IB}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l23 lab=VSS}
-T {80 uA tail} 1440 350 0 0 0.2 0.2 {}
+T {120 uA tail, as the first stage} 1440 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MT3 W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l24 lab=T3}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l25 lab=IB}
@@ -65,41 +65,41 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l32 lab=O1N}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l33 lab=INP}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l34 lab=T1}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l35 lab=VSS}
-T {lvt, 2.5 uA/um: offset 1/sqrt2 of W 8; L 0.5: low gds so that a swapped load latches} -60 650 0 0 0.2 0.2 {}
+T {lvt, 3.75 uA/um: offset 1/sqrt2 of W 8; L 0.5: low gds so that a swapped load latches} -60 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=MIN2 W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l36 lab=O1P}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l37 lab=INN}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l38 lab=T1}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l39 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MLD1 W=4.8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MLD1 W=7.2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l40 lab=O1N}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l41 lab=O1N}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l43 lab=VDD}
 T {diode load} 540 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=MLD2 W=4.8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=MLD2 W=7.2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l44 lab=O1P}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l45 lab=O1P}
 C {devices/lab_pin.sym} 920 570 0 1 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 920 600 0 1 {name=l47 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MLX1 W=2.4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MLX1 W=3.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l48 lab=O1N}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l49 lab=O1P}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l51 lab=VDD}
 T {cross-coupled 0.5 of the diode: gain x2, so the stage limits fast and adds little AM-PM} 1140 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MLX2 W=2.4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MLX2 W=3.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l52 lab=O1P}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l53 lab=O1N}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l55 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=MNE1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=MNE1 W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l56 lab=O1P}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l57 lab=INP}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l58 lab=O1P}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l59 lab=VSS}
-T {half width, S=D: 2 overlaps cancel Cgd} 1740 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MNE2 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {the pair's width, S=D: two overlaps, twice the pair's Cgd; the input capacitance then rises with the swing as the first stage compresses, and offsets the VGA output's own phase movement under AM (at half width it held flat)} 1740 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MNE2 W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 570 0 1 {name=l60 lab=O1N}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l61 lab=INN}
 C {devices/lab_pin.sym} 2120 630 0 1 {name=l62 lab=O1N}
@@ -115,24 +115,24 @@ C {devices/lab_pin.sym} 320 870 0 1 {name=l68 lab=O2P}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l69 lab=O1N}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l70 lab=T2}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l71 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=M2LD1 W=2.4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=M2LD1 W=3.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l72 lab=O2N}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l73 lab=O2N}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l75 lab=VDD}
 T {diode load} 540 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 900 0 0 {name=M2LD2 W=2.4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 900 0 0 {name=M2LD2 W=3.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 930 0 1 {name=l76 lab=O2P}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l77 lab=O2P}
 C {devices/lab_pin.sym} 920 870 0 1 {name=l78 lab=VDD}
 C {devices/lab_pin.sym} 920 900 0 1 {name=l79 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=M2LX1 W=1.2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=M2LX1 W=1.8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l80 lab=O2N}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l81 lab=O2P}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l83 lab=VDD}
 T {cross-coupled 0.5: wider band} 1140 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 900 0 0 {name=M2LX2 W=1.2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 900 0 0 {name=M2LX2 W=1.8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 930 0 1 {name=l84 lab=O2P}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l85 lab=O2N}
 C {devices/lab_pin.sym} 1520 870 0 1 {name=l86 lab=VDD}
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 2120 1230 0 1 {name=l124 lab=VCMS}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l125 lab=VCMS}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l126 lab=VDD}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=l127 lab=VDD}
-T {replica of the preamp-1 load (diode plus cross-coupled) at 1/4 current} 2040 1250 0 0 0.2 0.2 {}
+T {replica of the preamp-1 load (diode plus cross-coupled) at 1/6 current} 2040 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MCMU W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l128 lab=VCMS}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l129 lab=EN}
