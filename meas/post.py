@@ -389,7 +389,13 @@ def vga(folder):
     say("ampm_deg", signals.phase_range_deg(phases))
 
 
-CM_LOOP_VC = ("0.038", "0.38")
+# DC currents into ISQ, in uA, at which cm_loop breaks the loop: Vc from the top of the control range
+# (no carrier) to its bottom, closest where the margin dips (in the middle of the range at ff_hot).
+CM_LOOP_ISQ_UA = ("0", "0.1", "0.15", "0.2", "0.3", "0.5", "1", "2", "4", "9")
+# Vc that the sweep must reach at its ends, so that it spans the control range (0.038 to 0.38 V at
+# the chain's 250 and 25 mV levels).
+CM_LOOP_VC_TOP = 0.25
+CM_LOOP_VC_BOTTOM = 0.05
 
 
 def unity_crossing(frequency, magnitude, phase_deg):
@@ -419,15 +425,28 @@ def phase_margin_deg(frequency, magnitude, phase_deg):
 
 
 def cm_loop(folder):
-    margins = []
-    for vc in CM_LOOP_VC:
-        table = signals.read_table(os.path.join(folder, f"cm_loop_{vc}.txt"), ["frequency", "loop_mag", "loop_deg"])
+    margins, controls = [], []
+    for current in CM_LOOP_ISQ_UA:
+        name = f"cm_loop_isq_{current}ua.txt"
+        table = signals.read_table(os.path.join(folder, name), ["frequency", "loop_mag", "loop_deg", "vc"])
+        control = float(table["vc"][0])
+        if np.ptp(table["vc"]) > 1e-9:
+            raise MeasureError(f"{name}: its Vc column is not one value")
         crossing, _ = unity_crossing(table["frequency"], table["loop_mag"], table["loop_deg"])
         margin = phase_margin_deg(table["frequency"], table["loop_mag"], table["loop_deg"])
-        say(f"dc_gain_{vc}v_db", 20 * math.log10(table["loop_mag"][0]))
-        say(f"ugf_{vc}v_mhz", crossing / 1e6)
-        say(f"phase_margin_{vc}v_deg", margin)
+        say(f"vc_{current}ua_mv", 1e3 * control)
+        say(f"dc_gain_{current}ua_db", 20 * math.log10(table["loop_mag"][0]))
+        say(f"ugf_{current}ua_mhz", crossing / 1e6)
+        say(f"phase_margin_{current}ua_deg", margin)
         margins.append(margin)
+        controls.append(control)
+    if np.any(np.diff(controls) >= 0):
+        raise MeasureError(f"Vc does not fall with the current into ISQ: {', '.join(f'{1e3 * v:.1f}' for v in controls)} mV")
+    if controls[0] < CM_LOOP_VC_TOP or controls[-1] > CM_LOOP_VC_BOTTOM:
+        raise MeasureError(f"Vc runs from {1e3 * controls[0]:.1f} to {1e3 * controls[-1]:.1f} mV: the sweep does not span "
+                           f"the control range ({1e3 * CM_LOOP_VC_TOP:g} mV or more to {1e3 * CM_LOOP_VC_BOTTOM:g} mV or less)")
+    worst = int(np.argmin(margins))
+    say("vc_worst_mv", 1e3 * controls[worst])
     say("phase_margin_deg", min(margins))
 
 

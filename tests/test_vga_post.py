@@ -157,13 +157,51 @@ def test_phase_margin_of_a_two_pole_loop():
     assert post.phase_margin_deg(frequency, magnitude, phase) == pytest.approx(51.8, abs=0.3)
 
 
-def test_phase_margin_worst_of_both_control_points_in_both_orders(tmp_path, capsys):
-    for first, second in ((1e7, 3e7), (3e7, 1e7)):
-        for vc, pole in zip(post.CM_LOOP_VC, (first, second)):
-            frequency, magnitude, phase = one_pole_loop(1000, 1e4, pole)
-            write(tmp_path / f"cm_loop_{vc}.txt", {"frequency": frequency, "loop_mag": magnitude, "loop_deg": phase})
+def cm_sweep(folder, seconds, controls=None):
+    """cm_loop's files: a two-pole loop at each current into ISQ, with its second pole and its Vc."""
+    controls = np.linspace(0.35, 0.035, len(post.CM_LOOP_ISQ_UA)) if controls is None else controls
+    for current, second, control in zip(post.CM_LOOP_ISQ_UA, seconds, controls):
+        frequency, magnitude, phase = one_pole_loop(1000, 1e4, second)
+        write(folder / f"cm_loop_isq_{current}ua.txt", {"frequency": frequency, "loop_mag": magnitude,
+                                                         "loop_deg": phase, "vc": np.full_like(frequency, control)})
+
+
+def test_phase_margin_is_the_worst_over_the_control_range_in_both_orders(tmp_path, capsys):
+    # one point's second pole at 10 MHz (51.8 deg), the others at 30 MHz (about 67 deg); first and last
+    count = len(post.CM_LOOP_ISQ_UA)
+    for worst in (0, count - 1, 3):
+        seconds = [3e7] * count
+        seconds[worst] = 1e7
+        cm_sweep(tmp_path, seconds)
         post.cm_loop(str(tmp_path))
-        assert figures(capsys.readouterr().out)["phase_margin_deg"] == pytest.approx(51.8, abs=0.3)
+        found = figures(capsys.readouterr().out)
+        assert found["phase_margin_deg"] == pytest.approx(51.8, abs=0.3)
+        assert found["vc_worst_mv"] == pytest.approx(1e3 * np.linspace(0.35, 0.035, count)[worst], abs=0.01)
+        assert found[f"phase_margin_{post.CM_LOOP_ISQ_UA[worst]}ua_deg"] == pytest.approx(51.8, abs=0.3)
+
+
+def test_a_sweep_whose_vc_does_not_fall_fails(tmp_path):
+    controls = np.linspace(0.35, 0.035, len(post.CM_LOOP_ISQ_UA))
+    controls[[2, 3]] = controls[[3, 2]]
+    cm_sweep(tmp_path, [3e7] * len(controls), controls)
+    with pytest.raises(MeasureError, match="does not fall"):
+        post.cm_loop(str(tmp_path))
+
+
+@pytest.mark.parametrize("top, bottom", [(0.2, 0.035), (0.35, 0.08)])
+def test_a_sweep_short_of_the_control_range_fails(tmp_path, top, bottom):
+    cm_sweep(tmp_path, [3e7] * len(post.CM_LOOP_ISQ_UA), np.linspace(top, bottom, len(post.CM_LOOP_ISQ_UA)))
+    with pytest.raises(MeasureError, match="does not span"):
+        post.cm_loop(str(tmp_path))
+
+
+def test_a_loop_file_without_its_vc_fails(tmp_path):
+    cm_sweep(tmp_path, [3e7] * len(post.CM_LOOP_ISQ_UA))
+    frequency, magnitude, phase = one_pole_loop(1000, 1e4, 3e7)
+    write(tmp_path / f"cm_loop_isq_{post.CM_LOOP_ISQ_UA[4]}ua.txt",
+          {"frequency": frequency, "loop_mag": magnitude, "loop_deg": phase})
+    with pytest.raises(MeasureError):
+        post.cm_loop(str(tmp_path))
 
 
 def test_positive_feedback_is_refused():
