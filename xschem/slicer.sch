@@ -93,13 +93,13 @@ C {devices/lab_pin.sym} 1520 630 0 1 {name=l52 lab=O1P}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l53 lab=O1N}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l55 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=MNE1 W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=MNE1 W=12 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l56 lab=O1P}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l57 lab=INP}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l58 lab=O1P}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l59 lab=VSS}
-T {the pair's width, S=D: two overlaps, twice the pair's Cgd; the input capacitance then rises with the swing as the first stage compresses, and offsets the VGA output's own phase movement under AM (at half width it held flat)} 1740 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MNE2 W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {3/4 of the pair's width, S=D: two overlaps, 1.5 times the pair's Cgd; the input capacitance then rises with the swing as the first stage compresses, and offsets the VGA output's own phase movement under AM (at half width it held flat; at full width it spread the VGA's phase over the gain range in parts whose level spreads)} 1740 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MNE2 W=12 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 570 0 1 {name=l60 lab=O1N}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l61 lab=INN}
 C {devices/lab_pin.sym} 2120 630 0 1 {name=l62 lab=O1N}
