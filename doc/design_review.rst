@@ -269,6 +269,9 @@ The plan for holding the level over mismatch was reviewed in the same way
 (cases T1 and T2), with two cases on the control path's stability and on CI
 time (K4 and K5). Figures are from the runs named in the design notes'
 section on the control path over mismatch and in its fifty-sample record.
+Cases K6 to K8 were found later, at the fast crossings and with the control
+path live; their status figures are from the signoff run of the sources of
+d835fda (2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -329,13 +332,26 @@ section on the control path over mismatch and in its fifty-sample record.
        (2494 s before), with the fourth corner and every sample, row and
        fault; 1483 s for that of 669eacc (agc 1343 s), 1196 s for that of
        ed8cf82 (agc 1101 s, two crossings added), 1455 s for that of
-       1f4ba92 (agc 1296 s); the fault is caught at 3.09 to 3.36 deg
-       (signoff run of the sources of 5cb567a)
+       1f4ba92 (agc 1296 s); the fault is caught at 3.06 to 3.32 deg
+       (signoff run of the sources of d835fda)
    * - K6
      - Phase over gain held at four corners only, not at fast devices at
        1.98 V, 0 C or 1.62 V, 70 C.
      - MOS neutralisers that track the quad; slicer first stage at gain 2
        for ``am_phase``.
      - rows ``ampm_ff_cold``, ``ampm_ff_lowvdd``, ``am_phase``
-     - met: 0.34, 0.67 and 1.54 deg
+     - met: 0.31, 0.68 and 0.99 deg
 
+   * - K7
+     - CAR's phase under 1 MHz AM missed 2 deg at fast devices, 1.62 V,
+       70 C.
+     - Slicer input neutralisers at 1.5 times the pair's Cgd; first two stages
+       at 120 uA; chain_am lead-in 2.1 us.
+     - rows ``am_phase_ff_cold``, ``am_phase_ff_lowvdd``
+     - met: 0.80 and 1.55 deg
+   * - K8
+     - Common-mode loop margin fell under 60 deg at ff_hot with Vc from the
+       live control path.
+     - ``cm_loop`` sweeps ISQ, control path live; RZC in series with CY.
+     - row ``cm_stability``
+     - met: 73.3 deg (ff_hot)

@@ -13,7 +13,9 @@ al., IEEE JSSC 1996, Sections III to V): its gain is proportional to Vc and the 
 output does not change with steering, so the carrier phase does not move with gain. The residual
 video-rate envelope passes linearly to a continuous-time slicer whose cross-coupled load stays short of
 hysteresis. That load is half the first stage's diode load (gain 2), so the stage limits fast enough
-that the envelope moves CAR's phase little.
+that the envelope moves CAR's phase little. The slicer's input neutralisers are 1.5 times its input pair's
+gate-drain capacitance, so its input capacitance, which loads the VGA output, rises with the swing and
+offsets the VGA output's own phase movement under the envelope.
 
 ```
 INP/INN --> vga_in --GP1/GN1, GP2/GN2--> vga (quad, Ro, absorbers) --OUTP/OUTN--> slicer_ac --> slicer --> CAR
@@ -40,8 +42,8 @@ extraction (capacitance only); the rest of the VGA (`vga_ctl`) and the other blo
 
 ## Results
 
-These figures are from `signoff run signoff/agc.toml` (2026-12-24 21:16 to 21:46 UTC, 1771 s on 8
-cores) and `signoff run signoff/vga.toml` (21:14 to 21:16 UTC, 112 s) of the sources of commit 5cb567a,
+These figures are from `signoff run signoff/agc.toml` (2026-12-25 03:45 to 04:11 UTC, 1516 s on 8
+cores) and `signoff run signoff/vga.toml` (03:44 to 03:46 UTC, 91 s) of the sources of commit d835fda,
 the sources that the datasheet's tables name (`make signoff`): both ended SIGNOFF PASS, with the
 pending list empty. The clean-clone CI run of commit 1f4ba92 (`.ci/run`, 8 cores, 2026-12-24 22:57 to
 23:22 UTC, 1455 s in all: vga 106 s, agc 1296 s, pytest 360 passed) gave the same verdicts and the same
@@ -56,40 +58,42 @@ model's, fitted to those netlists. The chain benches measure from the levelled s
 
 | figure | limit | result | where | netlist | configuration | status |
 |---|---|---|---|---|---|---|
-| level at 79 mV, tt | 178 to 224 mV | 197.7 mV | tt | extracted core | agc | met |
-| level at 79 mV, every corner | 141 to 283 mV | 160.5 to 221.2 mV | ss_hot, ff_hot | extracted core | agc | met |
-| AM-PM at the VGA output, 25 to 250 mV | at most 1 deg | 0.31 deg (tt 0.29, ss_cold 0.25, ss_hot 0.21) | ff_hot | extracted core | agc | met |
-| AM-PM at fast devices, 1.98 V, 0 C | at most 1 deg | 0.34 deg | ff_hot at 0 C | extracted core | agc | met |
-| AM-PM at fast devices, 1.62 V, 70 C | at most 1 deg | 0.67 deg | ff_hot at 1.62 V | extracted core | agc | met |
-| AM-PM of the VGA alone, top to bottom of its range | at most 1 deg | 0.47 deg | ss_cold | extracted core | vga | met |
-| stretch: AM-PM, extracted, worst corner | at most 0.5 deg | 0.31 deg | ff_hot | extracted core | agc | met |
-| AM-PM over 10 mismatch samples, tt | at most 1 deg | 0.879 deg | tt sample 7 | extracted core | agc | met |
-| spread, 25 to 250 mV | at most 2 dB | 0.90 dB | ss_cold | extracted core | agc | met |
-| HD3 at 250 mV | at most 1 % | 0.307 % | ss_cold | extracted core | agc | met |
-| slicer AM-PM, 100 to 200 mV | at most 2 deg | 0.86 deg | ss_hot | extracted core | agc | met |
-| phase under 1 MHz AM | at most 2 deg | 1.54 deg (tt 1.03, ss_cold 0.66, ss_hot 1.01) | ff_hot | extracted core | agc | met |
-| duty over mismatch | 45 to 55 % | 48.80 to 51.48 % | tt samples 8 and 7 | extracted core | agc | met |
-| settling after a 10 dB step | at most 4 us | 3.88 us | ss_hot | extracted core | agc | met |
-| supply current, tt | at most 2.5 mA | 2.07 mA | tt | extracted core | agc | met |
-| slicer hysteresis | at most 1 mV | 0.052 mV | ss_cold | extracted core | agc | met |
-| common-mode loop phase margin | at least 60 deg | 60.6 deg | ff_hot | extracted core | agc | met |
+| level at 79 mV, tt | 178 to 224 mV | 198.8 mV | tt | extracted core | agc | met |
+| level at 79 mV, every corner | 141 to 283 mV | 162.0 to 221.9 mV | ss_hot, ff_hot | extracted core | agc | met |
+| AM-PM at the VGA output, 25 to 250 mV | at most 1 deg | 0.32 deg (tt 0.31, ss_cold 0.29, ss_hot 0.21) | ff_hot | extracted core | agc | met |
+| AM-PM at fast devices, 1.98 V, 0 C | at most 1 deg | 0.31 deg | ff_hot at 0 C | extracted core | agc | met |
+| AM-PM at fast devices, 1.62 V, 70 C | at most 1 deg | 0.68 deg | ff_hot at 1.62 V | extracted core | agc | met |
+| AM-PM of the VGA alone, top to bottom of its range | at most 1 deg | 0.41 deg | ss_hot | extracted core | vga | met |
+| stretch: AM-PM, extracted, worst corner | at most 0.5 deg | 0.32 deg | ff_hot | extracted core | agc | met |
+| AM-PM over 10 mismatch samples, tt | at most 1 deg | 0.795 deg | tt sample 7 | extracted core | agc | met |
+| spread, 25 to 250 mV | at most 2 dB | 0.88 dB | ss_cold | extracted core | agc | met |
+| HD3 at 250 mV | at most 1 % | 0.169 % | ff_hot | extracted core | agc | met |
+| slicer AM-PM, 100 to 200 mV | at most 2 deg | 0.60 deg | ss_hot | extracted core | agc | met |
+| phase under 1 MHz AM | at most 2 deg | 0.99 deg (tt 0.68, ss_cold 0.64, ss_hot 0.66) | ff_hot | extracted core | agc | met |
+| phase under 1 MHz AM at fast devices, 1.98 V, 0 C | at most 2 deg | 0.80 deg | ff_hot at 0 C | extracted core | agc | met |
+| phase under 1 MHz AM at fast devices, 1.62 V, 70 C | at most 2 deg | 1.55 deg | ff_hot at 1.62 V | extracted core | agc | met |
+| duty over mismatch | 45 to 55 % | 48.87 to 53.51 % | tt samples 10 and 7 | extracted core | agc | met |
+| settling after a 10 dB step | at most 4 us | 3.85 us | ss_hot | extracted core | agc | met |
+| supply current, tt | at most 2.5 mA | 2.16 mA | tt | extracted core | agc | met |
+| slicer hysteresis | at most 1 mV | 0.053 mV | ss_cold | extracted core | agc | met |
+| common-mode loop phase margin, Vc from the live control path (0 to 9 uA into ISQ) | at least 60 deg | 73.3 deg | ff_hot | extracted core | agc | met |
 | control path's feedback amplifiers, phase margin | at least 60 deg | 65.8 deg | ff_hot | schematic | agc | met |
-| start-up from EN | at most 10 us | 9.53 us (tt 6.95 us), at 25 mV | ss_cold | extracted core | agc | met |
+| start-up from EN | at most 10 us | 9.50 us (tt 7.03 us), at 25 mV | ss_cold | extracted core | agc | met |
 | filter corner | 150 to 250 kHz | 151.0 to 239.3 kHz | ss_hot, ff_hot | schematic | agc | met |
-| headroom, quad, sinks and absorbers | at least 100 mV | 200.0 mV | ss_hot | extracted core | agc | met |
-| headroom over 10 samples, ss_cold | at least 100 mV | 127.3 mV | ss_cold sample 6 | extracted core | agc | met |
-| model against transistors on AM-PM | at most 0.3 deg | 0.191 deg | ss_hot | model, extracted core | agc | met |
+| headroom, quad, sinks and absorbers | at least 100 mV | 199.1 mV | ss_hot | extracted core | agc | met |
+| headroom over 10 samples, ss_cold | at least 100 mV | 127.7 mV | ss_cold sample 6 | extracted core | agc | met |
+| model against transistors on AM-PM | at most 0.3 deg | 0.190 deg | ss_hot | model, extracted core | agc | met |
 | stretch: 1 kHz AM suppression | at least 20 dB | 32.9 dB | tt | model | agc | met |
 | control law | at most 1 dB | 0.63 dB | ff_hot | schematic | agc | met |
 | filter corner at 0 and 70 C, every R and C | 150 to 250 kHz | 151.0 to 247.8 kHz | ss_cold 70 C, ff_hot 0 C | schematic | agc | met |
 | pedestal error, sigma over 50 samples, tt | at most 42 nA | 34.0 nA | tt | schematic | agc | met |
-| stretch: spread over 10 samples | at most 2 dB | 6.17 dB | tt sample 7 | extracted core | agc | missed |
+| stretch: spread over 10 samples | at most 2 dB | 4.28 dB | tt sample 4 | extracted core | agc | missed |
 
 The drawn core is DRC clean (the kit's KLayout deck and Magic's rules), matches its schematic in LVS
 (area 4019 um2), and its planted fault (a drain strap to the wrong output) is caught. The slicer's
-swapped loads, one of the chain's two planted faults, are caught by the hysteresis row (20.5 to 46.1
+swapped loads, one of the chain's two planted faults, are caught by the hysteresis row (25.6 to 52.9
 mV). The other, a 25 fF estimate from one quad drain to its own gate route (`quad_drain_cap`), is
-caught by the ampm row: 3.09 to 3.36 deg at the four corners against 0.21 to 0.31 without it (fault
+caught by the ampm row: 3.06 to 3.32 deg at the four corners against 0.21 to 0.32 without it (fault
 check of the same run). `signoff/pending` is empty; a binding row that misses stands there with its
 reason. `doc/design-notes.md` records the attempts made on each row that missed, the crossing runs, the
 50-sample mismatch run and what changed from schematic to extracted. A sign-off run leaves the full

@@ -73,9 +73,9 @@ extraction (capacitance only) with every other leaf as a schematic. The schemati
 
 | Run | Made by | Netlist |
 |---|---|---|
-| agc | signoff run of the sources of commit 5cb567a, 2026-12-24 21:16 to 21:46 UTC | VGA core extracted, other leaves schematic |
+| agc | signoff run of the sources of commit d835fda, 2026-12-25 03:45 to 04:11 UTC | VGA core extracted, other leaves schematic |
 | schematic | not run | all schematic |
-| vga | signoff run of the sources of commit 5cb567a, 2026-12-24 21:14 to 21:16 UTC | VGA core extracted, its bench fixture schematic |
+| vga | signoff run of the sources of commit d835fda, 2026-12-25 03:44 to 03:46 UTC | VGA core extracted, its bench fixture schematic |
 | schematic_vga | not run | all schematic |
 | temperature | not run | VGA core extracted, other leaves schematic |
 
@@ -104,48 +104,52 @@ Each figure below names its run by its column or its caption. A value in bold mi
 | `startup` | specification | `chain_start.start_us` | at most 10 | us | Start-up: from EN rising with the carrier on at 25 and 250 mV, time until the VGA output stays within 1 dB of its final level |
 | `ampm_stretch` | specification, stretch | `chain_range.ampm_deg` | at most 0.5 | deg | Stretch: AM-PM at most 0.5 degree, extracted core, at the worst corner |
 | `am1k_suppression` | specification, stretch | `model.am1k_db` | at least 20 | dB | Stretch: 1 kHz AM reduced by at least 20 dB (model) |
+| `ampm_ff_cold` | project | `chain_range.ampm_deg` | at most 1 | deg | AM-PM at the VGA output across 25 to 250 mV input at fast transistors with R and C low, 1.98 V and 0 C (ff_hot only; temp 0) |
+| `ampm_ff_lowvdd` | project | `chain_range.ampm_deg` | at most 1 | deg | AM-PM at the VGA output across 25 to 250 mV input at fast transistors with R and C low, 1.62 V and 70 C (ff_hot only; vdd 1.62) |
+| `am_phase_ff_cold` | project | `chain_am.phase_pp_deg` | at most 2 | deg | Peak-to-peak slicer output phase with 1 MHz AM at 30 % depth on an 80 mV input, at fast transistors with R and C low, 1.98 V and 0 C (ff_hot only; temp 0) |
+| `am_phase_ff_lowvdd` | project | `chain_am.phase_pp_deg` | at most 2 | deg | Peak-to-peak slicer output phase with 1 MHz AM at 30 % depth on an 80 mV input, at fast transistors with R and C low, 1.62 V and 70 C (ff_hot only; vdd 1.62) |
 | `spread_mismatch` | project, stretch | `chain_range.spread_db` | at most 2 | dB | Output amplitude spread over the 10 fixed-seed mismatch samples: the untrimmed floor of squarer and filter matching (10 mismatch samples) |
 | `headroom` | project | `chain_range.margin_mv` | at least 100 | mV | Smallest Vds - Vdsat of the quad, the steering sinks and the absorbers over the carrier cycle, at 25 and 250 mV input |
 | `lpf_corner_crossing` | project | `lpf.fc_khz` | 150 to 250 | kHz | Filter corner with passives and temperature crossed: every corner's R and C at 0 and at 70 C (temp 0/70) |
 | `law` | project | `lpf.law_db` | at most 1 | dB | Control law: spread of Vc times the input amplitude over 25 to 250 mV, control path alone |
 | `headroom_mismatch_ss_cold` | project | `vga.margin_mv` | at least 100 | mV | Smallest Vds - Vdsat of the quad, sinks, replica pair, absorbers and gate-bias feed at the top and bottom of the gain range, over 10 mismatch samples at ss_cold (ss_cold only; 10 mismatch samples) |
 | `pedestal_sigma` | project | `pedestal.pedestal_na` | at most 42 | nA | Sigma of the zero-signal IF error (squarer and filter with no carrier, IF held at its 25 mV voltage) over 50 fixed-seed samples: Vc must leave its ceiling below 38.5 mV in the worst of 50 parts (tt only; 50 mismatch samples) |
-| `ampm_ff_cold` | project | `chain_range.ampm_deg` | at most 1 | deg | AM-PM at the VGA output across 25 to 250 mV input at fast transistors with R and C low, 1.98 V and 0 C (ff_hot only; temp 0) |
-| `ampm_ff_lowvdd` | project | `chain_range.ampm_deg` | at most 1 | deg | AM-PM at the VGA output across 25 to 250 mV input at fast transistors with R and C low, 1.62 V and 70 C (ff_hot only; vdd 1.62) |
 
 ### The chain: results
 
-Extracted columns: signoff run of the sources of commit 5cb567a, 2026-12-24 21:16 to 21:46 UTC (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
+Extracted columns: signoff run of the sources of commit d835fda, 2026-12-25 03:45 to 04:11 UTC (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
 
 | Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ampm` | at most 1 | deg | 0.2916 | 0.2456 | 0.2088 | 0.3080 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | n/a | 0.8792 (sample 7) | met | not run | not run | not run | not run | not run | not run |
-| `slicer_ampm` | at most 2 | deg | 0.5580 | 0.2861 | 0.8575 | 0.6689 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `am_phase` | at most 2 | deg | 1.029 | 0.6576 | 1.011 | 1.538 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `spread` | at most 2 | dB | 0.5266 | 0.8963 | 0.4643 | 0.1539 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `hd3` | at most 1 | % | 0.2268 | 0.3070 | 0.1477 | 0.1547 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | n/a | 51.48 (sample 7) | met | not run | not run | not run | not run | not run | not run |
-| `settle` | at most 4 | us | 3.130 | 3.705 | 3.880 | 2.655 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `idd` | at most 2.5 | mA | 2.066 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
-| `model_agreement` | at most 0.3 | deg | 0.03563 | 0.04027 | 0.1907 | 0.07889 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm` | at most 1 | deg | 0.3146 | 0.2860 | 0.2053 | 0.3204 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | n/a | 0.7949 (sample 7) | met | not run | not run | not run | not run | not run | not run |
+| `slicer_ampm` | at most 2 | deg | 0.1841 | 0.08420 | 0.5963 | 0.2663 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `am_phase` | at most 2 | deg | 0.6822 | 0.6359 | 0.6628 | 0.9897 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `spread` | at most 2 | dB | 0.5082 | 0.8805 | 0.4572 | 0.1442 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `hd3` | at most 1 | % | 0.1450 | 0.1592 | 0.1204 | 0.1691 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | n/a | 53.51 (sample 7) | met | not run | not run | not run | not run | not run | not run |
+| `settle` | at most 4 | us | 3.105 | 3.580 | 3.855 | 2.630 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `idd` | at most 2.5 | mA | 2.163 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `model_agreement` | at most 0.3 | deg | 0.03181 | 0.02225 | 0.1898 | 0.08511 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `lpf_corner` | 150 to 250 | kHz | 190.3 | 157.1 | 151.0 | 239.3 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `level_tt` | 178 to 224 | mV | 197.7 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
-| `level` | 141 to 283 | mV | 197.7 | 164.9 | 160.5 | 221.2 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `slicer_hysteresis` | at most 1 | mV | 0.02279 | 0.05205 | 0.03652 | 0.01505 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `cm_stability` | at least 60 | deg | 66.23 | 71.89 | 75.24 | 60.63 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level_tt` | 178 to 224 | mV | 198.8 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level` | 141 to 283 | mV | 198.8 | 166.4 | 162.0 | 221.9 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `slicer_hysteresis` | at most 1 | mV | 0.02107 | 0.05312 | 0.03573 | 0.01327 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `cm_stability` | at least 60 | deg | 79.19 | 84.90 | 85.35 | 73.29 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `ctl_stability` | at least 60 | deg | 66.94 | 68.32 | 69.13 | 65.82 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `startup` | at most 10 | us | 6.950 | 9.525 | 9.300 | 3.600 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `ampm_stretch` | at most 0.5 | deg | 0.2916 | 0.2456 | 0.2088 | 0.3080 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
-| `am1k_suppression` | at least 20 | dB | 32.88 | 38.75 | 34.23 | 34.64 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
-| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | n/a | **6.171** (sample 7) | missed (stretch) | not run | not run | not run | not run | not run | not run |
-| `headroom` | at least 100 | mV | 259.3 | 264.3 | 200.0 | 230.4 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `startup` | at most 10 | us | 7.025 | 9.500 | 9.250 | 3.600 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_stretch` | at most 0.5 | deg | 0.3146 | 0.2860 | 0.2053 | 0.3204 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
+| `am1k_suppression` | at least 20 | dB | 32.94 | 38.65 | 34.30 | 34.72 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
+| `ampm_ff_cold` | at most 1 | deg | n/a | n/a | n/a | 0.3109 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_ff_lowvdd` | at most 1 | deg | n/a | n/a | n/a | 0.6838 (vdd=1.62) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `am_phase_ff_cold` | at most 2 | deg | n/a | n/a | n/a | 0.8029 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `am_phase_ff_lowvdd` | at most 2 | deg | n/a | n/a | n/a | 1.553 (vdd=1.62) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | n/a | **4.284** (sample 4) | missed (stretch) | not run | not run | not run | not run | not run | not run |
+| `headroom` | at least 100 | mV | 259.3 | 263.4 | 199.1 | 230.4 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `lpf_corner_crossing` | 150 to 250 | kHz | 185.3 (temp=70) | 151.0 (temp=70) | 151.0 (temp=70) | 247.8 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
 | `law` | at most 1 | dB | 0.3489 | 0.4830 | 0.3266 | 0.6330 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | n/a | 127.3 (ss_cold sample 6) | met | not run | not run | not run | not run | not run | not run |
+| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | n/a | 127.7 (ss_cold sample 6) | met | not run | not run | not run | not run | not run | not run |
 | `pedestal_sigma` | at most 42 | nA | n/a | n/a | n/a | n/a | 34.01 (sigma of 50 samples) | met | not run | not run | not run | not run | not run | not run |
-| `ampm_ff_cold` | at most 1 | deg | n/a | n/a | n/a | 0.3376 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
-| `ampm_ff_lowvdd` | at most 1 | deg | n/a | n/a | n/a | 0.6662 (vdd=1.62) | n/a | met | not run | not run | not run | not run | not run | not run |
 
 The benches of rows `lpf_corner`, `ctl_stability`, `lpf_corner_crossing`, `law`, `pedestal_sigma` hold no VGA core, so their extracted columns are all schematic too.
 
@@ -159,11 +163,11 @@ Rows `model_agreement`, `am1k_suppression` are figures of the model bench: the V
 
 ### The VGA core alone: results
 
-Extracted columns: signoff run of the sources of commit 5cb567a, 2026-12-24 21:14 to 21:16 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
+Extracted columns: signoff run of the sources of commit d835fda, 2026-12-25 03:44 to 03:46 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
 
 | Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `vga_ampm` | at most 1 | deg | 0.2584 | 0.4681 | 0.4153 | 0.1473 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `vga_ampm` | at most 1 | deg | 0.2494 | 0.4121 | 0.4142 | 0.1696 | n/a | met | not run | not run | not run | not run | not run | not run |
 
 ### Pending rows
 
@@ -171,7 +175,7 @@ None: the pending list (`signoff/pending`) is empty.
 
 ### Untrimmed floor over mismatch
 
-Over the 10 mismatch samples of signoff run of the sources of commit 5cb567a, 2026-12-24 21:16 to 21:46 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 6.171 dB (sample 7), against at most 2 dB, and the level at 79 mV input lies between 178.2 mV (sample 7) and 206.0 mV (sample 10), that is -1.0 to +0.3 dB from 200 mV.
+Over the 10 mismatch samples of signoff run of the sources of commit d835fda, 2026-12-25 03:45 to 04:11 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 4.284 dB (sample 4), against at most 2 dB, and the level at 79 mV input lies between 168.7 mV (sample 7) and 211.8 mV (sample 2), that is -1.5 to +0.5 dB from 200 mV.
 
 ### Level against temperature
 
@@ -181,15 +185,15 @@ The temperature runs: not run.
 
 ![Output level against input amplitude at the four corners (chain_range)](level_vs_input.png)
 
-Output level against input amplitude at the four corners (chain_range). Run: signoff run of the sources of commit 5cb567a, 2026-12-24 21:16 to 21:46 UTC (VGA core extracted, other leaves schematic).
+Output level against input amplitude at the four corners (chain_range). Run: signoff run of the sources of commit d835fda, 2026-12-25 03:45 to 04:11 UTC (VGA core extracted, other leaves schematic).
 
 ![Output phase against input amplitude, about each corner's and crossing's mid-range, with the ampm row's band (chain_range)](phase_vs_input.png)
 
-Output phase against input amplitude, about each corner's and crossing's mid-range, with the ampm row's band (chain_range). Run: signoff run of the sources of commit 5cb567a, 2026-12-24 21:16 to 21:46 UTC (VGA core extracted, other leaves schematic).
+Output phase against input amplitude, about each corner's and crossing's mid-range, with the ampm row's band (chain_range). Run: signoff run of the sources of commit d835fda, 2026-12-25 03:45 to 04:11 UTC (VGA core extracted, other leaves schematic).
 
 ![Gain at 40 MHz from the source EMF against Vc at the four corners (vga bench)](gain_vs_vc.png)
 
-Gain at 40 MHz from the source EMF against Vc at the four corners (vga bench). Run: signoff run of the sources of commit 5cb567a, 2026-12-24 21:14 to 21:16 UTC (VGA core extracted, its bench fixture schematic).
+Gain at 40 MHz from the source EMF against Vc at the four corners (vga bench). Run: signoff run of the sources of commit d835fda, 2026-12-25 03:44 to 03:46 UTC (VGA core extracted, its bench fixture schematic).
 
 Output level against temperature at tt (chain_range): not run.
 
@@ -204,23 +208,23 @@ trim, so the pedestal's mismatch moves Vc and with it the output level of each p
 floor over mismatch" gives the level at 79 mV over the same samples.
 
 A longer run gives the floor over 50 samples. `make mismatch50 MISMATCH_JOBS=8` on the sources of
-commit 5cb567a (2026-12-24, 21:49 to 22:10 UTC; chain_range at tt, VGA core extracted, other leaves
+commit d835fda (2026-12-25, 04:14 to 04:35 UTC; chain_range at tt, VGA core extracted, other leaves
 schematic, 50 fixed-seed samples, samples 1 to 10 those of the sign-off run) levelled every sample at
 every level; none was refused.
 
 | Figure | Limit | Worst | Median | Samples outside |
 |---|---|---|---|---|
-| AM-PM, 25 to 250 mV | at most 1 deg | 0.885 deg (sample 27) | 0.260 deg | none |
-| Spread, 25 to 250 mV | at most 2 dB (stretch) | 6.17 dB (sample 7) | 2.07 dB | 25 of 50 |
-| Duty | 45 to 55 % | 48.80 to 51.60 % | | none |
-| Level at 79 mV | 141 to 283 mV | 162.8 to 241.4 mV | | none (10 outside the tt row's 178 to 224 mV) |
+| AM-PM, 25 to 250 mV | at most 1 deg | 0.912 deg (sample 27) | 0.283 deg | none |
+| Spread, 25 to 250 mV | at most 2 dB (stretch) | 4.28 dB (sample 4) | 1.88 dB | 23 of 50 |
+| Duty | 45 to 55 % | 48.87 to 53.51 % | | none |
+| Level at 79 mV | 141 to 283 mV | 159.8 to 244.3 mV | | none (7 outside the tt row's 178 to 224 mV) |
 
 The squarer and filter's pedestal error, the untrimmed floor, has a sigma of 34.0 nA at tt over 50
 samples (row `pedestal_sigma`, at most 42 nA): in the 50-sample run of commit b5c09e8 every part left
 Vc's ceiling below 44 mV, where its output was at most 280 mV (not read again in the run above). The VGA's phase at the top of its gain range, where the pair being steered
 off carries a few percent of the tail, follows that pair's current, and so the matching of the
 steering sinks and of the gate-bias replicas; those devices are sized for it (design notes, rows
-still missed, ampm_mismatch attempts 5 and 6), and no part of the 50 moves more than 0.885 deg. You
+still missed, ampm_mismatch attempts 5 and 6), and no part of the 50 moves more than 0.912 deg. You
 should expect an untrimmed part to hold its level within the specification's 2 dB in about half of
 the parts (the stretch row `spread_mismatch`), and within 141 to 283 mV at 79 mV in all 50.
 
@@ -373,14 +377,14 @@ paper's Fig. 2(a)), 1.85 mA at tt, 200 mV peak differential out. Its run of 2026
 | limiter AM-PM, 25 to 250 mV | 0.109 deg | 0.263 deg | 0.015 deg |
 | limiter supply current | 1.853 mA | 1.772 mA | 1.928 mA |
 | limiter small-signal gain, -3 dB bandwidth | 28.3 dB, 1.10 GHz | 32.1 dB, 0.89 GHz | 22.0 dB, 1.44 GHz |
-| this IP's AM-PM (row `ampm`, signoff run of the sources of commit 5cb567a) | 0.292 deg | 0.246 deg | 0.308 deg |
+| this IP's AM-PM (row `ampm`, signoff run of the sources of commit d835fda) | 0.315 deg | 0.286 deg | 0.320 deg |
 
 The limiter was sized for the IP's supply current of that time (1.86 mA at tt); the IP now draws
-2.07 mA at tt, the squarer's bias and the pins' common-mode source having grown by 49 uA for start-up,
-and the VGA's tail (6 %) and gate-bias replicas (58 uA) for the phase over mismatch.
-At this current in this kit the limiter's AM-PM is lower than this IP's at tt and ff_hot and higher at
-ss_cold. Its bandwidth is 22 to 36 times the
-carrier, where equation (2) bounds the sine-to-square change at 0.64 deg at tt; the measured shift is
+2.16 mA at tt, the squarer's bias and the pins' common-mode source having grown by 49 uA for start-up,
+the VGA's tail (6 %) and gate-bias replicas (58 uA) for the phase over mismatch, and the slicer's
+first two stages (80 uA) for CAR's phase under AM at the fast crossings.
+At this current in this kit the limiter's AM-PM is lower than this IP's at all three corners. Its
+bandwidth is 22 to 36 times the carrier, where equation (2) bounds the sine-to-square change at 0.64 deg at tt; the measured shift is
 a sixth of that. The 3 to 5 deg that the paper quotes for bipolar limiters near 1 mA (Section V) came
 from a process whose bandwidth was a few times the carrier. What the VGA keeps here is a linear
 signal path: a sine at 200 mV whatever the input, from 25 mV without a preamplifier, and a phase that

@@ -451,6 +451,17 @@ centred, before mismatch. Attempt 1 is the design that meets it, and it needs th
 
 ## Fifty mismatch samples
 
+### With the slicer's input neutralisers at 1.5 times its Cgd
+
+`make mismatch50 MISMATCH_JOBS=8` on the sources of commit d835fda, 04:14 to 04:35 UTC on 2026-12-25
+(same bench and samples as below; the draws can move with the netlist: the stretch spread of the 10
+sign-off samples went from 6.17 to 4.22 dB between 5cb567a and 8d3b8b9 with the squarer and filter
+unchanged, so a sample number may name another part than in the runs below): every sample levelled at every level. AM-PM worst 0.912 deg (sample
+27), median 0.283, none over 1 deg. Spread worst 4.28 dB (sample 4), median 1.88 dB, 23 of 50 over
+2 dB. Level at 79 mV 159.8 to 244.3 mV, 7 outside the tt row's 178 to 224 mV. Duty 48.87 to 53.51 %
+(sample 7). On 8d3b8b9 (input neutralisers at twice the Cgd, 03:12 to 03:32 UTC) AM-PM reached
+1.012 deg in sample 27 (median 0.344); see the section on CAR's phase at the fast crossings.
+
 ### With the slicer's first stage at gain 2
 
 `make mismatch50 MISMATCH_JOBS=8` on the sources of commit 5cb567a, 21:49 to 22:10 UTC on 2026-12-24
@@ -994,7 +1005,7 @@ the output from 182 to 194.5 mV and back to 186.6 mV over 3.5 us, inside and pas
 window. Holding a few slow nodes at their means over the last cycles still left 0.1 to 0.3 %
 re-levelling; holding only the top-level nets kicked the squarer's gates by 7 mV, whose capacitor
 partners were not held. Only one instant of the levelled cycle is a consistent state across every
-coupling capacitor. The benches now hold every node of `benches/levelled.inc` (100 nodes: every
+coupling capacitor. The benches now hold every node of `benches/levelled.inc` (101 nodes: every
 leaf's nets but those a source sets, resistor bodies and the drawn core's internal wiring, whose
 ports are held) at the coarse run's last point, which ends on whole carrier cycles (and, for
 chain_am, whole AM periods: 12 us, since 8 us left ss_hot's two AM periods 0.0054 deg apart in mean
@@ -1057,3 +1068,122 @@ its measured run; `tests/test_bench_options.py` holds that value to `[spice]` op
 read (25 and 250 mV). The model bench's transistor runs (`benches/model/vga_tran.sp`) also went to
 50 ps; that step was compared on the vga bench (same VGA and fixture), not on the model bench itself,
 whose `model_agreement` read 0.201 deg at ss_cold in the sign-off run of 049a6d7 (limit 0.3).
+
+## CAR's phase under AM at the fast crossings
+
+The project's crossing rows held AM-PM over the gain range at fast transistors, 1.98 V, 0 C and
+1.62 V, 70 C, but not CAR's phase under the 1 MHz AM. Scratch `signoff sim` runs of the sources of
+0ba245d (2026-12-25, `chain_am --corner ff_hot --at vdd=1.62` and `--at temp=0`): 2.207 deg at
+1.62 V, 70 C, against at most 2; at 1.98 V, 0 C the post refused the run (the output moved 0.71 %
+in amplitude between its two AM periods). The rows `am_phase_ff_cold` and `am_phase_ff_lowvdd` now
+hold `chain_am.phase_pp_deg` there.
+
+Cause, from scratch runs at 1.62 V, 70 C (copies of that run's deck and netlists, one change each):
+- Split cycle by cycle (`am.txt`): the VGA output moved 1.365 deg peak to peak, CAR against the VGA
+  output 0.871.
+- `.ac` from the EMF to OUTP - OUTN, Vc set by a DC current into ISQ (1 uA): -71.4 deg at 40 MHz,
+  and the sidebands at 39 and 41 MHz see 1.0209 and 0.9798 of the carrier's gain, which alone turns
+  30 % AM into 0.71 deg. The differential output admittance is 24.3 uS with 160 fF; with the MOS
+  neutralisers replaced by ideal 12 fF capacitors, 41.8 uS with 143 fF and -53.4 deg. The MOS
+  neutralisers' gate feedback takes about 17 uS off the output conductance: the output pole falls
+  from about 46 to 24 MHz. In the chain those ideal capacitors gave 1.34 deg (VGA output 0.77), but
+  they do not hold the phase over the gain range at the crossings (the fast-crossing notes above).
+- The slicer's input, through the 1.8 pF coupling, is part of the VGA output's load. Its
+  capacitance at 40 MHz (fundamental of the input current against the drive, slicer alone driven
+  through 10 ohm per side): 25.3 fF at 100 mV, 24.8 fF at 300 mV with the input neutralisers MNE1 and
+  MNE2 at W 8. Halving them raised the VGA output's share to 1.607 deg (2.458 in all).
+
+Attempts, each the whole chain_am deck at 1.62 V, 70 C, CAR peak to peak (VGA output, CAR against
+VGA output):
+1. Slicer tails and loads x1.5: first stage 2.085 (1.350, 0.753); first and second 1.968 (1.345,
+   0.645); all three 1.990; first stage x2 2.038; third stage x1.5 2.303 (its gates load the
+   second stage); first stage's cross-coupled loads halved 2.064.
+2. Input neutralisers MNE1, MNE2 at W 10, 12, 14, 16 and 20: 2.081, 1.944, 1.833, 1.693 (0.853,
+   0.887) and 1.471 deg. At W 16 the slicer's input capacitance rises with the swing as its first
+   stage compresses (17.3 fF at 100 mV to 22.4 fF at 300 mV), which offsets the VGA output's own
+   phase movement; at W 8 it held flat. At W 16: tt 0.710, ss_cold 0.925, ss_hot 0.333, ff_hot
+   1.035, 1.98 V and 0 C 0.865 deg (the last by the split, the post refusing the run as above).
+3. W 16 with the first two stages at 120 uA (x1.5): 1.515 deg (0.937, 0.631); tt 0.700, ss_cold
+   0.934, ss_hot 0.410, ff_hot 0.937, 1.98 V and 0 C 0.912. MNE treats the VGA output's share and
+   the current the slicer's own, for 80 uA more supply current. W 20 was run at this crossing
+   only; at W 16, ss_cold already rose from 0.66 to 0.93 deg, the compensation's other side. This
+   was committed first (60e9203); the width went to 12 after the runs below.
+4. A 1 pF capacitor across Vc (tried for the common-mode loop, below) gave 0.822 deg here, but the
+   settling row read 4.05 us at ss_hot against at most 4. Not kept.
+
+At 1.98 V and 0 C the chain_am post refused the run with the old lead-in: the coarse run levels at
+1 ns steps and reltol 1e-3, and the fine run's own level there lies about 1.5 % higher, which it
+reaches in about 2 us (a 5 us fine run: 230.05, 233.06, 233.45, 233.57 and 233.55 mV over its AM
+periods). A longer coarse run did not help (24 us, slicer as before: 0.59 % drift), nor the coarse
+run at reltol 1e-4 (MNE at W 16: 1.57 %). The fine run now starts its two measured AM periods after a 2.1 us lead-in (4.15 us in
+all); from 2.1 us that run drifted 0.047 %.
+
+Result at W 16 (`signoff sim` of chain_am at ff_hot and its crossings, and the same deck at the
+other corners, 2026-12-25, the circuit of 60e9203): tt 0.713, ss_cold 0.938, ss_hot 0.393, ff_hot 0.947, 1.98 V
+and 0 C 0.920, 1.62 V and 70 C 1.540 deg. The planted fault that swaps the first stage's loads
+(now 3.6 against 7.2 um) latched by 25.6 to 52.9 mV at the four corners (slicer bench on a patched
+copy).
+
+Signoff run of the sources of 8d3b8b9 (2026-12-25 02:40 to 03:07 UTC, SIGNOFF PASS; MNE at W 16,
+with the common-mode loop's zero below): am_phase 0.701 (tt), 0.982 (ss_cold), 0.422 (ss_hot),
+0.829 deg (ff_hot); am_phase_ff_cold 0.900 and am_phase_ff_lowvdd 1.328 deg (the zero took 0.2 deg
+off the 1.540 above); slicer_ampm 0.108, 0.605, 0.304, 0.094 deg (0.56, 0.29, 0.86, 0.67 before);
+idd 2.163 mA (2.066 before); the load-swap fault caught at 25.6 to 52.9 mV. But HD3 at 250 mV read
+0.432 (tt) and 0.466 % (ff_hot) against 0.227 and 0.155 (limit 1 %), ampm 0.337 at tt (0.292), and
+`make mismatch50` on the same sources (03:12 to 03:32 UTC) read AM-PM 1.012 deg in sample 27, over
+1 deg, with a median of 0.344 (0.885 and 0.260 on 5cb567a); spread median 1.85 dB, 22 of 50 over
+2 dB; level at 79 mV 161.6 to 245.5 mV; duty 48.90 to 53.47 %.
+
+Cause, from scratch copies of those runs' chain_range decks, one change each (ampm in sample 27,
+HD3 at tt): MNE at W 8 0.826 deg and 0.203 %; W 12 0.912 and 0.145 %; W 14 0.958 and 0.166 %; W 16
+1.012 and 0.432 %. The slicer's first two stages back at 80 uA: 1.137 deg and 0.582 %; without the
+common-mode loop's zero 1.149 deg and 0.435 %. An input capacitance that moves with the swing
+also moves the VGA output's phase with its level, and sample 27's level spreads by 2.55 dB over
+the input range; at W 16 it drew harmonics from the output. CAR's phase at 1.62 V and 70 C: W 12
+1.553, W 14 1.464, W 16 1.328 deg. At W 12 (slicer alone, 80 uA stages, 1.62 V and 70 C) the input
+capacitance rises from 21.3 fF at 100 mV to 23.6 fF at 300 mV.
+
+5. Kept: MNE at W 12, 1.5 times the pair's Cgd, with the first two stages at 120 uA and the zero.
+   Signoff run of the sources of d835fda (2026-12-25 03:45 to 04:11 UTC, SIGNOFF PASS): am_phase
+   0.682 (tt), 0.636 (ss_cold), 0.663 (ss_hot), 0.990 deg (ff_hot); am_phase_ff_cold 0.803 and
+   am_phase_ff_lowvdd 1.553 deg; ampm 0.315, 0.286, 0.205, 0.320 deg, crossings 0.311 and 0.684;
+   ampm_mismatch 0.795 deg (sample 7); HD3 0.169 % at worst (ff_hot); slicer_ampm 0.184, 0.084,
+   0.596, 0.266 deg; idd 2.163 mA; settle 3.85 us (ss_hot); duty over the 10 samples 48.87 to
+   53.51 % (sample 7, as at W 16, so not the neutralisers; 48.80 to 51.48 % on 5cb567a, whose
+   draws may differ); the load-swap fault caught at 25.6 to 52.9 mV.
+
+## The common-mode loop with the control path live
+
+`benches/cm_loop.sp` set Vc with ideal sources at 0.038 and 0.38 V only. It now keeps the agc's own
+control path live (squarer, filter, inverse square root, with Vc behind Rc) and sets Vc with a DC
+current into ISQ, 0 to 9 uA at ten points; the post reads Vc from each run, refuses a sweep whose Vc
+does not fall or does not span the control range, and takes the worst margin. On the sources of
+0ba245d with the slicer above (`signoff sim`, ff_hot): 59.28 deg at 0.15 uA (Vc 246 mV), 61.02 deg at
+no carrier and 60.55 at 9 uA; tt 64.47, ss_cold 70.85, ss_hot 74.69 deg at their lowest.
+
+Cause, by holding one node at a time at AC ground (1 uF) in the ff_hot deck, margin at 0.15 uA: the
+input pins 60.94, ISQ 60.52, IF 60.82, IREF 63.54, the squarer replica's gate 64.52, the pair's
+gates 56.56; VCM_C and IR 59.3 (no change). The loop's own signal at the outputs' common mode reaches
+the quad gates through their gate-drain and neutraliser capacitances and the pins through the series
+couplings; the squarer's pair and replica cancel it only in part at 1.2 MHz, and the filter and the
+inverse square root carry the rest to Vc, which moves the output common mode. The inverse square
+root is steepest just under its ceiling, so the dip sits in the top third of the control range.
+
+Attempts, ff_hot, worst margin over the sweep:
+1. A capacitor across Vc: 0.3, 0.5 and 1 pF gave 59.96, 60.24 and 60.50 deg; 1 pF to VCM_C from
+   each side 60.27, 0.5 pF to VSS 59.92. At 1 pF the settling row read 4.05 us at ss_hot (3.83
+   without), 3.93 at 0.5 pF. Not kept.
+2. The CM pair's degeneration RCS1, RCS2 at L 400 and 420 (330 kohm at L 350): 59.94 and 60.27;
+   L 400 with 0.3 pF across Vc 60.58. Margins of a few tenths. Not kept.
+3. The squarer replica's bias resistor RBR at L 8 and 12 (10): 59.72 and 58.90. Not kept.
+4. 1 or 2 pF across P1-P2, VG1-VG2 or ND1-ND2 in vga_ctl: 59.53, 59.26, 59.39. Not kept.
+5. A resistor RZC in series with CY, a zero above unity gain: L 2.5, 3.5, 5 and 10 gave 71.5, 75.0,
+   80.3 and 98.0 deg. At L 5 the loop gain stays under 0.6 above 2 MHz and is 0.028 where its phase
+   reaches -180 deg (near 100 MHz). Kept at L 3, about 2.8 kohm, a zero near 5.5 MHz.
+
+Result (`signoff sim` of cm_loop and chain_start at the four corners, 2026-12-25): phase margin
+79.2 (tt), 84.9 (ss_cold), 85.3 (ss_hot) and 73.3 deg (ff_hot) at the worst point of each sweep;
+start-up 6.95, 9.525, 9.225 and 3.6 us (6.95, 9.53, 9.18 and 3.68 before). The node between RZC and
+CY is held with the rest in `benches/levelled.inc` (101 nodes). The signoff run of the sources of
+8d3b8b9 read the same margins (cm_stability 73.27 deg at ff_hot) and start-up, and settle 3.83 us at
+ss_hot (3.88 before).
