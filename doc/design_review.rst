@@ -332,7 +332,8 @@ d835fda (2026-12-25).
        (2494 s before), with the fourth corner and every sample, row and
        fault; 1483 s for that of 669eacc (agc 1343 s), 1196 s for that of
        ed8cf82 (agc 1101 s, two crossings added), 1455 s for that of
-       1f4ba92 (agc 1296 s); the fault is caught at 3.06 to 3.32 deg
+       1f4ba92 (agc 1296 s), 1526 s for that of 46fde79 (agc 1379 s,
+       two more crossings and a longer chain_am); the fault is caught at 3.06 to 3.32 deg
        (signoff run of the sources of d835fda)
    * - K6
      - Phase over gain held at four corners only, not at fast devices at

@@ -45,8 +45,8 @@ extraction (capacitance only); the rest of the VGA (`vga_ctl`) and the other blo
 These figures are from `signoff run signoff/agc.toml` (2026-12-25 03:45 to 04:11 UTC, 1516 s on 8
 cores) and `signoff run signoff/vga.toml` (03:44 to 03:46 UTC, 91 s) of the sources of commit d835fda,
 the sources that the datasheet's tables name (`make signoff`): both ended SIGNOFF PASS, with the
-pending list empty. The clean-clone CI run of commit 1f4ba92 (`.ci/run`, 8 cores, 2026-12-24 22:57 to
-23:22 UTC, 1455 s in all: vga 106 s, agc 1296 s, pytest 360 passed) gave the same verdicts and the same
+pending list empty. The clean-clone CI run of commit 46fde79 (`.ci/run`, 8 cores, 2026-12-25 04:36 to
+05:02 UTC, 1526 s in all: vga 91 s, agc 1379 s, pytest 364 passed) gave the same verdicts and the same
 values in both configurations' values.csv. Each figure is the worst of the four corners (tt, ss_cold,
 ss_hot, ff_hot), or of the 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50
 samples for the pedestal row) where the row names them, or of the crossing that the row names.

@@ -1060,6 +1060,9 @@ crossing rows now come first among the project's rows, and their runs start besi
 (794 and 834 s into the spec check). The clean-clone CI run of 1f4ba92 took 1455 s (22:57 to 23:22
 UTC: vga 106 s, agc 1296 s, spec check 1164 s, faults 132 s). The slicer bench's longer hysteresis
 sweep costs about 21 s a corner (68 against 89 s at tt, scratch `signoff sim` runs).
+The clean-clone CI run of 46fde79 took 1526 s (2026-12-25 04:36 to 05:02 UTC: vga 91 s, agc
+1379 s, its spec check 1219 s and faults 160 s, pytest 364 passed), with the two chain_am crossing
+rows and chain_am's fine run at 4.15 us instead of 2.15.
 
 A `reset` keeps an option set in the control section (checked in a small deck: reltol stays at
 1e-3 after `alterparam` and `reset`), so each bench sets the sign-off's reltol 1e-4 again before
