@@ -344,10 +344,9 @@ d835fda (2026-12-25).
      - met: 0.31, 0.68 and 0.99 deg
 
    * - K7
-     - CAR's phase under 1 MHz AM missed 2 deg at fast devices, 1.62 V,
-       70 C.
-     - Slicer input neutralisers at 1.5 times the pair's Cgd; first two stages
-       at 120 uA; chain_am lead-in 2.1 us.
+     - CAR's phase under 1 MHz AM missed 2 deg at fast, 1.62 V, 70 C.
+     - Slicer input neutralisers 1.5 times the pair's Cgd; first two stages
+       at 120 uA; longer chain_am lead-in.
      - rows ``am_phase_ff_cold``, ``am_phase_ff_lowvdd``
      - met: 0.80 and 1.55 deg
    * - K8
