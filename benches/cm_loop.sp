@@ -1,8 +1,9 @@
 * cm_loop: loop gain of the VGA's common-mode loop, broken between CMO and CMI, with Vc set by
 * the control path itself: squarer, filter and inverse square root are live, and a DC current
 * into ISQ stands for the carrier's squared current, 0 to 9 uA (Vc from the top of the control
-* range to its bottom). The inverse square root's source impedance behind Rc is part of the loop's
-* surroundings, and in the middle of the range it costs margin that an ideal Vc does not show.
+* range to its bottom). The loop's own common-mode signal reaches the pins, and the squarer, filter
+* and inverse square root carry part of it to Vc; just under the ceiling, where the inverse square
+* root is steepest, that costs margin which an ideal Vc does not show.
 .param amp_mv=0 isq_ua=0 en0=1
 
 * the agc top level's blocks, with the loop opened at the CM amplifier's output; the EMF shorted

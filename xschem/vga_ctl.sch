@@ -191,7 +191,7 @@ C {sky130_fd_pr/res_high_po.sym} 880 2120 0 0 {name=RZC mult=1 model=res_high_po
 C {devices/lab_pin.sym} 880 2090 0 1 {name=l425 lab=CMO}
 C {devices/lab_pin.sym} 880 2150 0 1 {name=l426 lab=CYT}
 C {devices/lab_pin.sym} 860 2120 0 0 {name=l427 lab=VSS}
-T {2.8 kohm in series with CY: a zero near 5 MHz, which restores the phase that the control path takes near unity gain in the middle of the range (Vc set by the inverse square root behind Rc)} 820 2170 0 0 0.20 0.20 {}
+T {2.8 kohm in series with CY: a zero near 5 MHz, which restores the phase that the control path's own response takes near unity gain in the top third of the control range, where the inverse square root is steepest} 820 2170 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 2120 0 0 {name=MX mult=1 nf=1 model=nfet_01v8 spiceprefix=X W=10 L=1}
 C {devices/lab_pin.sym} 520 2090 0 1 {name=l157 lab=PC}
 C {devices/lab_pin.sym} 480 2120 0 0 {name=l158 lab=CMI}
