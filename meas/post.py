@@ -390,7 +390,7 @@ def vga(folder):
 
 
 # DC currents into ISQ, in uA, at which cm_loop breaks the loop: Vc from the top of the control range
-# (no carrier) to its bottom, closest where the margin dips (in the middle of the range at ff_hot).
+# (no carrier) to its bottom, closest where the margin dips (the top third of the range at ff_hot).
 CM_LOOP_ISQ_UA = ("0", "0.1", "0.15", "0.2", "0.3", "0.5", "1", "2", "4", "9")
 # Vc that the sweep must reach at its ends, so that it spans the control range (0.038 to 0.38 V at
 # the chain's 250 and 25 mV levels).

@@ -1,6 +1,8 @@
 """VGA and common-mode loop figures from synthetic run folders whose answers are known."""
 
 import math
+import os
+import re
 
 import numpy as np
 import pytest
@@ -193,6 +195,13 @@ def test_a_sweep_short_of_the_control_range_fails(tmp_path, top, bottom):
     cm_sweep(tmp_path, [3e7] * len(post.CM_LOOP_ISQ_UA), np.linspace(top, bottom, len(post.CM_LOOP_ISQ_UA)))
     with pytest.raises(MeasureError, match="does not span"):
         post.cm_loop(str(tmp_path))
+
+
+def test_the_deck_sweeps_the_currents_that_the_post_reads():
+    with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "cm_loop.sp")) as handle:
+        found = re.search(r"(?m)^foreach i ((?:\S+ ?)+)$", handle.read())
+    assert found, "cm_loop.sp has no 'foreach i' sweep"
+    assert tuple(found[1].split()) == post.CM_LOOP_ISQ_UA
 
 
 def test_a_loop_file_without_its_vc_fails(tmp_path):

@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1820 570 0 1 {name=l56 lab=O1P}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l57 lab=INP}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l58 lab=O1P}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l59 lab=VSS}
-T {3/4 of the pair's width, S=D: two overlaps, 1.5 times the pair's Cgd; the input capacitance then rises with the swing as the first stage compresses, and offsets the VGA output's own phase movement under AM (narrower, it no longer rises; wider, it moves the VGA's phase with a part's level spread over the gain range)} 1740 650 0 0 0.2 0.2 {}
+T {3/4 of the pair's width, S=D: two overlaps, 1.5 times the pair's Cgd; the input capacitance then rises with the swing as the first stage compresses, and offsets the VGA output's own phase movement under AM (at half the pair's width it held flat; at the full width it moved the VGA's phase with a part's level spread over the gain range)} 1740 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MNE2 W=12 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 570 0 1 {name=l60 lab=O1N}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l61 lab=INN}
