@@ -45,7 +45,10 @@ signoff: netlist layout pex
 	  signoff run signoff/$$config.toml 2>&1 | tee build/signoff_$$config.log; \
 	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
 	  echo "sign-off run of $$config took $$(( $$(date +%s) - start )) s, exit $$code"; \
-	done; exit $$status
+	done; \
+	echo "== open items (signoff/pending), the project's own rows included"; \
+	grep -v -e '^[[:space:]]*#' -e '^[[:space:]]*$$' signoff/pending || echo "none"; \
+	exit $$status
 
 test: pytest signoff
 
@@ -80,13 +83,14 @@ doc/vga_layout.png: build/gds/vga.gds layout/plot.py
 
 # Crossing runs, outside CI: each block's shortest bench where the ranges cross.
 CROSS_BENCHES := cm_loop lpf slicer vga
-CROSS_CORNERS := ss_cold_lowrc ff_hot_lowvdd tt_highrc tt_lowrc
+CROSS_CORNERS := ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc ff_hot_lowvdd tt_highrc tt_lowrc
+CROSS_JOBS ?= 2
 CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).txt))
 
 crossings: netlist layout pex
 	rm -rf build/crossings
 	@mkdir -p build/crossings
-	$(MAKE) -j2 $(CROSS_RUNS)
+	$(MAKE) -j$(CROSS_JOBS) $(CROSS_RUNS)
 	@$(PYTHON) sweeps/table.py build/crossings --benches $(CROSS_BENCHES) --corners $(CROSS_CORNERS) \
 	  --config sweeps/crossings.toml signoff/vga.limits.toml > build/crossings/table.md; \
 	status=$$?; cat build/crossings/table.md; exit $$status
@@ -134,13 +138,16 @@ VGA_LABEL ?= $(RUN_LABEL)
 SCHEMATIC_LABEL ?= $(RUN_LABEL)
 TEMPERATURE_LABEL ?= $(RUN_LABEL)
 DATASHEET_NOT_RUN ?= $(if $(wildcard $(SCHEMATIC_RUN)),,schematic) $(if $(wildcard $(SCHEMATIC_VGA_RUN)),,schematic_vga)
+CROSSINGS_TABLE ?= build/crossings/table.md
+CROSSINGS_LABEL ?=
 
 datasheet:
 	$(PYTHON) doc/datasheet.py --agc $(AGC_RUN) --vga $(VGA_RUN) --schematic $(SCHEMATIC_RUN) \
 	  --schematic-vga $(SCHEMATIC_VGA_RUN) --temperature $(TEMPERATURE_RUN) \
 	  --label "agc=$(AGC_LABEL)" --label "vga=$(VGA_LABEL)" --label "schematic=$(SCHEMATIC_LABEL)" \
 	  --label "schematic_vga=$(SCHEMATIC_LABEL)" --label "temperature=$(TEMPERATURE_LABEL)" \
-	  $(foreach run,$(DATASHEET_NOT_RUN),--not-run $(run))
+	  $(foreach run,$(DATASHEET_NOT_RUN),--not-run $(run)) \
+	  $(if $(wildcard $(CROSSINGS_TABLE)),--crossings $(CROSSINGS_TABLE) --crossings-label "$(CROSSINGS_LABEL)",--crossings-not-run)
 
 # Hard-limiter comparison, outside CI: a limiter of the chain's supply current through the same
 # phase measurement at three corners; the log starts with the run's date.

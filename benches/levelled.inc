@@ -38,6 +38,8 @@ set levelled = ( $levelled xdut.xsq.cs1 xdut.xsq.cs2 xdut.xsq.csb xdut.xsq.gn xd
 set levelled = ( $levelled xdut.xsq.ib1 xdut.xsq.s1 xdut.xsq.s2 )
 * VGA control: the CM loop compensation, between its zero resistor and CY
 set levelled = ( $levelled xdut.xctl.cyt )
+* VGA control: the common-mode reference current's diode and source
+set levelled = ( $levelled xdut.xctl.xd xdut.xctl.xs )
 .endc
 
 .param lv1=0 lv2=0 lv3=0 lv4=0 lv5=0 lv6=0 lv7=0 lv8=0 lv9=0 lv10=0
@@ -50,7 +52,7 @@ set levelled = ( $levelled xdut.xctl.cyt )
 .param lv71=0 lv72=0 lv73=0 lv74=0 lv75=0 lv76=0 lv77=0 lv78=0 lv79=0 lv80=0
 .param lv81=0 lv82=0 lv83=0 lv84=0 lv85=0 lv86=0 lv87=0 lv88=0 lv89=0 lv90=0
 .param lv91=0 lv92=0 lv93=0 lv94=0 lv95=0 lv96=0 lv97=0 lv98=0 lv99=0 lv100=0
-.param lv101=0
+.param lv101=0 lv102=0 lv103=0
 
 .ic v(inp)={lv1} v(inn)={lv2} v(ibias)={lv3} v(car)={lv4} v(lout)={lv5}
 .ic v(xdut.vcm_in)={lv6} v(xdut.vcm_c)={lv7} v(xdut.ibt)={lv8} v(xdut.ibp)={lv9} v(xdut.ibsq)={lv10}
@@ -86,3 +88,4 @@ set levelled = ( $levelled xdut.xctl.cyt )
 .ic v(xdut.xsq.gp)={lv96} v(xdut.xsq.gr)={lv97}
 .ic v(xdut.xsq.ib1)={lv98} v(xdut.xsq.s1)={lv99} v(xdut.xsq.s2)={lv100}
 .ic v(xdut.xctl.cyt)={lv101}
+.ic v(xdut.xctl.xd)={lv102} v(xdut.xctl.xs)={lv103}

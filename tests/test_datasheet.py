@@ -30,7 +30,8 @@ def case(tmp_path):
 def run(case, *extra, schematic=None, not_run=("schematic", "schematic_vga")):
     args = ["--agc", str(case / "agc"), "--vga", str(case / "vga"), "--temperature", str(case / "temperature"),
             "--signoff", str(case / "signoff"), "--doc", str(case / "doc.md"),
-            "--label", "agc=test run A", "--label", "vga=test run B", "--label", "temperature=test run T"]
+            "--label", "agc=test run A", "--label", "vga=test run B", "--label", "temperature=test run T",
+            "--crossings", str(case / "crossings" / "table.md"), "--crossings-label", "test run X"]
     if schematic:
         args += ["--schematic", str(schematic), "--label", "schematic=test run S"]
     args += [f"--not-run={name}" for name in not_run if not (schematic and name == "schematic")]
@@ -82,7 +83,33 @@ def test_table_holds_each_value_at_its_corner(case):
     assert table_line(case, "headroom")[3:7] == ["211.6", "230.2", "no value", "180.5"]
     assert table_line(case, "idd")[3:9] == ["1.900", "n/a", "n/a", "n/a", "n/a", "met"]
     assert table_line(case, "law")[3:9] == ["0.8500", "no value", "no value", "no value", "n/a", "met"]
-    assert table_line(case, "vga_ampm")[3:9] == ["0.2300", "0.5100", "no value", "0.5300", "n/a", "met"]
+    # the VGA configuration adds its own crossing ss_hot_lowrc as a fifth column
+    assert table_line(case, "vga_ampm")[3:10] == ["0.2300", "0.5100", "no value", "0.5300", "**1.760**", "n/a",
+                                                  "missed"]
+
+
+def test_crossing_of_one_configuration_is_its_own_column(case):
+    assert run(case) == 0
+    text = (case / "doc.md").read_text()
+    chain_head, vga_head = [line for line in text.splitlines() if line.startswith("| Row | Limit | Unit | extracted")]
+    assert "ss_hot_lowrc" not in chain_head
+    assert "| ff_hot | ss_hot_lowrc | samples | status | schematic: tt |" in vga_head
+    # a row held at the crossing alone: n/a at the four sign-off corners
+    assert table_line(case, "ampm_ss_hot_lowrc")[3:10] == ["n/a", "n/a", "n/a", "n/a", "0.3700", "n/a", "met"]
+
+
+def test_value_at_a_corner_of_the_other_configuration_is_refused(case, capsys):
+    with open(case / "agc" / "spec" / "values.csv", "a") as handle:
+        handle.write("ampm,ss_hot_lowrc,0.5,deg,layout\n")
+    assert run(case) == 1
+    assert "'ss_hot_lowrc' is not a corner" in capsys.readouterr().err
+
+
+def test_corner_defined_twice_is_refused(case, capsys):
+    with open(case / "signoff" / "vga.toml", "a") as handle:
+        handle.write('\n[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.62\ntemp = 70\n')
+    assert run(case) == 1
+    assert "corner ss_hot is defined twice" in capsys.readouterr().err
 
 
 def test_table_picks_worst_sample(case):
@@ -273,3 +300,57 @@ def test_garbled_statistic_is_refused(case):
     path = case / "agc" / "spec" / "values.csv"
     path.write_text(path.read_text() + 'law,"tt, sigma of samples",0.5,dB,schematic\n')
     assert run(case) == 1
+
+
+# the crossing run's table
+
+def test_crossing_misses_listed_with_the_filter_cause(case):
+    assert run(case) == 0
+    text = (case / "doc.md").read_text()
+    assert "Crossing run (test run X): the benches cm_loop, lpf, vga at ss_hot_lowrc, tt_lowrc; 2 of 5 row figures missed." in text
+    assert "| `lpf_corner` | ss_hot_lowrc | - | **256.2** | at least 150, at most 250 kHz |" in text
+    assert "| `lpf_corner_crossing` | ss_hot_lowrc | temp=0 | **265.3** | at least 150, at most 250 kHz |" in text
+    assert "| `vga_ampm` | ss_hot_lowrc" not in text
+    assert "res_high_po and cap_mim_m3_1 cannot hold it there" in text
+
+
+def test_crossings_all_met_give_no_table(case):
+    path = case / "crossings" / "table.md"
+    path.write_text(path.read_text().replace("MISSED", "met").replace("2 row figures missed.", "Every row figure met."))
+    assert run(case) == 0
+    text = (case / "doc.md").read_text()
+    assert "0 of 5 row figures missed." in text
+    assert "cannot hold it there" not in text
+
+
+def test_crossings_not_run_say_so(case):
+    assert run(case, "--crossings-not-run") == 0
+    assert "(`make crossings`): not run." in (case / "doc.md").read_text()
+
+
+def test_crossings_without_label_fail(case, capsys):
+    assert run(case, "--crossings-label", " ") == 1
+    assert "the crossing table has no label" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("| Bench | Corner |", "| Bench | Place |", "header is not"),
+    ("| 256.2 |", "| 256.2 kHz |", "is not a number"),
+    ("| MISSED |\n| lpf | ss_hot_lowrc | temp=0", "| missed? |\n| lpf | ss_hot_lowrc | temp=0", "verdict 'missed?'"),
+    ("| 0.9083 | at most 1 dB | met |", "| 0.9083 | at most 1 dB |", "7 cells, not 8"),
+    ("2 row figures missed.", "", "no closing count"),
+    ("2 row figures missed.", "2 row figures missed.\n- FAILED RUN: lpf at tt_lowrc: no exit status", "FAILED RUN"),
+])
+def test_garbled_crossing_table_fails(case, old, new, says, capsys):
+    path = case / "crossings" / "table.md"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    assert run(case) == 1
+    assert says in capsys.readouterr().err
+
+
+def test_missing_crossing_table_fails(case, capsys):
+    os.remove(case / "crossings" / "table.md")
+    assert run(case) == 1
+    assert "table.md: cannot read" in capsys.readouterr().err

@@ -134,10 +134,10 @@ C {devices/lab_pin.sym} 900 1600 0 1 {name=l121 lab=VDD}
 T {1:4 to MB1, MB2} 820 1650 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1600 0 0 {name=MRF mult=1 nf=2 model=pfet_01v8 spiceprefix=X W=5.1 L=4}
 C {devices/lab_pin.sym} 1280 1570 0 1 {name=l122 lab=VDD}
-C {devices/lab_pin.sym} 1240 1600 0 0 {name=l123 lab=IBP}
+C {devices/lab_pin.sym} 1240 1600 0 0 {name=l123 lab=XD}
 C {devices/lab_pin.sym} 1280 1630 0 1 {name=l124 lab=VREF}
 C {devices/lab_pin.sym} 1280 1600 0 1 {name=l125 lab=VDD}
-T {3.7 uA into RREF; L 4 for matching} 1200 1650 0 0 0.20 0.20 {}
+T {3.9 uA into RREF at tt, mirrored from MXP: it follows 1/R, so CM - ZQ holds over the R corners; L 4 for matching} 1200 1650 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po.sym} 1640 1600 0 0 {name=RREF mult=1 model=res_high_po spiceprefix=X W=0.35 L=90}
 C {devices/lab_pin.sym} 1640 1570 0 1 {name=l126 lab=VREF}
 C {devices/lab_pin.sym} 1640 1630 0 1 {name=l127 lab=ZQ}
@@ -256,4 +256,21 @@ C {sky130_fd_pr/res_high_po.sym} 3160 1600 0 0 {name=RV mult=1 model=res_high_po
 C {devices/lab_pin.sym} 3160 1570 0 1 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 3160 1630 0 1 {name=l168 lab=VREF}
 C {devices/lab_pin.sym} 3140 1600 0 0 {name=l169 lab=VSS}
-T {2 x RREF: VREF takes a third of the supply change, so the CM falls at ss_cold and rises at ff_hot against the R spread} 3100 1650 0 0 0.20 0.20 {}
+T {2 x RREF: VREF takes a third of the supply change} 3100 1650 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 3000 0 0 {name=MXS mult=1 nf=16 model=nfet_01v8 spiceprefix=X W=64 L=4}
+C {devices/lab_pin.sym} 140 2970 0 1 {name=l428 lab=XD}
+C {devices/lab_pin.sym} 100 3000 0 0 {name=l429 lab=IBT}
+C {devices/lab_pin.sym} 140 3030 0 1 {name=l430 lab=XS}
+C {devices/lab_pin.sym} 140 3000 0 1 {name=l431 lab=VSS}
+T {CM reference current: Vgs(MTD) - Vgs(MXS) across RX; 4 x MTD at 0.4 of its current, weak inversion, so it rises with temperature} 60 3050 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 1640 3000 0 0 {name=RX mult=1 model=res_high_po spiceprefix=X W=0.35 L=26}
+C {devices/lab_pin.sym} 1640 2970 0 1 {name=l432 lab=XS}
+C {devices/lab_pin.sym} 1640 3030 0 1 {name=l433 lab=VSS}
+C {devices/lab_pin.sym} 1620 3000 0 0 {name=l434 lab=VSS}
+T {26 um: 3.9 uA at tt; res_high_po like RREF and RV, so I x (RV || RREF) does not move with the R corner} 1580 3050 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 3000 0 0 {name=MXP mult=1 nf=2 model=pfet_01v8 spiceprefix=X W=5.1 L=4}
+C {devices/lab_pin.sym} 1280 2970 0 1 {name=l435 lab=VDD}
+C {devices/lab_pin.sym} 1240 3000 0 0 {name=l436 lab=XD}
+C {devices/lab_pin.sym} 1280 3030 0 1 {name=l437 lab=XD}
+C {devices/lab_pin.sym} 1280 3000 0 1 {name=l438 lab=VDD}
+T {diode matched to MRF} 1200 3050 0 0 0.20 0.20 {}
