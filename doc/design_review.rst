@@ -105,7 +105,8 @@ datasheet's results table.
        coefficient, so the suggested flat series resistor cannot be built,
        and the process spread alone (about 1.70:1) exceeds the window. Still
        open and listed.
-     - row ``lpf_corner_crossing`` (every corner at 0 and 70 C), pending
+     - row ``lpf_corner_crossing`` (each corner's own R and C at 0 and
+       70 C), met; R and C crossed against the transistors listed (K10)
 
 Review of the first landing and of the revised plan
 ---------------------------------------------------
@@ -269,9 +270,9 @@ The plan for holding the level over mismatch was reviewed in the same way
 (cases T1 and T2), with two cases on the control path's stability and on CI
 time (K4 and K5). Figures are from the runs named in the design notes'
 section on the control path over mismatch and in its fifty-sample record.
-Cases K6 to K8 were found later, at the fast crossings and with the control
+Cases K6 to K10 were found later, at the crossings and with the control
 path live; their status figures are from the signoff run of the sources of
-d835fda (2026-12-25).
+c665e28 (2026-12-25) and, for K10, from the crossing run of the same sources.
 
 .. list-table::
    :header-rows: 1
@@ -341,17 +342,27 @@ d835fda (2026-12-25).
      - MOS neutralisers that track the quad; slicer first stage at gain 2
        for ``am_phase``.
      - rows ``ampm_ff_cold``, ``ampm_ff_lowvdd``, ``am_phase``
-     - met: 0.31, 0.68 and 0.99 deg
+     - met: 0.42, 0.40 and 0.94 deg
 
    * - K7
      - CAR's phase under 1 MHz AM missed 2 deg at fast, 1.62 V, 70 C.
      - Slicer input neutralisers 1.5 times the pair's Cgd; first two stages
        at 120 uA; longer chain_am lead-in.
      - rows ``am_phase_ff_cold``, ``am_phase_ff_lowvdd``
-     - met: 0.80 and 1.55 deg
+     - met: 0.79 and 1.23 deg
    * - K8
      - Common-mode loop margin fell under 60 deg at ff_hot with Vc from the
        live control path.
      - ``cm_loop`` sweeps ISQ, control path live; RZC in series with CY.
      - row ``cm_stability``
-     - met: 73.3 deg (ff_hot)
+     - met: 74.1 deg (ff_hot)
+   * - K9
+     - AM-PM above 1 deg at slow, R and C low, 1.62 V, 70 C (chain 1.17).
+     - Common-mode reference current follows 1/R.
+     - row ``ampm_ss_hot_lowrc``; ``vga_ampm`` at two crossings
+     - met: 0.37 deg
+   * - K10
+     - Filter-corner row described as holding with R and C crossed.
+     - Text corrected; crossed cases listed.
+     - ``crossings:lpf_corner:*`` pending
+     - listed: 141.7 to 265.3 kHz

@@ -56,9 +56,11 @@ Offsets and duty are untrimmed. Every figure below comes from one of four corner
 devices, 1.8 V, 27 C), ss_cold (slow devices, 1.62 V, 0 C, resistors and capacitors high), ss_hot
 (slow devices, 1.62 V, 70 C, resistors and capacitors high) and ff_hot (fast devices, 1.98 V, 70 C,
 resistors and capacitors low); from two crossings of fast devices with resistors and capacitors low,
-at 1.98 V and 0 C and at 1.62 V and 70 C, where the AM-PM rows that name them are judged; or from
-fixed-seed mismatch samples at tt (10, or 50 for the pedestal row; at ss_cold for the headroom row
-that names it).
+at 1.98 V and 0 C and at 1.62 V and 70 C, where the AM-PM and phase-under-AM rows that name them are
+judged, and from slow devices with resistors and capacitors low at 1.62 V and 70 C (ss_hot_lowrc),
+where the VGA core's configuration judges AM-PM; from fixed-seed mismatch samples at tt (10, or 50
+for the pedestal row; at ss_cold for the headroom row that names it); or, under "Crossings", from
+the crossing run of each block's shortest bench.
 
 ## Performance
 
@@ -73,9 +75,9 @@ extraction (capacitance only) with every other leaf as a schematic. The schemati
 
 | Run | Made by | Netlist |
 |---|---|---|
-| agc | signoff run of the sources of commit d835fda, 2026-12-25 03:45 to 04:11 UTC | VGA core extracted, other leaves schematic |
+| agc | signoff run of the sources of commit c665e28, 2026-12-25 08:46 to 09:11 UTC | VGA core extracted, other leaves schematic |
 | schematic | not run | all schematic |
-| vga | signoff run of the sources of commit d835fda, 2026-12-25 03:44 to 03:46 UTC | VGA core extracted, its bench fixture schematic |
+| vga | signoff run of the sources of commit c665e28, 2026-12-25 08:44 to 08:46 UTC | VGA core extracted, its bench fixture schematic |
 | schematic_vga | not run | all schematic |
 | temperature | not run | VGA core extracted, other leaves schematic |
 
@@ -110,72 +112,105 @@ Each figure below names its run by its column or its caption. A value in bold mi
 | `am_phase_ff_lowvdd` | project | `chain_am.phase_pp_deg` | at most 2 | deg | Peak-to-peak slicer output phase with 1 MHz AM at 30 % depth on an 80 mV input, at fast transistors with R and C low, 1.62 V and 70 C (ff_hot only; vdd 1.62) |
 | `spread_mismatch` | project, stretch | `chain_range.spread_db` | at most 2 | dB | Output amplitude spread over the 10 fixed-seed mismatch samples: the untrimmed floor of squarer and filter matching (10 mismatch samples) |
 | `headroom` | project | `chain_range.margin_mv` | at least 100 | mV | Smallest Vds - Vdsat of the quad, the steering sinks and the absorbers over the carrier cycle, at 25 and 250 mV input |
-| `lpf_corner_crossing` | project | `lpf.fc_khz` | 150 to 250 | kHz | Filter corner with passives and temperature crossed: every corner's R and C at 0 and at 70 C (temp 0/70) |
+| `lpf_corner_crossing` | project | `lpf.fc_khz` | 150 to 250 | kHz | Filter corner at 0 and at 70 C, with each corner's own R and C (temp 0/70) |
 | `law` | project | `lpf.law_db` | at most 1 | dB | Control law: spread of Vc times the input amplitude over 25 to 250 mV, control path alone |
 | `headroom_mismatch_ss_cold` | project | `vga.margin_mv` | at least 100 | mV | Smallest Vds - Vdsat of the quad, sinks, replica pair, absorbers and gate-bias feed at the top and bottom of the gain range, over 10 mismatch samples at ss_cold (ss_cold only; 10 mismatch samples) |
 | `pedestal_sigma` | project | `pedestal.pedestal_na` | at most 42 | nA | Sigma of the zero-signal IF error (squarer and filter with no carrier, IF held at its 25 mV voltage) over 50 fixed-seed samples: Vc must leave its ceiling below 38.5 mV in the worst of 50 parts (tt only; 50 mismatch samples) |
 
 ### The chain: results
 
-Extracted columns: signoff run of the sources of commit d835fda, 2026-12-25 03:45 to 04:11 UTC (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
+Extracted columns: signoff run of the sources of commit c665e28, 2026-12-25 08:46 to 09:11 UTC (VGA core extracted, other leaves schematic). Schematic columns: not run (all schematic).
 
 | Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ampm` | at most 1 | deg | 0.3146 | 0.2860 | 0.2053 | 0.3204 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | n/a | 0.7949 (sample 7) | met | not run | not run | not run | not run | not run | not run |
-| `slicer_ampm` | at most 2 | deg | 0.1841 | 0.08420 | 0.5963 | 0.2663 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `am_phase` | at most 2 | deg | 0.6822 | 0.6359 | 0.6628 | 0.9897 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `spread` | at most 2 | dB | 0.5082 | 0.8805 | 0.4572 | 0.1442 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `hd3` | at most 1 | % | 0.1450 | 0.1592 | 0.1204 | 0.1691 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | n/a | 53.51 (sample 7) | met | not run | not run | not run | not run | not run | not run |
-| `settle` | at most 4 | us | 3.105 | 3.580 | 3.855 | 2.630 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `idd` | at most 2.5 | mA | 2.163 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
-| `model_agreement` | at most 0.3 | deg | 0.03181 | 0.02225 | 0.1898 | 0.08511 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm` | at most 1 | deg | 0.2407 | 0.2948 | 0.1277 | 0.1801 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_mismatch` | at most 1 | deg | n/a | n/a | n/a | n/a | 0.8012 (sample 7) | met | not run | not run | not run | not run | not run | not run |
+| `slicer_ampm` | at most 2 | deg | 0.1991 | 0.08537 | 0.5890 | 0.2947 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `am_phase` | at most 2 | deg | 0.6881 | 0.6404 | 0.6411 | 0.9368 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `spread` | at most 2 | dB | 0.5152 | 0.8783 | 0.4765 | 0.1676 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `hd3` | at most 1 | % | 0.1650 | 0.1498 | 0.1393 | 0.1923 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `duty_mismatch` | 45 to 55 | % | n/a | n/a | n/a | n/a | 46.17 (sample 7) | met | not run | not run | not run | not run | not run | not run |
+| `settle` | at most 4 | us | 3.130 | 3.555 | 3.855 | 2.630 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `idd` | at most 2.5 | mA | 2.167 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `model_agreement` | at most 0.3 | deg | 0.02392 | 0.02243 | 0.1259 | 0.03326 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `lpf_corner` | 150 to 250 | kHz | 190.3 | 157.1 | 151.0 | 239.3 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `level_tt` | 178 to 224 | mV | 198.8 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
-| `level` | 141 to 283 | mV | 198.8 | 166.4 | 162.0 | 221.9 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level_tt` | 178 to 224 | mV | 198.2 | n/a | n/a | n/a | n/a | met | not run | not run | not run | not run | not run | not run |
+| `level` | 141 to 283 | mV | 198.2 | 166.6 | 160.8 | 220.0 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `slicer_hysteresis` | at most 1 | mV | 0.02107 | 0.05312 | 0.03573 | 0.01327 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `cm_stability` | at least 60 | deg | 79.19 | 84.90 | 85.35 | 73.29 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `cm_stability` | at least 60 | deg | 79.51 | 84.64 | 85.79 | 74.13 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `ctl_stability` | at least 60 | deg | 66.94 | 68.32 | 69.13 | 65.82 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `startup` | at most 10 | us | 7.025 | 9.500 | 9.250 | 3.600 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `ampm_stretch` | at most 0.5 | deg | 0.3146 | 0.2860 | 0.2053 | 0.3204 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
-| `am1k_suppression` | at least 20 | dB | 32.94 | 38.65 | 34.30 | 34.72 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
-| `ampm_ff_cold` | at most 1 | deg | n/a | n/a | n/a | 0.3109 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
-| `ampm_ff_lowvdd` | at most 1 | deg | n/a | n/a | n/a | 0.6838 (vdd=1.62) | n/a | met | not run | not run | not run | not run | not run | not run |
-| `am_phase_ff_cold` | at most 2 | deg | n/a | n/a | n/a | 0.8029 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
-| `am_phase_ff_lowvdd` | at most 2 | deg | n/a | n/a | n/a | 1.553 (vdd=1.62) | n/a | met | not run | not run | not run | not run | not run | not run |
-| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | n/a | **4.284** (sample 4) | missed (stretch) | not run | not run | not run | not run | not run | not run |
-| `headroom` | at least 100 | mV | 259.3 | 263.4 | 199.1 | 230.4 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `startup` | at most 10 | us | 7.025 | 9.525 | 9.275 | 3.575 | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_stretch` | at most 0.5 | deg | 0.2407 | 0.2948 | 0.1277 | 0.1801 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
+| `am1k_suppression` | at least 20 | dB | 32.68 | 38.76 | 34.21 | 33.20 | n/a | met (stretch) | not run | not run | not run | not run | not run | not run |
+| `ampm_ff_cold` | at most 1 | deg | n/a | n/a | n/a | 0.4244 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `ampm_ff_lowvdd` | at most 1 | deg | n/a | n/a | n/a | 0.3994 (vdd=1.62) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `am_phase_ff_cold` | at most 2 | deg | n/a | n/a | n/a | 0.7927 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `am_phase_ff_lowvdd` | at most 2 | deg | n/a | n/a | n/a | 1.231 (vdd=1.62) | n/a | met | not run | not run | not run | not run | not run | not run |
+| `spread_mismatch` | at most 2 | dB | n/a | n/a | n/a | n/a | **5.346** (sample 4) | missed (stretch) | not run | not run | not run | not run | not run | not run |
+| `headroom` | at least 100 | mV | 260.5 | 268.3 | 183.8 | 233.7 | n/a | met | not run | not run | not run | not run | not run | not run |
 | `lpf_corner_crossing` | 150 to 250 | kHz | 185.3 (temp=70) | 151.0 (temp=70) | 151.0 (temp=70) | 247.8 (temp=0) | n/a | met | not run | not run | not run | not run | not run | not run |
 | `law` | at most 1 | dB | 0.3489 | 0.4830 | 0.3266 | 0.6330 | n/a | met | not run | not run | not run | not run | not run | not run |
-| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | n/a | 127.7 (ss_cold sample 6) | met | not run | not run | not run | not run | not run | not run |
+| `headroom_mismatch_ss_cold` | at least 100 | mV | n/a | n/a | n/a | n/a | 127.6 (ss_cold sample 6) | met | not run | not run | not run | not run | not run | not run |
 | `pedestal_sigma` | at most 42 | nA | n/a | n/a | n/a | n/a | 34.01 (sigma of 50 samples) | met | not run | not run | not run | not run | not run | not run |
 
 The benches of rows `lpf_corner`, `ctl_stability`, `lpf_corner_crossing`, `law`, `pedestal_sigma` hold no VGA core, so their extracted columns are all schematic too.
 
 Rows `model_agreement`, `am1k_suppression` are figures of the model bench: the Verilog-A model and its fit to transistor runs of the column's netlist.
 
+#### Crossings
+
+Crossing run (make crossings run of the sources of commit c665e28, 2026-12-25 09:12 to 09:24 UTC): the benches cm_loop, lpf, slicer, vga at ss_cold_lowrc, ss_hot_lowrc, ff_cold_highrc, ff_hot_highrc, ff_hot_lowvdd, tt_highrc, tt_lowrc; 15 of 63 row figures missed.
+
+| Row | Crossing | At | Value | Limit |
+|---|---|---|---|---|
+| `lpf_corner` | ss_cold_lowrc | - | **265.3** | at least 150, at most 250 kHz |
+| `lpf_corner_crossing` | ss_cold_lowrc | temp=0 | **265.3** | at least 150, at most 250 kHz |
+| `lpf_corner_crossing` | ss_cold_lowrc | temp=70 | **256.2** | at least 150, at most 250 kHz |
+| `lpf_corner` | ss_hot_lowrc | - | **256.2** | at least 150, at most 250 kHz |
+| `lpf_corner_crossing` | ss_hot_lowrc | temp=0 | **265.3** | at least 150, at most 250 kHz |
+| `lpf_corner_crossing` | ss_hot_lowrc | temp=70 | **256.2** | at least 150, at most 250 kHz |
+| `lpf_corner` | ff_cold_highrc | - | **147.1** | at least 150, at most 250 kHz |
+| `lpf_corner_crossing` | ff_cold_highrc | temp=0 | **147.1** | at least 150, at most 250 kHz |
+| `lpf_corner_crossing` | ff_cold_highrc | temp=70 | **141.7** | at least 150, at most 250 kHz |
+| `lpf_corner` | ff_hot_highrc | - | **141.7** | at least 150, at most 250 kHz |
+| `lpf_corner_crossing` | ff_hot_highrc | temp=0 | **147.1** | at least 150, at most 250 kHz |
+| `lpf_corner_crossing` | ff_hot_highrc | temp=70 | **141.7** | at least 150, at most 250 kHz |
+| `lpf_corner_crossing` | tt_highrc | temp=70 | **146.4** | at least 150, at most 250 kHz |
+| `lpf_corner` | tt_lowrc | - | **253.5** | at least 150, at most 250 kHz |
+| `lpf_corner_crossing` | tt_lowrc | temp=0 | **256.6** | at least 150, at most 250 kHz |
+
+With R and C crossed against the transistors, the filter corner leaves 150 to 250 kHz as above: res_high_po and cap_mim_m3_1 cannot hold it there (design notes).
+
 ### The VGA core alone: rows
 
 | Row | Kind | Figure | Limit | Unit | What it measures |
 |---|---|---|---|---|---|
 | `vga_ampm` | specification | `vga.ampm_deg` | at most 1 | deg | AM-PM of the VGA alone between the top and the bottom of its gain range, extracted core |
+| `ampm_ss_hot_lowrc` | project | `chain_range.ampm_deg` | at most 1 | deg | AM-PM at the VGA output across 25 to 250 mV input at slow transistors with R and C low, 1.62 V and 70 C (ss_hot_lowrc only) |
 
 ### The VGA core alone: results
 
-Extracted columns: signoff run of the sources of commit d835fda, 2026-12-25 03:44 to 03:46 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
+Extracted columns: signoff run of the sources of commit c665e28, 2026-12-25 08:44 to 08:46 UTC (VGA core extracted, its bench fixture schematic). Schematic columns: not run (all schematic).
 
-| Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | samples | status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `vga_ampm` | at most 1 | deg | 0.2494 | 0.4121 | 0.4142 | 0.1696 | n/a | met | not run | not run | not run | not run | not run | not run |
+| Row | Limit | Unit | extracted: tt | ss_cold | ss_hot | ff_hot | ss_hot_lowrc | ff_hot_lowvdd | samples | status | schematic: tt | ss_cold | ss_hot | ff_hot | ss_hot_lowrc | ff_hot_lowvdd | samples | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `vga_ampm` | at most 1 | deg | 0.1892 | 0.4043 | 0.06834 | 0.05968 | 0.07904 | 0.1437 | n/a | met | not run | not run | not run | not run | not run | not run | not run | not run |
+| `ampm_ss_hot_lowrc` | at most 1 | deg | n/a | n/a | n/a | n/a | 0.3685 | n/a | n/a | met | not run | not run | not run | not run | not run | not run | not run | not run |
 
 ### Pending rows
 
-None: the pending list (`signoff/pending`) is empty.
+Rows and parts that do not yet pass, with their reasons as the project records them:
+
+| Item | Reason |
+|---|---|
+| `crossings:lpf_corner:ss_lowrc` | filter corner 256.2 kHz at 70 C and 265.3 kHz at 0 C against 150 to 250 kHz at slow transistors with R and C low, 1.62 V (make crossings run of the sources of c665e28, 2026-12-25 09:12 to 09:24 UTC); not mended: with res_high_po and cap_mim_m3_1, as the specification asks, R C alone spreads about 1.7:1 between the kit's low and high passives and every allowed resistor's temperature coefficient is positive, so no centring fits (design notes, Crossing runs) |
+| `crossings:lpf_corner:ff_highrc` | filter corner 141.7 kHz at 70 C and 147.1 kHz at 0 C against 150 to 250 kHz at fast transistors with R and C high, 1.98 V (same run); not mended, for the same reason |
+| `crossings:lpf_corner:tt_lowrc` | filter corner 253.5 kHz at 27 C and 256.6 kHz at 0 C against 150 to 250 kHz at typical transistors with R and C low, 1.8 V (same run; 247.7 kHz at 70 C); not mended, for the same reason |
+| `crossings:lpf_corner:tt_highrc` | filter corner 146.4 kHz at 70 C against 150 to 250 kHz at typical transistors with R and C high, 1.8 V (same run; 150.2 kHz at 27 C, 152.2 kHz at 0 C); not mended, for the same reason |
 
 ### Untrimmed floor over mismatch
 
-Over the 10 mismatch samples of signoff run of the sources of commit d835fda, 2026-12-25 03:45 to 04:11 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 4.284 dB (sample 4), against at most 2 dB, and the level at 79 mV input lies between 168.7 mV (sample 7) and 211.8 mV (sample 2), that is -1.5 to +0.5 dB from 200 mV.
+Over the 10 mismatch samples of signoff run of the sources of commit c665e28, 2026-12-25 08:46 to 09:11 UTC (VGA core extracted, other leaves schematic), the output spread over 25 to 250 mV reaches 5.346 dB (sample 4), against at most 2 dB, and the level at 79 mV input lies between 158.7 mV (sample 7) and 200.6 mV (sample 2), that is -2.0 to +0.0 dB from 200 mV.
 
 ### Level against temperature
 
@@ -185,15 +220,15 @@ The temperature runs: not run.
 
 ![Output level against input amplitude at the four corners (chain_range)](level_vs_input.png)
 
-Output level against input amplitude at the four corners (chain_range). Run: signoff run of the sources of commit d835fda, 2026-12-25 03:45 to 04:11 UTC (VGA core extracted, other leaves schematic).
+Output level against input amplitude at the four corners (chain_range). Run: signoff run of the sources of commit c665e28, 2026-12-25 08:46 to 09:11 UTC (VGA core extracted, other leaves schematic).
 
 ![Output phase against input amplitude, about each corner's and crossing's mid-range, with the ampm row's band (chain_range)](phase_vs_input.png)
 
-Output phase against input amplitude, about each corner's and crossing's mid-range, with the ampm row's band (chain_range). Run: signoff run of the sources of commit d835fda, 2026-12-25 03:45 to 04:11 UTC (VGA core extracted, other leaves schematic).
+Output phase against input amplitude, about each corner's and crossing's mid-range, with the ampm row's band (chain_range). Run: signoff run of the sources of commit c665e28, 2026-12-25 08:46 to 09:11 UTC (VGA core extracted, other leaves schematic).
 
 ![Gain at 40 MHz from the source EMF against Vc at the four corners (vga bench)](gain_vs_vc.png)
 
-Gain at 40 MHz from the source EMF against Vc at the four corners (vga bench). Run: signoff run of the sources of commit d835fda, 2026-12-25 03:44 to 03:46 UTC (VGA core extracted, its bench fixture schematic).
+Gain at 40 MHz from the source EMF against Vc at the four corners (vga bench). Run: signoff run of the sources of commit c665e28, 2026-12-25 08:44 to 08:46 UTC (VGA core extracted, its bench fixture schematic).
 
 Output level against temperature at tt (chain_range): not run.
 
@@ -208,25 +243,25 @@ trim, so the pedestal's mismatch moves Vc and with it the output level of each p
 floor over mismatch" gives the level at 79 mV over the same samples.
 
 A longer run gives the floor over 50 samples. `make mismatch50 MISMATCH_JOBS=8` on the sources of
-commit d835fda (2026-12-25, 04:14 to 04:35 UTC; chain_range at tt, VGA core extracted, other leaves
+commit c665e28 (2026-12-25, 09:25 to 09:45 UTC; chain_range at tt, VGA core extracted, other leaves
 schematic, 50 fixed-seed samples, samples 1 to 10 those of the sign-off run) levelled every sample at
 every level; none was refused.
 
 | Figure | Limit | Worst | Median | Samples outside |
 |---|---|---|---|---|
-| AM-PM, 25 to 250 mV | at most 1 deg | 0.912 deg (sample 27) | 0.283 deg | none |
-| Spread, 25 to 250 mV | at most 2 dB (stretch) | 4.28 dB (sample 4) | 1.88 dB | 23 of 50 |
-| Duty | 45 to 55 % | 48.87 to 53.51 % | | none |
-| Level at 79 mV | 141 to 283 mV | 159.8 to 244.3 mV | | none (7 outside the tt row's 178 to 224 mV) |
+| AM-PM, 25 to 250 mV | at most 1 deg | 0.958 deg (sample 27) | 0.245 deg | none |
+| Spread, 25 to 250 mV | at most 2 dB (stretch) | 5.35 dB (sample 4) | 1.65 dB | 17 of 50 |
+| Duty | 45 to 55 % | 46.17 to 51.95 % | | none |
+| Level at 79 mV | 141 to 283 mV | 158.7 to 255.6 mV | | none (11 outside the tt row's 178 to 224 mV) |
 
 The squarer and filter's pedestal error, the untrimmed floor, has a sigma of 34.0 nA at tt over 50
 samples (row `pedestal_sigma`, at most 42 nA): in the 50-sample run of commit b5c09e8 every part left
 Vc's ceiling below 44 mV, where its output was at most 280 mV (not read again in the run above). The VGA's phase at the top of its gain range, where the pair being steered
 off carries a few percent of the tail, follows that pair's current, and so the matching of the
 steering sinks and of the gate-bias replicas; those devices are sized for it (design notes, rows
-still missed, ampm_mismatch attempts 5 and 6), and no part of the 50 moves more than 0.912 deg. You
-should expect an untrimmed part to hold its level within the specification's 2 dB in about half of
-the parts (the stretch row `spread_mismatch`), and within 141 to 283 mV at 79 mV in all 50.
+still missed, ampm_mismatch attempts 5 and 6), and no part of the 50 moves more than 0.958 deg. You
+should expect an untrimmed part to hold its level within the specification's 2 dB in about two parts
+of three (the stretch row `spread_mismatch`), and within 141 to 283 mV at 79 mV in all 50.
 
 ## Cost of the MOS loop over temperature
 
@@ -377,12 +412,13 @@ paper's Fig. 2(a)), 1.85 mA at tt, 200 mV peak differential out. Its run of 2026
 | limiter AM-PM, 25 to 250 mV | 0.109 deg | 0.263 deg | 0.015 deg |
 | limiter supply current | 1.853 mA | 1.772 mA | 1.928 mA |
 | limiter small-signal gain, -3 dB bandwidth | 28.3 dB, 1.10 GHz | 32.1 dB, 0.89 GHz | 22.0 dB, 1.44 GHz |
-| this IP's AM-PM (row `ampm`, signoff run of the sources of commit d835fda) | 0.315 deg | 0.286 deg | 0.320 deg |
+| this IP's AM-PM (row `ampm`, signoff run of the sources of commit c665e28) | 0.241 deg | 0.295 deg | 0.180 deg |
 
 The limiter was sized for the IP's supply current of that time (1.86 mA at tt); the IP now draws
-2.16 mA at tt, the squarer's bias and the pins' common-mode source having grown by 49 uA for start-up,
-the VGA's tail (6 %) and gate-bias replicas (58 uA) for the phase over mismatch, and the slicer's
-first two stages (80 uA) for CAR's phase under AM at the fast crossings.
+2.17 mA at tt, the squarer's bias and the pins' common-mode source having grown by 49 uA for start-up,
+the VGA's tail (6 %) and gate-bias replicas (58 uA) for the phase over mismatch, the slicer's
+first two stages (80 uA) for CAR's phase under AM at the fast crossings, and the output common mode's
+reference current (4 uA) for the phase with R and C crossed against the transistors.
 At this current in this kit the limiter's AM-PM is lower than this IP's at all three corners. Its
 bandwidth is 22 to 36 times the carrier, where equation (2) bounds the sine-to-square change at 0.64 deg at tt; the measured shift is
 a sixth of that. The 3 to 5 deg that the paper quotes for bipolar limiters near 1 mA (Section V) came

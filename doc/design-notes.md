@@ -451,6 +451,16 @@ centred, before mismatch. Attempt 1 is the design that meets it, and it needs th
 
 ## Fifty mismatch samples
 
+### With the output common mode's reference current following 1/R
+
+`make mismatch50 MISMATCH_JOBS=8` on the sources of commit c665e28, 09:25 to 09:45 UTC on
+2026-12-25 (same bench and samples as below; the new devices in vga_ctl move the draws of the slicer,
+squarer, filter and inverse square root, see "The quad's drain-source voltage over the R corner"):
+every sample levelled at every level. AM-PM worst 0.958 deg (sample 27), median 0.245, none over
+1 deg. Spread worst 5.35 dB (sample 4), median 1.65 dB, 17 of 50 over 2 dB. Level at 79 mV 158.7 to
+255.6 mV, 11 outside the tt row's 178 to 224 mV, none outside 141 to 283 mV. Duty 46.17 (sample 7)
+to 51.95 %.
+
 ### With the slicer's input neutralisers at 1.5 times its Cgd
 
 `make mismatch50 MISMATCH_JOBS=8` on the sources of commit d835fda, 04:14 to 04:35 UTC on 2026-12-25
@@ -1190,3 +1200,89 @@ start-up 6.95, 9.525, 9.225 and 3.6 us (6.95, 9.53, 9.18 and 3.68 before). The n
 CY is held with the rest in `benches/levelled.inc` (101 nodes). The signoff run of the sources of
 8d3b8b9 read the same margins (cm_stability 73.27 deg at ff_hot) and start-up, and settle 3.83 us at
 ss_hot (3.88 before).
+
+## The quad's drain-source voltage over the R corner
+
+The crossing run of 756eb3f (`make crossings CROSS_JOBS=5`, 2026-12-25 08:05 to 08:18 UTC, three
+crossings added: slow with R and C low at 70 C, fast with R and C high at 0 and at 70 C) missed AM-PM
+of the VGA alone at slow transistors with R and C low, 1.62 V, 70 C: vga_ampm 1.762 deg, against
+0.414 at ss_hot (the same transistors with R and C high). The chain there read ampm 1.170 deg
+(`signoff sim sweeps/crossings.toml chain_range --corner ss_hot_lowrc`, 08:12 UTC): the 25 mV level
+at Vc's ceiling, 178.1 mV, at 71.07 deg against 71.93 to 72.24 deg from 44 to 250 mV. The same run
+also missed vga_ampm at fast transistors, 1.62 V, 70 C, R and C low: 1.023 deg (the chain's row
+there read 0.68).
+
+Cause, from scratch copies of the vga bench's ss_hot_lowrc deck with parts of the kit's corner
+swapped (vga_ampm, deg):
+- R low and C high 1.972, R high and C low 0.157: the resistor corner.
+- Each block's resistors lengthened by 370/277 (high against low sheet resistance) in turn: bias
+  1.745, vga_in 1.726, the core's Ro 1.860, vga_ctl 0.187. In vga_ctl: RZ alone 2.868, RREF and RV
+  0.170, RCS and RZC 1.690, RLD 1.844.
+- RREF and RV set the output common mode above the quad's sources, CM - ZQ = (VDD - ZQ) / 3 +
+  I x (RV || RREF), with I (MRF, 3.7 uA) taken from the bias current, so the second term follows R.
+  RZ raises ZQ with R and takes a third of that back. The quad's Vds (mean over the levelled 25 mV
+  run) was 666 mV at ss_hot and 626 mV at ss_hot_lowrc.
+- A current added into VREF moved it as expected: +0.5 and +1 uA at ss_hot_lowrc gave 0.640 and
+  0.011 deg; -0.5 and -1 uA at ss_hot gave 1.613 and 3.664 deg. About 1.7 deg a microampere, or
+  about 35 deg a volt of quad Vds (RV || RREF is about 51 kohm at R low), at slow and hot.
+- The MOS neutralisers sit with drain and source on the outputs and gate on the quad gates, so
+  their weak-inversion charge follows VG - Vout, that is Vgs - Vds of the quad: the balance that
+  holds the phase over the gain range moves with the quad's Vds, exponentially. At slow or fast and
+  hot at 1.62 V the supply's third and the R corner both take Vds down; the four corners pair low
+  supply with high R, so they cancel there.
+
+Attempts (scratch runs of the vga bench, deg):
+1. An ideal current in VREF that follows 1/R and absolute temperature (0 at ss_hot, +1.26 uA at
+   slow or fast, R low, 70 C; -0.74 uA at R high, 0 C): ss_hot_lowrc 0.177, ff_hot_lowvdd 0.248,
+   ss_cold 0.178, ss_cold_lowrc 0.470, ff_hot 0.131, ff_cold_highrc 0.200.
+2. The same law from transistors (kept): MXS, 4 x MTD's width at L 4 with its gate on IBT, and RX
+   (res_high_po W 0.35, L 26) under its source, so I = (Vgs(MTD) - Vgs(MXS)) / RX; MXP, a diode
+   matched to MRF, mirrors it into VREF. 3.91 uA at tt, 3.84 at ss_hot (R high), 4.73 at slow, R
+   low, 70 C, 3.49 at ss_cold, 3.34 at fast, R high, 0 C (DC runs of the cell alone, L 25 to 27
+   swept). Its temperature slope is about half of absolute temperature's, and R high at 70 C still
+   reads 0.98 of tt. The quad's Vds (same measure) is now 725 mV at tt, 674 at ss_hot, 682 at
+   ss_hot_lowrc, 687 at ff_hot_lowvdd and 644 at ss_cold (vga runs of the signoff run of c665e28).
+
+Result. vga_ampm (deg) before (crossing run of 756eb3f as above; the four corners from the signoff
+run of d835fda, whose circuit 756eb3f shares) and after (crossing run of c665e28, `make crossings
+CROSS_JOBS=8`, 2026-12-25 09:12 to 09:24 UTC; the four corners and the vga configuration's two
+crossings from the signoff run of c665e28, 08:44 to 09:11 UTC):
+
+| Corner or crossing | before | after |
+|---|---|---|
+| tt | 0.249 | 0.189 |
+| ss_cold | 0.412 | 0.404 |
+| ss_hot | 0.414 | 0.068 |
+| ff_hot | 0.170 | 0.060 |
+| slow, R and C low, 1.62 V, 0 C | 0.491 | 0.345 |
+| slow, R and C low, 1.62 V, 70 C | **1.762** | 0.079 |
+| fast, R and C high, 1.98 V, 0 C | 0.166 | 0.165 |
+| fast, R and C high, 1.98 V, 70 C | 0.213 | 0.209 |
+| fast, R and C low, 1.62 V, 70 C | **1.023** | 0.144 |
+| typical, R and C high | 0.291 | 0.290 |
+| typical, R and C low | 0.312 | 0.061 |
+
+The chain's AM-PM (chain_range) at slow, R and C low, 1.62 V, 70 C: 1.170 deg before (the new row
+ampm_ss_hot_lowrc of `signoff/vga.toml`, `signoff sim` on 756eb3f's circuit, 08:46 UTC) and 0.368
+after (signoff run of c665e28). The signoff run of c665e28 ended SIGNOFF PASS in both
+configurations: ampm 0.24, 0.29, 0.13 and 0.18 deg at tt, ss_cold, ss_hot and ff_hot (0.31, 0.29,
+0.21 and 0.32 before), ampm_ff_cold 0.42 (0.31), ampm_ff_lowvdd 0.40 (0.68), am_phase 0.94 at ff_hot
+(0.99), am_phase_ff_lowvdd 1.23 (1.55), settle 3.85 us and start-up 9.53 us (3.85 and 9.50), headroom
+183.8 mV at ss_hot (199.1), cm_stability 74.1 deg at ff_hot (73.3). The crossing run after the change
+missed only the filter corner (below; signoff/pending lists it): cm_stability 73.7 to 86.1 deg,
+slicer_ampm 0.16 to 0.52 deg, law 0.16 to 0.91 dB at the seven crossings.
+
+The filter corner at the crossings of R and C against the transistors (both runs read the same; the
+filter holds no part of the change): 256.2 to 265.3 kHz at slow with R and C low (70 and 0 C), 141.7
+to 147.1 kHz at fast with R and C high (70 and 0 C), 253.5 and 256.6 kHz at typical with R and C low
+(27 and 0 C), 146.4 kHz at typical with R and C high and 70 C. The reason is the one in "Crossing
+runs" above: R C alone spreads about 1.7:1 between the kit's low and high passives, and no allowed
+resistor is flat over temperature.
+
+Mismatch draws: the new devices sit in vga_ctl, before the slicer, squarer, filter and inverse square
+root in the netlist, and ngspice takes each device's mismatch in netlist order, so a sample number no
+longer draws the same part for those blocks. Listed from the expanded netlists of sample 7 (seed 7)
+with the old and new vga_ctl: every device before the new ones kept its delvto, and 54 of the 79
+devices compared, all after them, drew another. The ten samples' figures therefore moved: duty 46.17
+to 51.09 % (48.87 to 53.51 before), spread up to 5.35 dB in sample 4 (4.28), ampm_mismatch 0.801 deg
+in sample 7 (0.795).
