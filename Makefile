@@ -36,21 +36,21 @@ main: netlist layout pex
 pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off of each configuration: the drawn core and the chain, side by side (the core's
-# few runs fill cores that the chain's last long runs leave idle); the core's log is printed after.
-# Only SIGNOFF PASS is signed off; SIGNOFF OPEN leaves pending rows.
+# The whole sign-off of each configuration: the drawn core alone, then the chain. They run one after
+# the other: run side by side (clean-clone CI of b55075e) the chain's first runs took about 265 s
+# against 180 s alone, and the whole took longer. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
+# leaves pending rows. The pending list is printed at the end, the project's own rows included.
 signoff: netlist layout pex
 	@mkdir -p build
-	@start=$$(date +%s); rm -f build/signoff_vga.status; \
-	{ signoff run signoff/vga.toml > build/signoff_vga.log 2>&1; echo $$? > build/signoff_vga.status; \
-	  echo "sign-off run of vga took $$(( $$(date +%s) - start )) s" >> build/signoff_vga.log; } & \
-	signoff run signoff/agc.toml 2>&1 | tee build/signoff_agc.log; agc=$${PIPESTATUS[0]}; \
-	echo "sign-off run of agc took $$(( $$(date +%s) - start )) s, exit $$agc"; \
-	wait; cat build/signoff_vga.log; vga=$$(cat build/signoff_vga.status 2>/dev/null || echo 1); \
-	echo "sign-off run of vga: exit $$vga"; \
+	@status=0; for config in vga agc; do \
+	  start=$$(date +%s); \
+	  signoff run signoff/$$config.toml 2>&1 | tee build/signoff_$$config.log; \
+	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
+	  echo "sign-off run of $$config took $$(( $$(date +%s) - start )) s, exit $$code"; \
+	done; \
 	echo "== open items (signoff/pending), the project's own rows included"; \
 	grep -v -e '^[[:space:]]*#' -e '^[[:space:]]*$$' signoff/pending || echo "none"; \
-	[ $$agc -eq 0 ] && [ $$vga -eq 0 ]
+	exit $$status
 
 test: pytest signoff
 

@@ -343,8 +343,8 @@ def read_pending(signoff):
 def read_crossings(path):
     """The crossing run's table: [{bench, corner, at, row, value, limit, verdict}], row None for a run that fed none."""
     lines = read_text(path).splitlines()
-    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines if line.startswith("|")]
-    if len(cells) < 2 or cells[0] != CROSSING_HEADER:
+    table = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines if line.startswith("|")]
+    if len(table) < 2 or table[0] != CROSSING_HEADER:
         raise DatasheetError(f"{path}: header is not | {' | '.join(CROSSING_HEADER)} |")
     failed = [line for line in lines if line.startswith("- FAILED RUN")]
     if failed:
@@ -352,7 +352,7 @@ def read_crossings(path):
     if not any(re.fullmatch(r"(\d+ row figures missed|Every row figure met)\.", line.strip()) for line in lines):
         raise DatasheetError(f"{path}: no closing count of missed figures (the table was cut short)")
     found = []
-    for index, fields in enumerate(cells[2:], start=3):
+    for index, fields in enumerate(table[2:], start=3):
         where = f"{path}: table line {index}"
         if len(fields) != len(CROSSING_HEADER):
             raise DatasheetError(f"{where}: {len(fields)} cells, not {len(CROSSING_HEADER)}")
