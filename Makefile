@@ -36,23 +36,33 @@ main: netlist layout pex
 pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off of each configuration: the drawn core alone, then the chain. They run one after
-# the other: run side by side (clean-clone CI of b55075e) the chain's first runs took about 265 s
-# against 180 s alone, and the whole took longer. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
-# leaves pending rows. The pending list is printed at the end, the project's own rows included.
+# The whole sign-off of each configuration: the drawn core and the chain side by side, the core's log
+# printed after the chain's. Side by side the chain's first runs slow down (about 265 s against 180 s
+# alone) but the whole ends sooner: clean-clone CI 1761 s for b55075e against 1874 s one after the
+# other for 9f39ae5. Only SIGNOFF PASS is signed off; SIGNOFF OPEN leaves pending rows. The pending
+# list is printed at the end, the project's own rows included.
 signoff: netlist layout pex
 	@mkdir -p build
-	@status=0; for config in vga agc; do \
-	  start=$$(date +%s); \
-	  signoff run signoff/$$config.toml 2>&1 | tee build/signoff_$$config.log; \
-	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
-	  echo "sign-off run of $$config took $$(( $$(date +%s) - start )) s, exit $$code"; \
-	done; \
+	@start=$$(date +%s); rm -f build/signoff_vga.status; \
+	{ signoff run signoff/vga.toml > build/signoff_vga.log 2>&1; echo $$? > build/signoff_vga.status; \
+	  echo "sign-off run of vga took $$(( $$(date +%s) - start )) s" >> build/signoff_vga.log; } & \
+	signoff run signoff/agc.toml 2>&1 | tee build/signoff_agc.log; agc=$${PIPESTATUS[0]}; \
+	echo "sign-off run of agc took $$(( $$(date +%s) - start )) s, exit $$agc"; \
+	wait; cat build/signoff_vga.log; vga=$$(cat build/signoff_vga.status 2>/dev/null || echo 1); \
+	echo "sign-off run of vga: exit $$vga"; \
 	echo "== open items (signoff/pending), the project's own rows included"; \
 	grep -v -e '^[[:space:]]*#' -e '^[[:space:]]*$$' signoff/pending || echo "none"; \
-	exit $$status
+	[ $$agc -eq 0 ] && [ $$vga -eq 0 ]
 
-test: pytest signoff
+# The tests: pytest beside the sign-off (its cases work in their own temporary folders and only read
+# build/netlist), its log printed after; both must pass.
+test: netlist layout pex
+	@mkdir -p build
+	@rm -f build/pytest.status; \
+	{ $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status; } & \
+	$(MAKE) --no-print-directory signoff; sign=$$?; wait; \
+	echo "== pytest"; cat build/pytest.log; py=$$(cat build/pytest.status 2>/dev/null || echo 1); \
+	echo "pytest: exit $$py"; [ $$sign -eq 0 ] && [ $$py -eq 0 ]
 
 clean:
 	rm -rf build

@@ -125,8 +125,8 @@ core: the chain took 2 min 33 s in a `signoff sim` run of the sources of 049a6d7
     make main
 
 Run the tests (the measurement code's and the model's pytest cases, the netlist and layout rules,
-then the whole sign-off of the drawn core, `signoff/vga.toml`, and of the chain, `signoff/agc.toml`, at
-every corner and mismatch sample; about 25 minutes on 8 cores):
+beside the whole sign-off of the drawn core, `signoff/vga.toml`, and of the chain, `signoff/agc.toml`,
+at every corner, crossing and mismatch sample, which run side by side; about 29 minutes on 8 cores):
 
     make test
 

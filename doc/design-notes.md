@@ -1229,7 +1229,7 @@ swapped (vga_ampm, deg):
   their weak-inversion charge follows VG - Vout, that is Vgs - Vds of the quad: the balance that
   holds the phase over the gain range moves with the quad's Vds, exponentially. At slow or fast and
   hot at 1.62 V the supply's third and the R corner both take Vds down; the four corners pair low
-  supply with high R, so they cancel there.
+  supply with high R and high supply with low R, so the two cancel there.
 
 Attempts (scratch runs of the vga bench, deg):
 1. An ideal current in VREF that follows 1/R and absolute temperature (0 at ss_hot, +1.26 uA at
@@ -1239,7 +1239,7 @@ Attempts (scratch runs of the vga bench, deg):
    (res_high_po W 0.35, L 26) under its source, so I = (Vgs(MTD) - Vgs(MXS)) / RX; MXP, a diode
    matched to MRF, mirrors it into VREF. 3.91 uA at tt, 3.84 at ss_hot (R high), 4.73 at slow, R
    low, 70 C, 3.49 at ss_cold, 3.34 at fast, R high, 0 C (DC runs of the cell alone, L 25 to 27
-   swept). Its temperature slope is about half of absolute temperature's, and R high at 70 C still
+   swept). Its temperature slope is about 40 % of absolute temperature's, and R high at 70 C still
    reads 0.98 of tt. The quad's Vds (same measure) is now 725 mV at tt, 674 at ss_hot, 682 at
    ss_hot_lowrc, 687 at ff_hot_lowvdd and 644 at ss_cold (vga runs of the signoff run of c665e28).
 
@@ -1280,9 +1280,9 @@ runs" above: R C alone spreads about 1.7:1 between the kit's low and high passiv
 resistor is flat over temperature.
 
 Mismatch draws: the new devices sit in vga_ctl, before the slicer, squarer, filter and inverse square
-root in the netlist, and ngspice takes each device's mismatch in netlist order, so a sample number no
-longer draws the same part for those blocks. Listed from the expanded netlists of sample 7 (seed 7)
-with the old and new vga_ctl: every device before the new ones kept its delvto, and 54 of the 79
-devices compared, all after them, drew another. The ten samples' figures therefore moved: duty 46.17
-to 51.09 % (48.87 to 53.51 before), spread up to 5.35 dB in sample 4 (4.28), ampm_mismatch 0.801 deg
-in sample 7 (0.795).
+root in the netlist, and the draws follow netlist order, so a sample number no longer draws the same
+part for those blocks. From the expanded netlists of sample 7 (seed 7) with the old and the new
+vga_ctl: the 25 devices compared before the new ones (bias, and vga_ctl's sinks and common-mode
+devices) kept their delvto; all 54 compared after them (slicer, squarer, filter) drew another.
+The ten samples' figures therefore moved: duty 46.17 to 51.09 % (48.87 to 53.51 before), spread up
+to 5.35 dB in sample 4 (4.28), ampm_mismatch 0.801 deg in sample 7 (0.795).
