@@ -334,8 +334,10 @@ c665e28 (2026-12-25) and, for K10, from the crossing run of the same sources.
        fault; 1483 s for that of 669eacc (agc 1343 s), 1196 s for that of
        ed8cf82 (agc 1101 s, two crossings added), 1455 s for that of
        1f4ba92 (agc 1296 s), 1526 s for that of 46fde79 (agc 1379 s,
-       two more crossings and a longer chain_am); the fault is caught at 3.06 to 3.32 deg
-       (signoff run of the sources of d835fda)
+       two more crossings and a longer chain_am), 1658 s for that of 0e2a8df
+       (agc 1650 s, with the drawn core's configuration and pytest beside
+       it); the fault is caught at 2.87 to 3.42 deg (signoff run of the
+       sources of c665e28)
    * - K6
      - Phase over gain held at four corners only, not at fast devices at
        1.98 V, 0 C or 1.62 V, 70 C.

@@ -49,8 +49,10 @@ These figures are from `signoff run signoff/agc.toml` (2026-12-25 08:46 to 09:11
 cores) and `signoff run signoff/vga.toml` (08:44 to 08:46 UTC, 147 s) of the sources of commit c665e28,
 the sources that the datasheet's tables name (`make signoff`): both ended SIGNOFF PASS. The pending
 list holds only the filter corner at the crossings of R and C against the transistors (below), rows
-of the project's own that the sign-off does not judge. Each figure is the worst of the four corners (tt, ss_cold,
-ss_hot, ff_hot), or of the 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50
+of the project's own that the sign-off does not judge. The clean-clone CI run of commit 0e2a8df
+(`.ci/run`, 8 cores, 2026-12-25 10:56 to 11:23 UTC, 1658 s in all: agc 1650 s beside vga 305 s and
+pytest, 379 passed) gave the same verdicts and the same values in both configurations' values.csv.
+Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot), or of the 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50
 samples for the pedestal row) where the row names them, or of the crossing that the row names.
 "Extracted core" means that the bench simulated the VGA core's merged extraction (capacitance only)
 with every other block as a schematic (the sign-off prints "on the schematic" for such a mix); the lpf,
@@ -126,7 +128,7 @@ core: the chain took 2 min 33 s in a `signoff sim` run of the sources of 049a6d7
 
 Run the tests (the measurement code's and the model's pytest cases, the netlist and layout rules,
 beside the whole sign-off of the drawn core, `signoff/vga.toml`, and of the chain, `signoff/agc.toml`,
-at every corner, crossing and mismatch sample, which run side by side; about 29 minutes on 8 cores):
+at every corner, crossing and mismatch sample, which run side by side; about 28 minutes on 8 cores):
 
     make test
 

@@ -1082,6 +1082,17 @@ read (25 and 250 mV). The model bench's transistor runs (`benches/model/vga_tran
 50 ps; that step was compared on the vga bench (same VGA and fixture), not on the model bench itself,
 whose `model_agreement` read 0.201 deg at ss_cold in the sign-off run of 049a6d7 (limit 0.3).
 
+With the drawn core's configuration running chain_range at one crossing (2026-12-25), three
+clean-clone CI runs: b55075e, both configurations side by side, 1761 s (agc 1712 s, vga 259 s;
+pytest first); 9f39ae5, one after the other, 1874 s (vga 168 s, agc 1650 s, pytest 47 s first);
+0e2a8df, both configurations and pytest side by side, 1658 s (agc 1650 s, vga 305 s). The agc
+spec check kept all 8 cores busy from start to end in the run of 9f39ae5 (11,281 core-seconds of
+runs: chain_range 2972, lpf 2122, chain_start 1321, model 1254, chain_step 1119, vga 1095,
+chain_am 850, slicer 464), against 1164 to 1267 s of spec check in the runs of the day before: the
+machine was slower that day. Side by side, chain_range's first runs took about 265 s against 180 s
+alone, but the whole ended sooner. All three ended SIGNOFF PASS in both configurations; the run of
+0e2a8df gave values.csv identical to the signoff run of c665e28 (the other two were not compared).
+
 ## CAR's phase under AM at the fast crossings
 
 The project's crossing rows held AM-PM over the gain range at fast transistors, 1.98 V, 0 C and
