@@ -52,8 +52,9 @@ list holds only the filter corner at the crossings of R and C against the transi
 of the project's own that the sign-off does not judge. The clean-clone CI run of commit 0e2a8df
 (`.ci/run`, 8 cores, 2026-12-25 10:56 to 11:23 UTC, 1658 s in all: agc 1650 s beside vga 305 s and
 pytest, 379 passed) gave the same verdicts and the same values in both configurations' values.csv.
-Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot), or of the 10 fixed-seed mismatch samples at tt (ss_cold for the headroom row, 50
-samples for the pedestal row) where the row names them, or of the crossing that the row names.
+Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot), or of the 10 fixed-seed
+mismatch samples at tt (ss_cold for the headroom row, 50 samples for the pedestal row) where the row
+names them, or of the crossing that the row names.
 "Extracted core" means that the bench simulated the VGA core's merged extraction (capacitance only)
 with every other block as a schematic (the sign-off prints "on the schematic" for such a mix); the lpf,
 ctl_loop and pedestal benches hold no VGA and are all schematic; the model rows are the Verilog-A
