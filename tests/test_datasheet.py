@@ -46,6 +46,13 @@ def table_line(case, row):
     return [cell.strip() for cell in results[0].strip("|").split("|")]
 
 
+def garble(path, old, new):
+    """Replace the first 'old' in a typed-in file, which must hold it."""
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
 def entries(*values):
     return [{"value": value, "where": f"tt sample {index + 1}"} for index, value in enumerate(values)]
 
@@ -266,10 +273,7 @@ def test_missing_run_folder_fails(case, capsys):
     ("signoff/agc.limits.toml", "max = 2.5\n", ""),
 ])
 def test_garbled_input_fails(case, part, old, new, capsys):
-    path = case / part
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
+    garble(case / part, old, new)
     assert run(case) == 1
     assert capsys.readouterr().err.startswith("datasheet: ")
 
@@ -342,10 +346,7 @@ def test_crossings_without_label_fail(case, capsys):
     ("2 row figures missed.", "2 row figures missed.\n- FAILED RUN: lpf at tt_lowrc: no exit status", "FAILED RUN"),
 ])
 def test_garbled_crossing_table_fails(case, old, new, says, capsys):
-    path = case / "crossings" / "table.md"
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
+    garble(case / "crossings" / "table.md", old, new)
     assert run(case) == 1
     assert says in capsys.readouterr().err
 
